@@ -1,0 +1,185 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set first_window_ns 3.0      ;# bias settling at code 0 before the sweep
+set edge_ns 0.05
+set lead_ns 0.2              ;# code change to the next clock edge
+
+proc fail {message} {
+    puts stderr "dca.tcl: $message"
+    exit 1
+}
+
+proc need_file {variable} {
+    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+        fail "$variable is not set"
+    }
+    set path [file normalize $::env($variable)]
+    if {![file isfile $path] || [file size $path] == 0} {
+        fail "$variable: $path is missing or empty"
+    }
+    return $path
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    if {[catch {open $path w} channel]} {
+        fail "cannot write $path"
+    }
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ENVIRONMENT
+set header [need_file SIGNOFF_HEADER]
+set netlist [need_file SIGNOFF_NETLIST]
+if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set work [file normalize $env(SIGNOFF_DIR)]
+file mkdir $work
+
+set cells [read_text $netlist]
+foreach subckt {dca sky130_fd_sc_hd__buf_1} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$subckt\\s" $cells]} {
+        fail "$netlist holds no .subckt $subckt"
+    }
+}
+if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_text $header]]} {
+    fail "$header sets no vdd parameter"
+}
+
+# WINDOWS
+# Each code is held for one clock pulse, high and low pulses in turn: the two edges enter
+# lead_ns and lead_ns + 0.5 ns after the code change and must leave before the next one.
+# Codes 0, 32 and 63 then run with 45 % and 55 % inputs, each for one high pulse.
+set windows {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend windows [list $code 50 1.5]
+}
+foreach duty_in {45 55} {
+    foreach code {0 32 63} {
+        lappend windows [list $code $duty_in 2.0]
+    }
+}
+
+set codes {}
+foreach window $windows {
+    lappend codes [lindex $window 0]
+}
+set env(PYTHONPATH) $root
+if {[catch {exec python3 -m benches.meas.dca_code bits {*}$codes} words]} {
+    fail "control words: $words"
+}
+set words [split [string trim $words] "\n"]
+if {[llength $words] != [llength $windows]} {
+    fail "expected [llength $windows] control words, got [llength $words]"
+}
+
+set plan ""
+set starts {}
+set start $first_window_ns
+foreach window $windows {
+    lassign $window code duty_in length
+    lappend starts $start
+    append plan [format "%d %g %.4e %.4e\n" $code $duty_in [expr {$start * 1e-9}] \
+        [expr {($start + $length) * 1e-9}]]
+    set start [expr {$start + $length}]
+}
+set stop_ns $start
+
+# CLOCK
+# A rising edge every nanosecond at lead_ns past the whole ns, so a window that starts half
+# way through a period sees the falling edge first.
+set points [list "0 0"]
+set window_index 0
+for {set period 0} {$period < $stop_ns} {incr period} {
+    set rise [expr {$period + $lead_ns}]
+    while {$window_index + 1 < [llength $starts] && $rise >= [lindex $starts [expr {$window_index + 1}]]} {
+        incr window_index
+    }
+    set duty_in [lindex $windows $window_index 1]
+    set fall [expr {$rise + $duty_in / 100.0}]
+    lappend points [format "%.4fn 0" $rise] [format "%.4fn {vdd}" [expr {$rise + $edge_ns}]]
+    lappend points [format "%.4fn {vdd}" $fall] [format "%.4fn 0" [expr {$fall + $edge_ns}]]
+}
+set stimulus "* CLOCK\nvclock source 0 pwl(\n"
+foreach point $points {
+    append stimulus "+ $point\n"
+}
+append stimulus "+ )\n\n* CONTROLS THROUGH KIT BUFFERS\n"
+
+# CONTROLS
+set ctl_nets {}
+for {set bit 0} {$bit < 64} {incr bit} {
+    set previous [lindex $words 0 $bit]
+    set pwl [list "0 [expr {$previous ? {{vdd}} : 0}]"]
+    set index 0
+    foreach word $words {
+        set value [lindex $word $bit]
+        if {$value ne $previous} {
+            set start [lindex $starts $index]
+            lappend pwl [format "%.4fn %s" $start [expr {$previous ? {{vdd}} : 0}]]
+            lappend pwl [format "%.4fn %s" [expr {$start + $edge_ns}] [expr {$value ? {{vdd}} : 0}]]
+            set previous $value
+        }
+        incr index
+    }
+    append stimulus "vctl$bit ctl_in$bit 0 pwl([join $pwl { }])\n"
+    append stimulus "xctl$bit ctl_in$bit vss vss vdd vdd ctl$bit sky130_fd_sc_hd__buf_1\n"
+    lappend ctl_nets ctl$bit
+}
+
+set stimulus_path [file join $work stimulus.spice]
+set deck_path [file join $work dca_sweep.spice]
+set wave_path [file join $work dca_sweep.txt]
+set plan_path [file join $work windows.txt]
+set log_path [file join $work dca_sweep.log]
+set cpu_path [file join $work cpu.txt]
+write_text $stimulus_path $stimulus
+write_text $plan_path $plan
+set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @STIMULUS@ $stimulus_path \
+    @CTL@ [join $ctl_nets { }] @TSTOP@ ${stop_ns}n @WAVE@ $wave_path] \
+    [read_text [file join $root benches dca_sweep.spice]]]
+write_text $deck_path $deck
+file delete -force $wave_path $cpu_path
+
+# SIMULATION
+if {[catch {exec /usr/bin/time -f "%U %S" -o $cpu_path ngspice -b $deck_path -o $log_path 2>@1} message]} {
+    fail "ngspice failed, see $log_path: $message"
+}
+set log [read_text $log_path]
+if {[regexp -nocase -line {^.*(error|singular|timestep too small|aborted).*$} $log line]} {
+    fail "ngspice reported '$line' in $log_path"
+}
+if {![file isfile $wave_path]} {
+    fail "ngspice wrote no waveform $wave_path"
+}
+if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [read_text $cpu_path] -> user system]} {
+    fail "no CPU time in $cpu_path"
+}
+set cpu [expr {$user + $system}]
+
+# FIGURES
+if {[catch {exec python3 -m benches.meas.dca_code sweep $wave_path $plan_path \
+        --curve [file join $work duty_curve.txt]} figures]} {
+    fail "measurement: $figures"
+}
+set required {step_max_pct step_min_pct range_up_pct range_down_pct delay_code0_ns delay_code63_ns
+    duty_code0_in45_pct duty_code32_in45_pct duty_code63_in45_pct
+    duty_code0_in55_pct duty_code32_in55_pct duty_code63_in55_pct}
+foreach name $required {
+    if {![regexp -line "^$name = \[-+0-9.eE\]+$" $figures]} {
+        fail "measurement printed no $name"
+    }
+}
+puts $figures
+puts [format "cpu_s = %.1f" $cpu]

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """Bad or incomplete input to a measurement."""

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and the table below keeps the findings with
+the fix that went in and the test or run that covers each. Cases C1 and C2 came from a second
+reading of the plan and were checked against the first lane. Figures name the run that made
+them. A run that has not been made yet is said so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The load clocks sampled CK250 twice, so the even/odd order flipped between ff_cold and
+       ss_cold, and each load fired one clock-to-q after the shift edge of its own register.
+     - high
+     - One sample of CK250 on ph0, ld_even is that sample retimed on ph180 and ld_odd is ld_even
+       retimed on ph0 (``spice/clock_path.spice``).
+     - ``make review-r1``: clock_path and demux4 with CK250's phase walked over 1 ns in 50 ps
+       steps inside one transient. Results below.
+   * - R2
+     - The clock path's insertion delay was never measured, so the eye centre and the CK250
+       retiming window moved by up to one UI over corners.
+     - high
+     - x is measured on the unwrapped delay difference, the lane bench centres its launch on the
+       measured clock phase and pulse response at each corner.
+     - ``benches/clock_delay.tcl`` at five corners, the lane's launch delay and clock phase
+       (figures below). The eye-centre comparison with the model waits for the model bench.
+   * - R3
+     - RUN thresholds carried the error slicer's offset into all six data slicers.
+     - high
+     - Data code = (L_k + L_k+1)/2 - tau_error + tau_own.
+     - Not built yet: the logic and its bench case are in signoff/pending.
+   * - R4
+     - The search ended a whole step off, the rails were undefined and the DCM could not see
+       skew between unequally loaded trees.
+     - medium
+     - Search keeps c and c+1, golden-ratio sampling clock, N = 131,072, the ph180 tree carries a
+       dummy slicer and demux4 (``spice/rx_lane.spice``) and a spare retimer flop
+       (``spice/clock_path.spice``).
+     - Tree loading is in the lane. The search and its rail cases wait for the logic.
+   * - R5
+     - Switch-sized adjuster legs made the range follow transistor speed, about 2x over corners.
+     - high
+     - Legs are IREF mirrors switched by the code (``cells/dca.sch``).
+     - The dca bench at five corners (figures below).
+   * - R6
+     - The NMOS short switch could not turn on at a 1.2 V common mode.
+     - medium
+     - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
+     - ``make review-rterm`` at five corners (figures below). The offset-bench case with the far
+       end idling at +20 mV waits for the offset bench.
+   * - R7
+     - The offset bench alone would have cost about 12 CPU hours.
+     - medium
+     - Bisection trip points, TRIM on the model, one confirming transient.
+     - Not built yet. The lane's CPU time is printed by every run (``cpu_s``).
+   * - R8
+     - A 7-bit DAC could not reach the outer level plus the error slicer's offset.
+     - medium
+     - An 8-bit DAC, LSB 2.5 to 3.5 mV, range at least +-320 mV.
+     - ``benches/slicer_char.tcl`` (figures below).
+   * - R9
+     - The power table met 3 pJ/bit at tt only.
+     - medium
+     - 10.6 mW at tt.
+     - lane.energy_pj_per_bit at every corner (stretch row).
+   * - R10
+     - Residual ISI of 12 % of h0 is out of reach for one CTLE stage.
+     - low
+     - Budget of 22 %.
+     - The lane's pulse run prints h0 and the residual ratio at its sampling instant.
+   * - C1
+     - TRIM needs the far end idle and LEVELS needs data, but the sequencer neither signals the
+       change nor waits for it. With the far end sending, TRIM ends tens of mV off. With it idle,
+       LEVELS finds no levels and ends in ERROR.
+     - high
+     - The sequencer gets two wait states, before TRIM and before LEVELS, shown in the status
+       register and left by register writes ("transmitter idle", "data on"). Each time-out starts
+       after that write.
+     - Not built yet: the rule is part of the logic's description in signoff/pending.
+   * - C2
+     - x taken modulo 1 ns can pass at all five corners while a part between them sits on a CK250
+       edge, so words slip as the link warms.
+     - high
+     - The rule applies to the unwrapped delay difference, which must stay inside n + 0.15 to
+       n + 0.85 ns with one n at every corner and code. CK250 passes through a buffer matched to
+       CK1G's input buffer.
+     - ``benches/clock_delay.tcl`` prints x wrapped and unwrapped. The lane prints x at its corner.

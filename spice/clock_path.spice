@@ -1,0 +1,51 @@
+.subckt clock_path ck1g ck250 ckasync
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15
++ ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 ctl30 ctl31
++ ctl32 ctl33 ctl34 ctl35 ctl36 ctl37 ctl38 ctl39 ctl40 ctl41 ctl42 ctl43 ctl44 ctl45 ctl46 ctl47
++ ctl48 ctl49 ctl50 ctl51 ctl52 ctl53 ctl54 ctl55 ctl56 ctl57 ctl58 ctl59 ctl60 ctl61 ctl62 ctl63
++ ibias ph0 ph180 ld_even ld_odd dcm_q vdd vss
+
+* INPUT BUFFERS
+xin_ck1g ck1g vss vss vdd vdd ck1g_buf sky130_fd_sc_hd__clkbuf_2 $ drives the adjuster input stage
+xin_ck250 ck250 vss vss vdd vdd ck250_buf sky130_fd_sc_hd__clkbuf_2 $ same cell as CK1G, so the two inputs track
+xin_ckasync ckasync vss vss vdd vdd ckasync_buf sky130_fd_sc_hd__clkbuf_4 $ sharp edge at the sampler tail
+cw_ck1g_buf ck1g_buf vss 4f $ 20 um to the adjuster
+cw_ckasync_buf ckasync_buf vss 10f $ 50 um to the monitor
+cw_ck250_buf ck250_buf vss 20f $ 100 um to the retimer
+
+* DUTY-CYCLE ADJUSTER
+xdca ck1g_buf dca_out
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15
++ ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 ctl30 ctl31
++ ctl32 ctl33 ctl34 ctl35 ctl36 ctl37 ctl38 ctl39 ctl40 ctl41 ctl42 ctl43 ctl44 ctl45 ctl46 ctl47
++ ctl48 ctl49 ctl50 ctl51 ctl52 ctl53 ctl54 ctl55 ctl56 ctl57 ctl58 ctl59 ctl60 ctl61 ctl62 ctl63
++ ibias vdd vss dca
+cw_dca_out dca_out vss 4f $ 20 um to the split
+
+* SPLIT AND TREE DRIVERS
+xsplit dca_out ph0 ph180 vdd vss clk_buf
+
+* RETIMERS
+xsample ck250_buf ph0 ld_sample vdd vss tspc_dff
+xeven ld_sample ph180 ld_even_q vdd vss tspc_dff
+xodd ld_even_q ph0 ld_odd_q vdd vss tspc_dff
+cw_ld_sample ld_sample vss 2f $ 10 um
+cw_ld_even_q ld_even_q vss 4f $ 20 um to the odd retimer and the driver
+
+* The phi0 tree clocks two retimers and phi180 one, so a spare flop evens the load.
+xbalance vss ph180 balance_q vdd vss tspc_dff
+
+* LOAD DRIVERS
+* Two inverters at a fanout of four drive each load net. Every picosecond here comes off
+* the hold margin of the load flops, which is half a cycle less this delay.
+xdrv_even_a ld_even_q vss vss vdd vdd ld_even_n sky130_fd_sc_hd__clkinv_2 $ light load on the retimer output
+xdrv_even_b ld_even_n vss vss vdd vdd ld_even sky130_fd_sc_hd__clkinv_8 $ sixteen load flops and 100 um
+xdrv_odd_a ld_odd_q vss vss vdd vdd ld_odd_n sky130_fd_sc_hd__clkinv_2 $ light load on the retimer output
+xdrv_odd_b ld_odd_n vss vss vdd vdd ld_odd sky130_fd_sc_hd__clkinv_8 $ sixteen load flops with the dummy
+
+* DUTY-CYCLE MONITOR
+* The threshold pair is held off with refp and refn at vss, so the sampler compares
+* the two phases alone.
+xdcm ph0 ph180 vss vss ckasync_buf dcm_q dcm_qb vdd vss slicer
+cw_dcm_qb dcm_qb vss 2f $ 10 um, unused
+.ends clock_path
