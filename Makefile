@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 HEADERS := $(CORNERS:%=build/corners/%.spice)
 export PYTHONPATH := $(CURDIR)/benches
 
-.PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm clean
+.PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
 all: netlist channel
 
 # LEAF CELLS
@@ -30,6 +30,17 @@ build/channel/channel.spice: model/channel.py $(wildcard model/channel.toml)
 
 doc/channel_loss.png: model/channel.py $(wildcard model/channel.toml)
 	$(PYTHON) model/channel.py --plot $@
+
+# NETLIST FOR RUNS OUTSIDE SIGNOFF
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS := buf_1 clkbuf_2 clkbuf_4 clkinv_2 clkinv_8 xor2_1 or2_1 dlygate4sd1_1
+
+build/cells/all.spice: $(NETLISTS)
+	cat $(NETLISTS) > $@
+	for cell in $(KIT_CELLS); do \
+	    sed -n "/^\.subckt sky130_fd_sc_hd__$${cell} /,/^\.ends/p" $(KIT_SPICE) | grep -q . || exit 1; \
+	    sed -n "/^\.subckt sky130_fd_sc_hd__$${cell} /,/^\.ends/p" $(KIT_SPICE) >> $@; \
+	done
 
 # CORNER HEADERS FOR RUNS OUTSIDE SIGNOFF
 corners: $(HEADERS)
@@ -55,11 +66,14 @@ dca: netlist
 	signoff sim signoff/jacova.toml dca --corner $(CORNER)
 
 # REVIEW RUNS (outside CI, results in doc/design_review.rst)
-review-r1: netlist corners
-	tclsh benches/review_r1.tcl
+review-r1: build/cells/all.spice corners
+	tclsh benches/review_r1.tcl --netlist build/cells/all.spice --rundir build/review/r1
 
 review-rterm: netlist corners
 	tclsh benches/rx_term.tcl
+
+review-ctle: netlist corners
+	tclsh benches/ctle_ac.tcl
 
 # CI
 test: netlist channel pytest pending signoff

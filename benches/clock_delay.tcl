@@ -2,64 +2,9 @@
 # Usage: tclsh benches/clock_delay.tcl ?--code N?
 # Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as signoff sets them.
 
-proc fail {message} {
-    puts stderr "clock_delay: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc require_file {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        fail "missing or empty file $path"
-    }
-    return $path
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $deck (see $log): [lindex [split $message \n] 0]"
-    }
-    set text [read_file $log]
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation(s) aborted}} {
-        if {[string first $pattern $text] >= 0} {
-            fail "ngspice reported '$pattern' on $deck (see $log)"
-        }
-    }
-    return $text
-}
-
-proc dca_bits {code} {
-    set command [list env PYTHONPATH=$::root/benches python3 -m meas.dca_code bits $code]
-    if {[catch {exec {*}$command 2>@ stderr} output]} {
-        fail "python3 -m meas.dca_code failed: $output"
-    }
-    if {[llength $output] != 64} {
-        fail "meas.dca_code gave [llength $output] bits, not 64"
-    }
-    foreach bit $output {
-        if {$bit ne "0" && $bit ne "1"} { fail "meas.dca_code gave a bit '$bit'" }
-    }
-    return $output
-}
+set bench clock_delay
+set root [pwd]
+source [file join [file dirname [info script]] lib.tcl]
 
 # SETTINGS
 set code 32
@@ -73,10 +18,9 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 if {![string is integer -strict $code] || $code < 0 || $code > 63} {
     fail "DCA code must be an integer from 0 to 63, not '$code'"
 }
-set root [pwd]
-set header [require_file [require_env SIGNOFF_HEADER]]
-set netlist [require_file [require_env SIGNOFF_NETLIST]]
-set rundir [require_env SIGNOFF_DIR]
+set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
+set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
+set rundir [file normalize [require_env SIGNOFF_DIR]]
 set vdd [require_env SIGNOFF_VDD]
 if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.0} {
     fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
@@ -172,8 +116,8 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
     "quit" ".endc" ".end"
 set deck [file join $rundir clock_delay.sp]
 write_file $deck [join $lines "\n"]
-set started [clock milliseconds]
-set log [run_ngspice $deck [file join $rundir clock_delay.log]]
+set cpu [run_ngspice $deck [file join $rundir clock_delay.log]]
+set log [read_file [file join $rundir clock_delay.log]]
 
 # FIGURES
 set order {}
@@ -192,4 +136,4 @@ foreach name {ph0_delay_ns ph180_delay_ns retimer_clock_delay_ns ck250_delay_ns 
 foreach name $order {
     puts [format "%s = %.4f" $name [dict get $values $name]]
 }
-puts stderr "clock_delay: ngspice took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+puts [format "cpu_s = %.1f" $cpu]

@@ -2,77 +2,9 @@
 # Usage: tclsh benches/lane.tcl ?--top rx_lane|rx_lane_ideal?
 # Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as signoff sets them.
 
-proc fail {message} {
-    puts stderr "lane: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc require_file {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        fail "missing or empty file $path"
-    }
-    return $path
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Runs one deck in batch mode and returns its CPU seconds (user and system, from bash's times).
-proc run_ngspice {deck log} {
-    set script {cd "$(dirname "$1")" && ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status}
-    set failed [catch {exec bash -c $script bash $deck $log} message]
-    set text [read_file $log]
-    if {$failed} {
-        set first [lsearch -inline -glob [split $text "\n"] {*rror*}]
-        fail "ngspice failed on $deck (see $log): $first"
-    }
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation(s) aborted}} {
-        if {[string first $pattern $text] >= 0} {
-            fail "ngspice reported '$pattern' on $deck (see $log)"
-        }
-    }
-    set children [lindex [split [string trim $message] "\n"] end]
-    if {![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} $children -> user_minutes user_seconds system_minutes system_seconds]} {
-        fail "no CPU time for $deck"
-    }
-    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
-}
-
-proc python {args} {
-    set command [list env PYTHONPATH=$::root/benches python3 -m {*}$args]
-    if {[catch {exec {*}$command 2>@ stderr} output]} {
-        fail "python3 -m [lindex $args 0] failed: $output"
-    }
-    return $output
-}
-
-# Pulls `name = number` lines out of a report.
-proc figures {text} {
-    set result [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
+set bench lane
+set root [pwd]
+source [file join [file dirname [info script]] lib.tcl]
 
 # SETTINGS
 set top rx_lane
@@ -82,16 +14,11 @@ foreach {option value} $argv {
         default { fail "unknown option $option" }
     }
 }
-set root [pwd]
 set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
 set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
 set rundir [file normalize [require_env SIGNOFF_DIR]]
 set vdd [require_env SIGNOFF_VDD]
 file mkdir $rundir
-
-# Under ngbehavior=hs ngspice shares the kit's binned models between instances. Without it
-# every transistor copies them, and setting up the lane takes minutes.
-write_file [file join $rundir .spiceinit] "set ngbehavior=hs\nset num_threads=1\n"
 
 set ui 500e-12
 set preamble 12
@@ -129,10 +56,7 @@ proc code_sources {codes vdd} {
             lappend lines "vthr_${slicer}_d$bit thr_${slicer}_d$bit 0 $level"
         }
     }
-    set bits [python meas.dca_code bits [dict get $codes dca_code]]
-    if {[llength $bits] != 64} {
-        fail "meas.dca_code gave [llength $bits] bits, not 64"
-    }
+    set bits [dca_bits [dict get $codes dca_code]]
     for {set bit 0} {$bit < 64} {incr bit} {
         set level [expr {[lindex $bits $bit] ? $vdd : 0}]
         lappend lines "vdca_ctl$bit dca_ctl$bit 0 $level"

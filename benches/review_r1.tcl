@@ -2,59 +2,9 @@
 # Usage: tclsh benches/review_r1.tcl ?--corners LIST? ?--codes LIST? ?--netlist FILE? ?--rundir DIR?
 # Corner headers come from build/corners (make corners); the leaf netlist from --netlist or SIGNOFF_NETLIST.
 
-proc fail {message} {
-    puts stderr "review_r1: $message"
-    exit 1
-}
-
-proc require_file {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        fail "missing or empty file $path"
-    }
-    return $path
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $deck (see $log): [lindex [split $message \n] 0]"
-    }
-    set text [read_file $log]
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation(s) aborted}} {
-        if {[string first $pattern $text] >= 0} {
-            fail "ngspice reported '$pattern' on $deck (see $log)"
-        }
-    }
-    if {[string first "run complete" $text] < 0} {
-        fail "$deck did not reach its end (see $log)"
-    }
-}
-
-proc dca_bits {code} {
-    set command [list env PYTHONPATH=$::root/benches python3 -m meas.dca_code bits $code]
-    if {[catch {exec {*}$command 2>@ stderr} output]} {
-        fail "python3 -m meas.dca_code failed: $output"
-    }
-    if {[llength $output] != 64} {
-        fail "meas.dca_code gave [llength $output] bits, not 64"
-    }
-    foreach bit $output {
-        if {$bit ne "0" && $bit ne "1"} { fail "meas.dca_code gave a bit '$bit'" }
-    }
-    return $output
-}
+set bench review_r1
+set root [pwd]
+source [file join [file dirname [info script]] lib.tcl]
 
 # WAVEFORM
 # Reads a wrdata file with one time column and named vectors into a dict of lists.
@@ -212,7 +162,6 @@ proc check_demux {wave side clock load settle vdd} {
 }
 
 # SETTINGS
-set root [pwd]
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set codes {0 32 63}
 set rundir [file join $root build run review_r1]
@@ -229,7 +178,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 if {$netlist eq {}} { fail "no leaf netlist, give --netlist or set SIGNOFF_NETLIST" }
-require_file $netlist
+set netlist [file normalize [require_file $netlist]]
+set rundir [file normalize $rundir]
 foreach code $codes {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         fail "DCA code must be an integer from 0 to 63, not '$code'"
@@ -316,9 +266,10 @@ foreach corner $corners {
             @INP@ [expr {$cm + 0.02}] @INN@ [expr {$cm - 0.02}] @CM@ $cm \
             @LOADS@ [loads] @TSTOP@ $tstop @WAVE@ $wave @VECTORS@ $vectors] $template]
         write_file [file join $rundir $name.sp] $deck
-        set started [clock milliseconds]
-        run_ngspice [file join $rundir $name.sp] [file join $rundir $name.log]
-        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        set seconds [run_ngspice [file join $rundir $name.sp] [file join $rundir $name.log]]
+        if {[string first "run complete" [read_file [file join $rundir $name.log]]] < 0} {
+            fail "$name did not reach its end (see [file join $rundir $name.log])"
+        }
         set result [read_wave $wave [concat ph0 ph180 ld_even ld_odd d_even d_odd \
             [lrange $vectors 6 end]]]
         # Rename the probed vectors to the checker's names.

@@ -65,6 +65,113 @@ Starved CTLE tails
   A 20 um input pair over 2 um tails left the source node at 0.28 V and gave only 2.7 dB of
   peaking. The pair is now 50 um, the tails 44 x 4 um, with 1.15 pF of degeneration.
 
+Slicer and threshold DAC
+------------------------
+
+DAC output stuck at zero
+  The 1/8 mirror was an NMOS feeding the NMOS unit diode, so both sank current and the unit bias
+  sat at 0 V. A PMOS diode and mirror now source 6.25 uA into the unit diode.
+
+Offset from the hold latch
+  The NAND hold latch sat directly on the StrongARM outputs, and the stacked NMOS gated by one
+  output had a source node that floated or was grounded depending on q. The outputs saw a load
+  that depended on the last decision, which gave -23 mV of offset. Isolating inverters now sit
+  between the StrongARM and the latch.
+
+Latch kept the old decision
+  Both StrongARM outputs dip to about 0.85 V before they split. During the dip both PMOS set
+  devices of the NAND latch conducted and coupled the old q back, so a +-2 mV input never changed
+  q. The outputs now drive inverters whose trip point lies below the dip, followed by NMOS set and
+  reset devices into a small hold latch.
+
+Slow rising q
+  A NOR latch with series PMOS gave 440 ps clock-to-q at tt for 2 mV. The NMOS-set latch with
+  output inverters brought it to 339 ps and keeps the demux load off the latch.
+
+Hysteresis that was the bench's
+  Reading q at the end of evaluation counted slow decisions as the old state, which looked like 6
+  to 8 mV of hysteresis at ss_cold and made the DAC curve non-monotonic. q is read just before the
+  next rising edge, where the demultiplexer samples it.
+
+Stale measures
+  An ngspice measure at a time equal to the stop time fails, and a failed measure keeps its old
+  value, so some figures were silently stale. The stop time is past every read point and the
+  driver fails on any ngspice error line.
+
+Crowbar current in the DAC power
+  DAC power taken from the whole-circuit operating point included crowbar current of the hold
+  latch sitting at its metastable point. The bench gives a copy of thr_dac its own supply and sets
+  the latch with a nodeset.
+
+Settling at the slow corners
+  With a 2 mV input q settles 485 ps (ss_hot) and 516 ps (ss_cold) after the clock against a
+  budget of 400 ps, and the common-mode kickback at the CTLE output is 11 to 22 mV. The lane still
+  decides correctly because the demultiplexer samples q one clock later. Both stand in
+  signoff/pending until a faster output stage is drawn.
+
+Clocking and demultiplexer
+--------------------------
+
+TSPC keepers
+  Keepers with 1 to 4 um long gates loaded the dynamic nodes and raised the falling clock-to-q to
+  372 to 566 ps at ss_cold, and at L = 4 um the flop failed. Leakage at ff_hot holds state well
+  past 8 ns, so the keepers were removed (146 ps at ss_cold).
+
+Split that froze
+  Cross-coupled inverters on the first stage of clk_buf fought the adjuster output through the
+  pass gate and ph0 never toggled. Cross-coupling is kept at the third stage only, which strong
+  inverters drive.
+
+PRBS generator in lock-up
+  The XNOR PRBS7 of the R1 bench started in its all-ones lock-up state. The bench caught it and
+  failed. It is now an XOR register seeded through an OR gate.
+
+x too small
+  An extra buffer on CK250 gave x = 0.276 ns at tt. CK250 now passes through the same clkbuf_2
+  as CK1G and x is 0.35 to 0.55 ns over the corners run.
+
+Hold at the load flops
+  ld arrives one retimer clock-to-q plus the driver delay after the ph180 edge, which takes that
+  time off the 0.5 ns window. Inverting drivers (clkinv_2 then clkinv_8) raised the hold from
+  0.205 to 0.281 ns at tt against 0.3 ns. It stands in signoff/pending. A faster falling
+  clock-to-q with one inverting driver, or a gated clock enable, are the candidates.
+
+Duty-cycle adjuster
+-------------------
+
+Leg below the minimum width
+  A 0.41 um leg had no model ("could not find a valid modelname"). Legs are at least 0.42 um.
+
+Code with no effect
+  L = 0.5 um mirrors at low current density put so much drain capacitance on the starved nodes
+  that charge sharing swamped the mirrored current (0.01 % per step). The mirrors are now
+  L = 0.15 um at high density.
+
+Range and grading
+  An always-on current of 45 uA gave a 33 % span with under-graded legs, and a larger one gave +-3 %.
+  The always-on leg is 55 uA with the grading between the two, and the fixed cell's pull-down is
+  0.9 of full so code 32 sits at 50 % at tt.
+
+Bench input buffer
+  The bench's own input buffer gave 50.65 % at the adjuster input. It was resized for 50.00 % at
+  tt.
+
+Bias settling
+  Code 0 read 0.17 % high after 1 ns because the bias lines, slowed by their MIM decoupling, were
+  still settling from start-up. The bench waits 3 ns before the sweep.
+
+Measurement code
+----------------
+
+Flip-flops one clock late
+  An XSPICE d_dff output moves its clock delay plus its rise delay after the clock, and the rise
+  and fall delays default to 1 ns, so the behavioural lane read a fixed pattern. Both are 1 ps.
+
+Error inside an open eye
+  In the behavioural lane one error appeared at a 1.05 ns launch delay with a 104 mV eye, because
+  the ideal slicer sampled 10 to 20 ps before the analog ph0 crossing. Faster output ramps and a
+  5 ps step removed it.
+
 Lane bench
 ----------
 
@@ -75,8 +182,11 @@ Supply lost past the hundredth node
 
 Set-up time of the kit models
   The kit's combined models keep their binned .model cards inside each transistor subcircuit, and
-  by default ngspice copies them for every instance. Setting up 200 TSPC flip-flops took 116 CPU
-  seconds and the first lane deck about 140, before any analysis. The bench runs ngspice with
-  ``set ngbehavior=hs`` in its start-up file, which shares the cards. A TSPC flip-flop, a slicer
-  and a buffer gave the same edge times at ss_cold either way, and 100 flip-flops set up in 3.7 s
-  instead of 30 s.
+  ngspice copies them for every instance, so set-up grows faster than the transistor count: 100
+  TSPC flip-flops took 30 CPU seconds and 200 took 116, and the lane deck about 140 before any
+  analysis. ``set ngbehavior=hs`` shares the cards (3.7 s for 100 flip-flops) but also applies the
+  kit's scale option to model parameters, and the tt lane then showed PAM4 levels of +-233 mV
+  against +-219 mV in the default mode, with a 111 mV eye against 102 mV. The benches keep the
+  default mode and pay the set-up time. The pulse run was shortened to 19 ns, the PRBS run to 12
+  preamble and 18 flush symbols, and both use KLU and a 20 ps maximum step, which brought the
+  tt lane to about 14 CPU minutes.

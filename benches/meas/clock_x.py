@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
+from .cli import print_figures
 from .timing import crossings
 from .wave import read_wrdata
 
@@ -68,15 +69,12 @@ def main(argv=None):
     parser.add_argument("--wave", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         wave = read_wrdata(args.wave, required=["ck1g", "ph0", "ck250", "ck250_buf"], min_rows=100)
-        result = clock_x(wave, args.vdd)
-    except MeasurementError as error:
-        print(f"clock_x: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return clock_x(wave, args.vdd)
+
+    return print_figures("clock_x", compute)
 
 
 if __name__ == "__main__":

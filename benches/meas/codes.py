@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import MeasurementError
+from .cli import print_figures
 
 # DESIGN LEVELS AT THE SLICER INPUT
 # Outer and inner PAM4 levels are +-240 and +-80 mV at tt; data thresholds sit midway.
@@ -9,7 +10,7 @@ THRESHOLDS_MV = {
     "e_up": 160.0, "e_mid": 0.0, "e_lo": -160.0, "e_err": 240.0,
     "o_up": 160.0, "o_mid": 0.0, "o_lo": -160.0,
 }
-DAC_LSB_MV = 2.7
+DAC_LSB_MV = 2.97
 DAC_MID_CODE = 128
 DCA_NOMINAL_CODE = 32
 
@@ -34,14 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Nominal DAC and DCA codes of the lane, before training.")
     parser.add_argument("--lsb-mv", type=float, default=DAC_LSB_MV)
     args = parser.parse_args(argv)
-    try:
-        codes = nominal_codes(args.lsb_mv)
-    except MeasurementError as error:
-        print(f"codes: {error}", file=sys.stderr)
-        return 1
-    for name, code in codes.items():
-        print(f"{name} = {code}")
-    return 0
+    return print_figures("codes", lambda: nominal_codes(args.lsb_mv))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
+from .cli import print_figures
 from .timing import crossings
 from .wave import read_wrdata
 
@@ -78,15 +79,12 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=500e-12)
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         wave = read_wrdata(args.wave, required=["ctle_p", "ctle_n", "ph0"], min_rows=100)
-        result = launch_delay(wave, args.pulse_start, args.ui, args.vdd)
-    except MeasurementError as error:
-        print(f"launch: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return launch_delay(wave, args.pulse_start, args.ui, args.vdd)
+
+    return print_figures("launch", compute)
 
 
 if __name__ == "__main__":
