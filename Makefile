@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 HEADERS := $(CORNERS:%=build/corners/%.spice)
 export PYTHONPATH := $(CURDIR)/benches
 
-.PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
+.PHONY: all netlist channel corners lane lane-ideal dca test pytest signoff pending review-r1 review-rterm review-ctle clean
 all: netlist channel
 
 # LEAF CELLS
@@ -61,6 +61,12 @@ lane: netlist channel
 	signoff sim signoff/jacova.toml lane --corner $(CORNER)
 	$(PYTHON) -m meas.eye_plot --wave $(LANE_RUN)/lane.txt --sent $(LANE_RUN)/sent.json \
 	    --vdd $(VDD_$(CORNER)) --title "Transistor lane, $(CORNER), PRBS7 PAM4" --out doc/eye_$(CORNER).png
+
+# Behavioural lane, a development bench with ideal blocks
+lane-ideal: channel build/corners/$(CORNER).spice build/cells/all.spice
+	SIGNOFF_HEADER=build/corners/$(CORNER).spice SIGNOFF_NETLIST=build/cells/all.spice \
+	    SIGNOFF_DIR=build/run/lane_ideal/$(CORNER) SIGNOFF_VDD=$(VDD_$(CORNER)) \
+	    tclsh benches/lane.tcl --top rx_lane_ideal
 
 dca: netlist
 	signoff sim signoff/jacova.toml dca --corner $(CORNER)

@@ -83,6 +83,7 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
         "meas tran t_ph0 when v(ph0)=$v50 rise=$edge" \
         "meas tran t_ph0_fall when v(ph0)=$v50 fall=1 td=\$&t_ph0" \
     "meas tran t_ph180 when v(ph180)=$v50 rise=1 td=\$&t_ph0" \
+    "meas tran t_sample0 when v(xclock.sample0)=$v50 rise=$edge" \
     "meas tran t_ck250 when v(ck250)=$v50 rise=2" \
     "meas tran t_ck250_pin when v(xclock.ck250_buf)=$v50 rise=2" \
     "meas tran ph0_rise trig v(ph0) val=$v10 rise=$edge targ v(ph0) val=$v90 rise=$edge" \
@@ -93,7 +94,8 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
     "let ph0_delay = (t_ph0 - t_ck1g) * 1e9" \
     "let ph180_delay = (t_ph180 - t_ck1g) * 1e9" \
     "let ck250_delay = (t_ck250_pin - t_ck250) * 1e9" \
-    "let x_unwrapped = ph0_delay - ck250_delay" \
+    "let retimer_delay = (t_sample0 - t_ck1g) * 1e9" \
+    "let x_unwrapped = retimer_delay - ck250_delay" \
     "let x_wrapped = x_unwrapped - floor(x_unwrapped)" \
     "let high_time = (t_ph180 - t_ph0) * 1e9" \
     "let high_time_ph0 = (t_ph0_fall - t_ph0) * 1e9" \
@@ -102,7 +104,7 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
     "let ph180_rise_ps = ph180_rise * 1e12" "let ph180_fall_ps = ph180_fall * 1e12" \
     "echo \"figure ph0_delay_ns \$&ph0_delay\"" \
     "echo \"figure ph180_delay_ns \$&ph180_delay\"" \
-    "echo \"figure retimer_clock_delay_ns \$&ph0_delay\"" \
+    "echo \"figure retimer_clock_delay_ns \$&retimer_delay\"" \
     "echo \"figure ck250_delay_ns \$&ck250_delay\"" \
     "echo \"figure x_unwrapped_ns \$&x_unwrapped\"" \
     "echo \"figure x_ns \$&x_wrapped\"" \

@@ -123,8 +123,9 @@ proc lane_deck {title transmitter tstop wave} {
         lappend outputs $vector
     }
     if {$top eq "rx_lane"} {
-        lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" "let ck250_buf = v(xlane.xclock.ck250_buf)"
-        lappend outputs ck1g ck250 ck250_buf
+        lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" \
+            "let ck250_buf = v(xlane.xclock.ck250_buf)" "let retimer_clock = v(xlane.xclock.sample0)"
+        lappend outputs ck1g ck250 ck250_buf retimer_clock
     }
     lappend lines "wrdata $wave ctle_p ctle_n ph0 ph180 ld_even ld_odd [join $outputs { }] ivdd" \
         "quit" ".endc" ".end"

@@ -131,10 +131,25 @@ x too small
   as CK1G and x is 0.35 to 0.55 ns over the corners run.
 
 Hold at the load flops
-  ld arrives one retimer clock-to-q plus the driver delay after the ph180 edge, which takes that
-  time off the 0.5 ns window. Inverting drivers (clkinv_2 then clkinv_8) raised the hold from
-  0.205 to 0.281 ns at tt against 0.3 ns. It stands in signoff/pending. A faster falling
-  clock-to-q with one inverting driver, or a gated clock enable, are the candidates.
+  Each load fired after the full tree delay, the retimer's clock-to-q and two inverters, which
+  left 0.281 ns of hold at tt against 0.3 ns (``review_r1.tcl`` at tt, code 32). A single
+  inverting driver would have moved the RTL capture by 2 ns, driver sizing saved only 15 ps and
+  a faster TSPC speeds the shift flops by as much. The retimers now take their clocks from the
+  split, ahead of the tree ends (sample0, early180, early0), so the structure is unchanged and the
+  hold is 0.492 ns at tt with 0.351 ns of setup. The CK250 sampler moved to sample0 as well,
+  because with it left on ph0 the sample-to-even hop had only about 0.08 ns of setup at ss.
+
+Slow rising edge at ss_hot
+  ph0 rose in 63 ps at ss_hot against 60 ps, limited by the PMOS of the last two stages. They
+  are now 25.2 and 75.6 um (58.6 ps). Removing two tree stages to save power gave 69 to 87 ps at
+  tt, because the split cannot drive a fourth stage big enough for a fast tree driver, so the four
+  stages stay.
+
+Clock-path power
+  The clock path takes 3.2 to 4.6 mW (``clock_delay.tcl`` at code 32) against the plan's
+  2.3 mW. The tree loads (about 200 fF a phase) take about 1.3 mW on their own and 60 ps edges
+  need a driver about 1.5 times smaller than its load, which adds as much again. The budget stands
+  in signoff/pending.
 
 Duty-cycle adjuster
 -------------------

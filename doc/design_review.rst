@@ -92,3 +92,40 @@ them. A run that has not been made yet is said so.
        n + 0.85 ns with one n at every corner and code. CK250 passes through a buffer matched to
        CK1G's input buffer.
      - ``benches/clock_delay.tcl`` prints x wrapped and unwrapped. The lane prints x at its corner.
+
+Review runs
+-----------
+
+R6, termination and short switch
+  ``make review-rterm``, schematic, per leg. Ron is taken with both switch terminals at the given
+  voltage and 5 mV across the switch. The leg capacitance is pad plus termination in
+  differential mode at 1 GHz.
+
+  ======== ========== ============ ============ ============ ========== ========== ========
+  corner   R leg ohm  Ron 1.05 V   Ron 1.20 V   Ron 1.35 V   Cterm fF   Cleg fF    tap V
+  ======== ========== ============ ============ ============ ========== ========== ========
+  tt       50.30      34.5         29.2         24.1         98.1       197.2      1.207
+  ss_hot   59.53      45.2         36.4         30.2         109.4      223.7      1.146
+  ss_cold  55.76      47.7         31.7         24.6         105.0      215.9      1.146
+  ff_hot   45.21      26.7         26.9         24.8         91.3       177.4      1.267
+  ff_cold  42.38      21.6         22.5         19.2         87.8       171.6      1.267
+  ======== ========== ============ ============ ============ ========== ========== ========
+
+  The switch is under 50 ohm at every corner, so R6 is closed. Two budgets of the termination are
+  missed and stand in signoff/pending: the leg resistance (50 +-5 ohm) at ss_hot, ss_cold and
+  ff_cold, and the leg capacitance (200 fF) at the two slow corners, where the kit's capacitors
+  are at their high corner.
+
+CTLE and bias (R8, R10)
+  ``make review-ctle``, schematic, driven through rx_pad and rx_term from 50 ohm, 150 fF per
+  output. The outer level and compression come from a DC sweep with +-270 mV at the input.
+
+  ======== ======== =========== ======== ======== ========= ========= ==========
+  corner   DC dB    peak dB     CM V     P mW     outer mV  comp %    ictle uA
+  ======== ======== =========== ======== ======== ========= ========= ==========
+  tt       -1.14    7.42        1.464    3.63     235       0.6       97.0
+  ss_hot   -0.98    8.33        1.310    3.44     240       0.3       96.8
+  ss_cold  -0.64    8.65        1.357    3.27     250       0.4       94.1
+  ff_hot   -1.74    6.11        1.574    3.98     220       0.7       99.4
+  ff_cold  -0.43    6.77        1.607    3.83     254       1.3       97.3
+  ======== ======== =========== ======== ======== ========= ========= ==========

@@ -23,21 +23,27 @@ xdca ck1g_buf dca_out
 cw_dca_out dca_out vss 4f $ 20 um to the split
 
 * SPLIT AND TREE DRIVERS
-xsplit dca_out ph0 ph180 vdd vss clk_buf
+xsplit dca_out ph0 ph180 sample0 sample180 early0 early180 vdd vss clk_buf
 
 * RETIMERS
-xsample ck250_buf ph0 ld_sample vdd vss tspc_dff
-xeven ld_sample ph180 ld_even_q vdd vss tspc_dff
-xodd ld_even_q ph0 ld_odd_q vdd vss tspc_dff
+* The retimers take their clocks ahead of the tree ends so that each load lands
+* near the middle of its window. CK250 is sampled two stages early and the two
+* load retimers four stages early, so x is set by sample0, not by ph0.
+xsample ck250_buf sample0 ld_sample vdd vss tspc_dff
+xeven ld_sample early180 ld_even_q vdd vss tspc_dff
+xodd ld_even_q early0 ld_odd_q vdd vss tspc_dff
 cw_ld_sample ld_sample vss 2f $ 10 um
 cw_ld_even_q ld_even_q vss 4f $ 20 um to the odd retimer and the driver
+cw_sample0 sample0 vss 2f $ 10 um
+cw_sample180 sample180 vss 2f $ 10 um
+cw_early0 early0 vss 2f $ 10 um
+cw_early180 early180 vss 2f $ 10 um
 
-* The phi0 tree clocks two retimers and phi180 one, so a spare flop evens the load.
-xbalance vss ph180 balance_q vdd vss tspc_dff
+* A spare flop on sample180 matches the sampler on sample0.
+xbalance vss sample180 balance_q vdd vss tspc_dff
 
 * LOAD DRIVERS
-* Two inverters at a fanout of four drive each load net. Every picosecond here comes off
-* the hold margin of the load flops, which is half a cycle less this delay.
+* Every picosecond in these drivers comes off the hold margin of the load flops.
 xdrv_even_a ld_even_q vss vss vdd vdd ld_even_n sky130_fd_sc_hd__clkinv_2 $ light load on the retimer output
 xdrv_even_b ld_even_n vss vss vdd vdd ld_even sky130_fd_sc_hd__clkinv_8 $ sixteen load flops and 100 um
 xdrv_odd_a ld_odd_q vss vss vdd vdd ld_odd_n sky130_fd_sc_hd__clkinv_2 $ light load on the retimer output

@@ -27,26 +27,26 @@
 xpad_p padp core_p vdd vss rx_pad
 xpad_n padn core_n vdd vss rx_pad
 xterm core_p core_n short_core vdd vss rx_term
-ccw_core_p core_p vss 12f $ 60 um pad to termination
-ccw_core_n core_n vss 12f
+cw_core_p core_p vss 12f $ 60 um pad to termination
+cw_core_n core_n vss 12f
 
 * CTLE
 xctle core_p core_n ctle_p ctle_n ictle vdd vss ctle
-ccw_ctle_p ctle_p vss 30f $ 150 um spine to seven slicers
-ccw_ctle_n ctle_n vss 30f
+cw_ctle_p ctle_p vss 30f $ 150 um spine to seven slicers
+cw_ctle_n ctle_n vss 30f
 
 * BIAS
 xbias iref ictle idac0 idac1 idac2 idac3 idac4 idac5 idac6 idca vdd vss bias
-ccw_iref iref vss 10f $ 50 um from the pad ring
-ccw_ictle ictle vss 8f $ 40 um
-ccw_idac0 idac0 vss 10f $ 50 um
-ccw_idac1 idac1 vss 10f $ 50 um
-ccw_idac2 idac2 vss 10f $ 50 um
-ccw_idac3 idac3 vss 10f $ 50 um
-ccw_idac4 idac4 vss 10f $ 50 um
-ccw_idac5 idac5 vss 10f $ 50 um
-ccw_idac6 idac6 vss 10f $ 50 um
-ccw_idca idca vss 15f $ 80 um to the clock path
+cw_iref iref vss 10f $ 50 um from the pad ring
+cw_ictle ictle vss 8f $ 40 um
+cw_idac0 idac0 vss 10f $ 50 um
+cw_idac1 idac1 vss 10f $ 50 um
+cw_idac2 idac2 vss 10f $ 50 um
+cw_idac3 idac3 vss 10f $ 50 um
+cw_idac4 idac4 vss 10f $ 50 um
+cw_idac5 idac5 vss 10f $ 50 um
+cw_idac6 idac6 vss 10f $ 50 um
+cw_idca idca vss 15f $ 80 um to the clock path
 
 * SLICERS
 xs_e_up ctle_p ctle_n ph0 dac_e_up_0 dac_e_up_1 dac_e_up_2 dac_e_up_3 dac_e_up_4 dac_e_up_5 dac_e_up_6 dac_e_up_7 idac0 s_e_up sb_e_up vdd vss rx_slicer
@@ -56,13 +56,13 @@ xs_e_err ctle_p ctle_n ph0 dac_e_err_0 dac_e_err_1 dac_e_err_2 dac_e_err_3 dac_e
 xs_o_up ctle_p ctle_n ph180 dac_o_up_0 dac_o_up_1 dac_o_up_2 dac_o_up_3 dac_o_up_4 dac_o_up_5 dac_o_up_6 dac_o_up_7 idac4 s_o_up sb_o_up vdd vss rx_slicer
 xs_o_mid ctle_p ctle_n ph180 dac_o_mid_0 dac_o_mid_1 dac_o_mid_2 dac_o_mid_3 dac_o_mid_4 dac_o_mid_5 dac_o_mid_6 dac_o_mid_7 idac5 s_o_mid sb_o_mid vdd vss rx_slicer
 xs_o_lo ctle_p ctle_n ph180 dac_o_lo_0 dac_o_lo_1 dac_o_lo_2 dac_o_lo_3 dac_o_lo_4 dac_o_lo_5 dac_o_lo_6 dac_o_lo_7 idac6 s_o_lo sb_o_lo vdd vss rx_slicer
-ccw_s_e_up s_e_up vss 4f $ 20 um to the demultiplexer
-ccw_s_e_mid s_e_mid vss 4f $ 20 um to the demultiplexer
-ccw_s_e_lo s_e_lo vss 4f $ 20 um to the demultiplexer
-ccw_s_e_err s_e_err vss 4f $ 20 um to the demultiplexer
-ccw_s_o_up s_o_up vss 4f $ 20 um to the demultiplexer
-ccw_s_o_mid s_o_mid vss 4f $ 20 um to the demultiplexer
-ccw_s_o_lo s_o_lo vss 4f $ 20 um to the demultiplexer
+cw_s_e_up s_e_up vss 4f $ 20 um to the demultiplexer
+cw_s_e_mid s_e_mid vss 4f $ 20 um to the demultiplexer
+cw_s_e_lo s_e_lo vss 4f $ 20 um to the demultiplexer
+cw_s_e_err s_e_err vss 4f $ 20 um to the demultiplexer
+cw_s_o_up s_o_up vss 4f $ 20 um to the demultiplexer
+cw_s_o_mid s_o_mid vss 4f $ 20 um to the demultiplexer
+cw_s_o_lo s_o_lo vss 4f $ 20 um to the demultiplexer
 
 * DEMULTIPLEXERS
 xd_e_up s_e_up ph0 ld_even q_e_up0 q_e_up1 q_e_up2 q_e_up3 vdd vss demux4
@@ -85,42 +85,42 @@ xclock ck1g ck250 ckasync
 + ctl32 ctl33 ctl34 ctl35 ctl36 ctl37 ctl38 ctl39 ctl40 ctl41 ctl42 ctl43 ctl44 ctl45 ctl46 ctl47
 + ctl48 ctl49 ctl50 ctl51 ctl52 ctl53 ctl54 ctl55 ctl56 ctl57 ctl58 ctl59 ctl60 ctl61 ctl62 ctl63
 + idca ph0 ph180 ld_even ld_odd dcm_q vdd vss clock_path
-ccw_ph0 ph0 vss 40f $ 200 um tree end to eight loads
-ccw_ph180 ph180 vss 40f
-ccw_ld_even ld_even vss 20f $ 100 um to four demux4
-ccw_ld_odd ld_odd vss 20f
+cw_ph0 ph0 vss 40f $ 200 um tree end to eight loads
+cw_ph180 ph180 vss 40f
+cw_ld_even ld_even vss 20f $ 100 um to four demux4
+cw_ld_odd ld_odd vss 20f
 
 * OUTPUT LOADS
 * Each output goes to an RTL flop on CK250: 20 um of wire and one D pin.
-cq_e_up0 q_e_up0 vss 5f
-cq_e_up1 q_e_up1 vss 5f
-cq_e_up2 q_e_up2 vss 5f
-cq_e_up3 q_e_up3 vss 5f
-cq_e_mid0 q_e_mid0 vss 5f
-cq_e_mid1 q_e_mid1 vss 5f
-cq_e_mid2 q_e_mid2 vss 5f
-cq_e_mid3 q_e_mid3 vss 5f
-cq_e_lo0 q_e_lo0 vss 5f
-cq_e_lo1 q_e_lo1 vss 5f
-cq_e_lo2 q_e_lo2 vss 5f
-cq_e_lo3 q_e_lo3 vss 5f
-cq_e_err0 q_e_err0 vss 5f
-cq_e_err1 q_e_err1 vss 5f
-cq_e_err2 q_e_err2 vss 5f
-cq_e_err3 q_e_err3 vss 5f
-cq_o_up0 q_o_up0 vss 5f
-cq_o_up1 q_o_up1 vss 5f
-cq_o_up2 q_o_up2 vss 5f
-cq_o_up3 q_o_up3 vss 5f
-cq_o_mid0 q_o_mid0 vss 5f
-cq_o_mid1 q_o_mid1 vss 5f
-cq_o_mid2 q_o_mid2 vss 5f
-cq_o_mid3 q_o_mid3 vss 5f
-cq_o_lo0 q_o_lo0 vss 5f
-cq_o_lo1 q_o_lo1 vss 5f
-cq_o_lo2 q_o_lo2 vss 5f
-cq_o_lo3 q_o_lo3 vss 5f
-ccw_dcm_q dcm_q vss 5f
+cw_q_e_up0 q_e_up0 vss 5f
+cw_q_e_up1 q_e_up1 vss 5f
+cw_q_e_up2 q_e_up2 vss 5f
+cw_q_e_up3 q_e_up3 vss 5f
+cw_q_e_mid0 q_e_mid0 vss 5f
+cw_q_e_mid1 q_e_mid1 vss 5f
+cw_q_e_mid2 q_e_mid2 vss 5f
+cw_q_e_mid3 q_e_mid3 vss 5f
+cw_q_e_lo0 q_e_lo0 vss 5f
+cw_q_e_lo1 q_e_lo1 vss 5f
+cw_q_e_lo2 q_e_lo2 vss 5f
+cw_q_e_lo3 q_e_lo3 vss 5f
+cw_q_e_err0 q_e_err0 vss 5f
+cw_q_e_err1 q_e_err1 vss 5f
+cw_q_e_err2 q_e_err2 vss 5f
+cw_q_e_err3 q_e_err3 vss 5f
+cw_q_o_up0 q_o_up0 vss 5f
+cw_q_o_up1 q_o_up1 vss 5f
+cw_q_o_up2 q_o_up2 vss 5f
+cw_q_o_up3 q_o_up3 vss 5f
+cw_q_o_mid0 q_o_mid0 vss 5f
+cw_q_o_mid1 q_o_mid1 vss 5f
+cw_q_o_mid2 q_o_mid2 vss 5f
+cw_q_o_mid3 q_o_mid3 vss 5f
+cw_q_o_lo0 q_o_lo0 vss 5f
+cw_q_o_lo1 q_o_lo1 vss 5f
+cw_q_o_lo2 q_o_lo2 vss 5f
+cw_q_o_lo3 q_o_lo3 vss 5f
+cw_dcm_q dcm_q vss 5f
 
 * CONTROL BUFFERS
 xbuf_short short vss vss vdd vdd short_core sky130_fd_sc_hd__buf_1

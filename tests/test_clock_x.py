@@ -11,21 +11,21 @@ def square(time, first_edge, period, high):
     return np.where((time >= first_edge) & (phase < high), 1.8, 0.0)
 
 
-def clock_wave(ph0_delay=1.27e-9, ck250_delay=0.13e-9):
+def clock_wave(clock_delay=1.27e-9, ck250_delay=0.13e-9):
     time = np.arange(0, 40e-9, 2e-12)
     columns = [
         time,
         square(time, 1e-9, 1e-9, 0.5e-9),
-        square(time, 1e-9 + ph0_delay, 1e-9, 0.5e-9),
+        square(time, 1e-9 + clock_delay, 1e-9, 0.5e-9),
         square(time, 1e-9, 4e-9, 2e-9),
         square(time, 1e-9 + ck250_delay, 4e-9, 2e-9),
     ]
-    return Wave(["time", "ck1g", "ph0", "ck250", "ck250_buf"], np.column_stack(columns))
+    return Wave(["time", "ck1g", "retimer_clock", "ck250", "ck250_buf"], np.column_stack(columns))
 
 
 def test_delay_longer_than_a_period_stays_unwrapped():
     result = clock_x(clock_wave(), 1.8)
-    assert result["ph0_delay_ns"] == pytest.approx(1.27, abs=0.005)
+    assert result["retimer_clock_delay_ns"] == pytest.approx(1.27, abs=0.005)
     assert result["ck250_delay_ns"] == pytest.approx(0.13, abs=0.005)
     assert result["x_unwrapped_ns"] == pytest.approx(1.14, abs=0.005)
     assert result["x_ns"] == pytest.approx(0.14, abs=0.005)
@@ -33,7 +33,7 @@ def test_delay_longer_than_a_period_stays_unwrapped():
 
 
 def test_clearance_takes_the_nearer_edge():
-    result = clock_x(clock_wave(ph0_delay=0.95e-9, ck250_delay=0.12e-9), 1.8)
+    result = clock_x(clock_wave(clock_delay=0.95e-9, ck250_delay=0.12e-9), 1.8)
     assert result["x_ns"] == pytest.approx(0.83, abs=0.005)
     assert result["x_clearance_ns"] == pytest.approx(0.17, abs=0.005)
 

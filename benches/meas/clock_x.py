@@ -45,18 +45,18 @@ def first_delay(time, reference, signal, level):
 
 
 def clock_x(wave, vdd, period=1e-9, window=10e-9):
-    """x: CK1G pin to the ph0 retimer clock, less CK250 pin to its data pin, unwrapped."""
+    """x: CK1G pin to the CK250 retimer's clock pin, less CK250 pin to its data pin, unwrapped."""
     level = vdd / 2
     time = wave.time
-    settled = settled_delay(time, wave["ck1g"], wave["ph0"], level, period, window)
-    first = first_delay(time, wave["ck1g"], wave["ph0"], level)
+    settled = settled_delay(time, wave["ck1g"], wave["retimer_clock"], level, period, window)
+    first = first_delay(time, wave["ck1g"], wave["retimer_clock"], level)
     whole = round((first - settled) / period)
-    ph0_delay = settled + whole * period
+    clock_delay = settled + whole * period
     ck250_delay = first_delay(time, wave["ck250"], wave["ck250_buf"], level)
-    unwrapped = ph0_delay - ck250_delay
+    unwrapped = clock_delay - ck250_delay
     fraction = float(np.mod(unwrapped, period))
     return {
-        "ph0_delay_ns": ph0_delay * 1e9,
+        "retimer_clock_delay_ns": clock_delay * 1e9,
         "ck250_delay_ns": ck250_delay * 1e9,
         "x_ns": fraction * 1e9,
         "x_unwrapped_ns": unwrapped * 1e9,
@@ -71,7 +71,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def compute():
-        wave = read_wrdata(args.wave, required=["ck1g", "ph0", "ck250", "ck250_buf"], min_rows=100)
+        wave = read_wrdata(args.wave, required=["ck1g", "retimer_clock", "ck250", "ck250_buf"], min_rows=100)
         return clock_x(wave, args.vdd)
 
     return print_figures("clock_x", compute)
