@@ -1,59 +1,26 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set first_window_ns 3.0      ;# bias settling at code 0 before the sweep
+set first_window_ns 10.0     ;# the 0.8 pF bias decoupling settles before code 0
 set edge_ns 0.05
 set lead_ns 0.2              ;# code change to the next clock edge
 
-proc fail {message} {
-    puts stderr "dca.tcl: $message"
-    exit 1
-}
-
-proc need_file {variable} {
-    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
-        fail "$variable is not set"
-    }
-    set path [file normalize $::env($variable)]
-    if {![file isfile $path] || [file size $path] == 0} {
-        fail "$variable: $path is missing or empty"
-    }
-    return $path
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    if {[catch {open $path w} channel]} {
-        fail "cannot write $path"
-    }
-    puts -nonewline $channel $text
-    close $channel
-}
+set bench dca
+source [file join $root benches lib.tcl]
 
 # ENVIRONMENT
-set header [need_file SIGNOFF_HEADER]
-set netlist [need_file SIGNOFF_NETLIST]
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set work [file normalize $env(SIGNOFF_DIR)]
+set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
+set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
+set work [file normalize [require_env SIGNOFF_DIR]]
 file mkdir $work
 
-set cells [read_text $netlist]
+set cells [read_file $netlist]
 foreach subckt {dca sky130_fd_sc_hd__buf_1} {
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$subckt\\s" $cells]} {
         fail "$netlist holds no .subckt $subckt"
     }
 }
-if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_text $header]]} {
+if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_file $header]]} {
     fail "$header sets no vdd parameter"
 }
 
@@ -75,11 +42,7 @@ set codes {}
 foreach window $windows {
     lappend codes [lindex $window 0]
 }
-set env(PYTHONPATH) $root
-if {[catch {exec python3 -m benches.meas.dca_code bits {*}$codes} words]} {
-    fail "control words: $words"
-}
-set words [split [string trim $words] "\n"]
+set words [split [string trim [python meas.dca_code bits {*}$codes]] "\n"]
 if {[llength $words] != [llength $windows]} {
     fail "expected [llength $windows] control words, got [llength $words]"
 }
@@ -143,36 +106,22 @@ set deck_path [file join $work dca_sweep.spice]
 set wave_path [file join $work dca_sweep.txt]
 set plan_path [file join $work windows.txt]
 set log_path [file join $work dca_sweep.log]
-set cpu_path [file join $work cpu.txt]
-write_text $stimulus_path $stimulus
-write_text $plan_path $plan
+write_file $stimulus_path $stimulus
+write_file $plan_path $plan
 set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @STIMULUS@ $stimulus_path \
     @CTL@ [join $ctl_nets { }] @TSTOP@ ${stop_ns}n @WAVE@ $wave_path] \
-    [read_text [file join $root benches dca_sweep.spice]]]
-write_text $deck_path $deck
-file delete -force $wave_path $cpu_path
+    [read_file [file join $root benches dca_sweep.spice]]]
+write_file $deck_path $deck
+file delete -force $wave_path
 
 # SIMULATION
-if {[catch {exec /usr/bin/time -f "%U %S" -o $cpu_path ngspice -b $deck_path -o $log_path 2>@1} message]} {
-    fail "ngspice failed, see $log_path: $message"
-}
-set log [read_text $log_path]
-if {[regexp -nocase -line {^.*(error|singular|timestep too small|aborted).*$} $log line]} {
-    fail "ngspice reported '$line' in $log_path"
-}
+set cpu [run_ngspice $deck_path $log_path]
 if {![file isfile $wave_path]} {
     fail "ngspice wrote no waveform $wave_path"
 }
-if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [read_text $cpu_path] -> user system]} {
-    fail "no CPU time in $cpu_path"
-}
-set cpu [expr {$user + $system}]
 
 # FIGURES
-if {[catch {exec python3 -m benches.meas.dca_code sweep $wave_path $plan_path \
-        --curve [file join $work duty_curve.txt]} figures]} {
-    fail "measurement: $figures"
-}
+set figures [python meas.dca_code sweep $wave_path $plan_path --curve [file join $work duty_curve.txt]]
 set required {step_max_pct step_min_pct range_up_pct range_down_pct delay_code0_ns delay_code63_ns
     duty_code0_in45_pct duty_code32_in45_pct duty_code63_in45_pct
     duty_code0_in55_pct duty_code32_in55_pct duty_code63_in55_pct}
