@@ -172,8 +172,31 @@ Bench input buffer
   tt.
 
 Bias settling
-  Code 0 read 0.17 % high after 1 ns because the bias lines, slowed by their MIM decoupling, were
-  still settling from start-up. The bench waits 3 ns before the sweep.
+  Code 0 read high, and the first step came out negative at the cold corners (-0.071 % at
+  ss_cold, -0.186 % at ff_cold), because the bias lines, slowed by their 0.8 pF decoupling, were
+  still settling from start-up. A 12 ns warm-up at ff_cold moved code 0 from 26.04 % to 25.67 %
+  and left codes 2 and up alone. The bench now waits 10 ns, and the smallest step is positive at
+  every corner.
+
+Step twice as large at cold as at hot
+  The sum of all 63 steps is 13.7 % at ss_hot and 30.6 % at ss_cold, 20.5 % at ff_hot and 42.6 %
+  at ff_cold, so the largest step is 0.79 % at ss_cold, 0.67 % at ff_hot and 2.24 % at ff_cold
+  against 0.5 % (``make dca`` at each corner). A starved edge is slow, and its delay is set where
+  the next cell's input devices begin to conduct, which follows the threshold voltages and rises
+  at cold. Mirroring the leg currents does not remove that. Three changes were tried at tt and
+  ff_cold and rejected: weaker input devices collapsed the range, a static inverter after each
+  starved stage made the cells non-inverting and walked code 32 to 39 % at ff_cold, and a
+  starved stage followed by two static inverters removed most of the temperature dependence but
+  left only +-4 % of range, and with larger legs its edges carried over from pulse to pulse. The
+  step stays in signoff/pending.
+
+Narrow leg mirrors
+  A 0.44 um NMOS leg against the 4.4 um diode at L = 0.15 um carries 63 % of its nominal current
+  at tt, 43 % at ff_cold and 53 % at ss_hot, while the PMOS legs carry 104 to 108 %. Grading legs
+  by width is therefore not stable over corners. Building every mirror from one unit device and
+  setting the ratios by count is the next change to try, together with cascoded legs, so that the
+  drain capacitance between the mirrors and the input devices stops sharing charge with the
+  starved node.
 
 Measurement code
 ----------------

@@ -129,3 +129,79 @@ CTLE and bias (R8, R10)
   ff_hot   -1.74    6.11        1.574    3.98     220       0.7       99.4
   ff_cold  -0.43    6.77        1.607    3.83     254       1.3       97.3
   ======== ======== =========== ======== ======== ========= ========= ==========
+
+  The outer level reaches 280.9 mV at the slicer input at ss_hot in the lane (the DC sweep above
+  gives 240 mV from a +-270 mV input, while the lane's pad level is higher), 0.9 mV over its
+  budget, and stands in signoff/pending.
+
+R1, load clocks
+  ``tclsh benches/review_r1.tcl``, schematic, clock_path and one demux4 a phase with the
+  slicers' clock loads. CK250 runs at 4.05 ns, so its phase walks 50 ps a cycle over 0 to
+  0.95 ns inside one transient. Each row checks 20 loads a side. Setup and hold are the worst
+  over the sweep, against 0.3 ns.
+
+  ======== ===== ========== ============== ========== ========= ========
+  corner   code  bit errors order errors   setup ns   hold ns   result
+  ======== ===== ========== ============== ========== ========= ========
+  tt       0     0          0              0.345      0.487     pass
+  tt       32    0          0              0.351      0.492     pass
+  tt       63    0          0              0.251      0.393     FAIL
+  ss_hot   32    0          0              0.324      0.467     pass
+  ss_cold  0     0          0              0.305      0.410     FAIL
+  ss_cold  32    0          0              0.347      0.457     pass
+  ss_cold  63    0          2              0.194      0.302     FAIL
+  ff_hot   0     0          0              0.328      0.462     pass
+  ff_hot   32    0          0              0.385      0.518     pass
+  ff_hot   63    0          0              0.276      0.409     FAIL
+  ff_cold  32    0          0              0.401      0.509     pass
+  ======== ===== ========== ============== ========== ========= ========
+
+  At code 32 every corner passes. At code 63 the adjuster's high time grows by about 60 ps, the
+  odd load moves towards the next shift edge and the setup falls under 0.3 ns. At ss_cold the
+  even half came second twice. At ss_cold code 0 only 18 of the 20 loads a side were seen in the
+  record, so the row fails although no bit was wrong. ss_hot at codes 0 and 63 was not run, and
+  ff_cold at codes 0 and 63 had not finished when this table was written. The failures stand in
+  signoff/pending. Clocking the odd retimer from sample0, two stages ahead of ph0, is the fix to
+  try next.
+
+R2 and C2, clock path and x
+  The lane bench measures x at the retimer's clock pin on every run (code 32). The unwrapped
+  difference stays inside 0.15 to 0.85 ns with n = 0 at every corner, and the project's own row
+  clock_x holds it there.
+
+  ======== =============================== ============== ================
+  corner   CK1G to retimer clock (ns)      CK250 (ns)     x unwrapped (ns)
+  ======== =============================== ============== ================
+  tt       0.714                           0.135          0.579
+  ss_hot   0.793                           0.172          0.622
+  ss_cold  0.935                           0.192          0.743
+  ff_hot   0.613                           0.123          0.490
+  ff_cold  0.729                           0.119          0.610
+  ======== =============================== ============== ================
+
+R5, adjuster range and step
+  ``tclsh benches/dca.tcl`` at each corner, schematic, 50 % input.
+
+  ======== =========== =========== ============ ============== =============== ===============
+  corner   step max %  step min %  range up %   range down %   delay c0 (ns)   delay c63 (ns)
+  ======== =========== =========== ============ ============== =============== ===============
+  tt       0.458       0.113       9.76         9.90           0.498           0.401
+  ss_hot   0.324       0.056       7.57         6.17           0.480           0.413
+  ss_cold  0.793       0.062       15.44        15.35          0.663           0.508
+  ff_hot   0.672       0.136       7.51         13.26          0.438           0.340
+  ff_cold  2.240       0.184       17.27        25.99          0.624           0.411
+  ======== =========== =========== ============ ============== =============== ===============
+
+  Mirrored legs hold the range over corners, but the step still follows the threshold voltage at
+  cold (design notes), so dca_step is missed at three corners and stands in signoff/pending.
+
+R8, threshold DAC
+  ``tclsh benches/slicer_char.tcl`` at each corner: LSB 2.82 to 3.03 mV at the slicer input,
+  range -361/+358 mV at worst (ff_cold), no monotonicity error, DNL under 0.07 LSB around code
+  128 without mismatch.
+
+R9 and R10, power and residual ISI
+  The lane's supply power is 11.6 mW at tt (2.90 pJ/bit) and 13.6 mW at ff_hot (3.41 pJ/bit),
+  above the 10.6 mW plan because the clock path takes 3.2 to 4.6 mW against 2.3 mW. The pulse
+  run puts the residual ISI at 11 to 18 % of h0 at the chosen sampling instant, inside the 22 %
+  budget.

@@ -46,6 +46,11 @@ def plot(wave_path, sent_path, vdd, title, out):
     figure.savefig(out)
     plt.close(figure)
 
+    # Indexed colour keeps the committed plot small.
+    from PIL import Image
+    with Image.open(out) as image:
+        image.convert("RGB").quantize(colors=64).save(out, optimize=True)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Eye of the slicer input at the lane's sampling edges.")

@@ -25,7 +25,43 @@ models, estimated wire loads and junction areas. Nothing is extracted from a lay
 figure comes from the model, which is not built yet. The runs are single-corner runs of the
 signoff benches on the sources of the commit that carries this table.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | Source |
+|---|---|---|---|---|---|
+| prbs_typical | 0 bit errors | 0 | tt | lane bench | schematic |
+| prbs_bits_typical | at least 254 bits | 254 | tt | lane bench | schematic |
+| prbs | 0 bit errors | 0, 0, 0, 0, 0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
+| prbs_bits | at least 254 bits | 254 at each | all five | lane bench | schematic |
+| eye_slow | at least 50 mV | 102.9, 104.8 mV | ss_hot, ss_cold | lane bench | schematic (the chain is not drawn yet) |
+| latency | at most 24 ns | not measured | | the RTL is not built | |
+| model_agreement | at most 20 % | not measured | | the model is not built | |
+| energy (stretch) | at most 3 pJ/bit | 2.90, 2.76, 2.56, 3.41, 3.14 | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
+| model_eye | at least 50 mV | not measured | | the model is not built | |
+| model_training | 0 loops | not measured | | the model and logic are not built | |
+| ser (stretch) | at most -9 | not measured | | the model is not built | |
+| dcc_duty | at most 1 % | not measured | | the dcc bench is not built | |
+| dca_step | at most 0.5 % | 0.46, 0.32, **0.79**, **0.67**, **2.24** % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
+| dca_range_up | at least 6 % | 9.76, 7.57, 15.44, 7.51, 17.27 % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
+| dca_range_down | at least 6 % | 9.90, 6.17, 15.35, 13.26, 25.99 % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
+| offset_trimmed | at most 12 mV | not measured | | the offset bench is not built | |
+| offset_untrimmed (stretch) | reported | not measured | | the offset bench is not built | |
+| logic_bench, logic_cases, logic_reset | 0 failures, 5 cases, 0 bits | not measured | | the logic is not built | |
+| flow_setup, flow_hold, flow_derate, flow_route | 0 ns, 0 ns, 5 %, 0 | not measured | | the flow is not built | |
+| clock_x (own row, case C2) | 0.15 to 0.85 ns | 0.579, 0.622, 0.743, 0.490, 0.610 ns | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
+
+The lane bench (`tclsh benches/lane.tcl`, the command that signoff runs) simulates the whole
+transistor lane for 157 symbols after a pulse run that sets the launch delay. It took 857 to
+995 CPU seconds a corner with eight runs sharing the machine. Its other figures at each corner:
+
+| Corner | Eye, smallest (mV) | Level means (mV) | Launch delay (ns) | Supply power (mW) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 106.5 | -222, -75, +75, +223 | 0.121 | 11.6 | 873 |
+| ss_hot | 102.9 | -277, -96, +92, +281 | 0.211 | 11.0 | 857 |
+| ss_cold | 104.8 | -275, -95, +92, +278 | 0.370 | 10.2 | 870 |
+| ff_hot | 95.1 | -187, -61, +64, +185 | 0.952 | 13.6 | 878 |
+| ff_cold | 102.6 | -197, -65, +69, +194 | 0.136 | 12.6 | 995 |
+
+The dca bench (`tclsh benches/dca.tcl`) sweeps the 64 codes with a 50 % input and took 131 to
+167 CPU seconds a corner.
 
 Rows of the specification that are not met, or whose bench does not exist yet, are listed with
 their figure or reason in `signoff/pending`, which CI prints.
