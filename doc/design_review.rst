@@ -153,14 +153,17 @@ R1, load clocks
   ff_hot   0     0          0              0.328      0.462     pass
   ff_hot   32    0          0              0.385      0.518     pass
   ff_hot   63    0          0              0.276      0.409     FAIL
+  ff_cold  0     0          0              0.216      0.323     FAIL
   ff_cold  32    0          0              0.401      0.509     pass
+  ff_cold  63    0          0              0.191      0.300     FAIL
   ======== ===== ========== ============== ========== ========= ========
 
   At code 32 every corner passes. At code 63 the adjuster's high time grows by about 60 ps, the
   odd load moves towards the next shift edge and the setup falls under 0.3 ns. At ss_cold the
-  even half came second twice. At ss_cold code 0 only 18 of the 20 loads a side were seen in the
-  record, so the row fails although no bit was wrong. ss_hot at codes 0 and 63 was not run, and
-  ff_cold at codes 0 and 63 had not finished when this table was written. The failures stand in
+  even half came second twice. At ff_cold both end codes fail on setup, where the adjuster's
+  duty swings furthest (24.0 % to 67.3 % over the codes, dca bench). At ss_cold code 0 and ff_cold
+  code 0 only 18 and 19 of the 20 loads a side were seen in the record, so those rows fail
+  although no bit was wrong. ss_hot at codes 0 and 63 was not run. The failures stand in
   signoff/pending. Clocking the odd retimer from sample0, two stages ahead of ph0, is the fix to
   try next.
 
