@@ -135,10 +135,10 @@ CTLE and bias (R8, R10)
   budget, and stands in signoff/pending.
 
 R1, load clocks
-  ``tclsh benches/review_r1.tcl``, schematic, clock_path and one demux4 a phase with the
-  slicers' clock loads. CK250 runs at 4.05 ns, so its phase walks 50 ps a cycle over 0 to
-  0.95 ns inside one transient. Each row checks 20 loads a side. Setup and hold are the worst
-  over the sweep, against 0.3 ns.
+  ``tclsh benches/review_r1.tcl`` (``make review-r1`` runs all 15 rows), schematic,
+  clock_path and one demux4 a phase with the slicers' clock loads. CK250 runs at 4.05 ns, so
+  its phase walks 50 ps a cycle over 0 to 0.95 ns inside one transient. Each row checks 20 loads
+  a side. Setup and hold are the worst over the sweep, against 0.3 ns.
 
   ======== ===== ========== ============== ========== ========= ========
   corner   code  bit errors order errors   setup ns   hold ns   result
@@ -146,7 +146,9 @@ R1, load clocks
   tt       0     0          0              0.345      0.487     pass
   tt       32    0          0              0.351      0.492     pass
   tt       63    0          0              0.251      0.393     FAIL
+  ss_hot   0     0          0              0.377      0.520     pass
   ss_hot   32    0          0              0.324      0.467     pass
+  ss_hot   63    0          0              0.254      0.397     FAIL
   ss_cold  0     0          0              0.305      0.410     FAIL
   ss_cold  32    0          0              0.347      0.457     pass
   ss_cold  63    0          2              0.194      0.302     FAIL
@@ -163,7 +165,7 @@ R1, load clocks
   even half came second twice. At ff_cold both end codes fail on setup, where the adjuster's
   duty swings furthest (24.0 % to 67.3 % over the codes, dca bench). At ss_cold code 0 and ff_cold
   code 0 only 18 and 19 of the 20 loads a side were seen in the record, so those rows fail
-  although no bit was wrong. ss_hot at codes 0 and 63 was not run. The failures stand in
+  although no bit was wrong. The failures stand in
   signoff/pending. Clocking the odd retimer from sample0, two stages ahead of ph0, is the fix to
   try next.
 

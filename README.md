@@ -23,7 +23,8 @@ lane and assembles 32-bit words at 125 MHz follows in a later stage of the proje
 Every figure below comes from the transistor schematics simulated in ngspice with the kit's
 models, estimated wire loads and junction areas. Nothing is extracted from a layout yet, and no
 figure comes from the model, which is not built yet. The runs are single-corner runs of the
-signoff benches on the sources of the commit that carries this table.
+signoff benches on the sources of the commit that carries this table, and a whole `.ci/run` on a
+clean clone of that commit printed the same bit errors, eyes and dca figures.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
