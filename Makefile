@@ -38,8 +38,9 @@ KIT_CELLS := buf_1 clkbuf_2 clkbuf_4 clkinv_2 clkinv_8 xor2_1 or2_1 dlygate4sd1_
 build/cells/all.spice: $(NETLISTS)
 	cat $(NETLISTS) > $@
 	for cell in $(KIT_CELLS); do \
-	    sed -n "/^\.subckt sky130_fd_sc_hd__$${cell} /,/^\.ends/p" $(KIT_SPICE) | grep -q . || exit 1; \
-	    sed -n "/^\.subckt sky130_fd_sc_hd__$${cell} /,/^\.ends/p" $(KIT_SPICE) >> $@; \
+	    subckt=$$(sed -n "/^\.subckt sky130_fd_sc_hd__$${cell} /,/^\.ends/p" $(KIT_SPICE)); \
+	    test -n "$$subckt" || { echo "netlist: no $${cell} in $(KIT_SPICE)" >&2; exit 1; }; \
+	    echo "$$subckt" >> $@; \
 	done
 
 # CORNER HEADERS FOR RUNS OUTSIDE SIGNOFF
