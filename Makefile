@@ -9,6 +9,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 HEADERS := $(CORNERS:%=build/corners/%.spice)
 export PYTHONPATH := $(CURDIR)/benches
 
+# A recipe that fails leaves no half-written target behind.
+.DELETE_ON_ERROR:
+
 .PHONY: all netlist channel corners lane lane-ideal dca test pytest signoff pending review-r1 review-rterm review-ctle clean
 all: netlist channel
 
