@@ -62,3 +62,28 @@ def test_clocks_that_do_not_alternate():
     columns["ph180"] = columns["ph0"].copy()
     with pytest.raises(MeasurementError, match="alternate"):
         measure(to_wave(columns), Sent(record), VDD)
+
+
+def test_decision_delay_moves_every_instant():
+    columns, record = make_record()
+    sent = Sent(record)
+    wave = to_wave(columns)
+    eye = measure(wave, sent, VDD)
+    sweep = dict(offset_sweep(wave, sent, eye, [-100e-12, 60e-12]))
+    early = measure(wave, sent, VDD, decision_delays=(-100e-12, -100e-12))
+    assert early.minimum == pytest.approx(sweep[-100e-12])
+    late = measure(wave, sent, VDD, decision_delays=(60e-12, 60e-12))
+    assert late.minimum == pytest.approx(sweep[60e-12])
+    assert late.minimum != pytest.approx(early.minimum)
+
+
+def test_decision_delay_of_one_phase_only():
+    columns, record = make_record()
+    sent = Sent(record)
+    wave = to_wave(columns)
+    centred = measure(wave, sent, VDD)
+    both = measure(wave, sent, VDD, decision_delays=(-100e-12, -100e-12))
+    for delays in [(-100e-12, 0.0), (0.0, -100e-12)]:
+        one = measure(wave, sent, VDD, decision_delays=delays)
+        assert one.minimum == pytest.approx(both.minimum)
+        assert one.minimum < centred.minimum - 0.1

@@ -40,7 +40,10 @@ def report(folder, wave, vdd="1.8"):
 def test_ideal_lane(run_folder):
     result, figures = report(run_folder, "lane.txt")
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"bit_errors", "bits_checked", "eye_min_mv", "energy_pj_per_bit"}
+    assert set(figures) == {"bit_errors", "bits_checked", "eye_min_mv", "eye_lower_mv", "eye_middle_mv",
+                            "eye_upper_mv", "energy_pj_per_bit"}
+    assert float(figures["eye_upper_mv"]) == pytest.approx(110.0, abs=0.01)
+    assert float(figures["eye_lower_mv"]) == pytest.approx(135.0, abs=0.01)
     assert int(figures["bit_errors"]) == 0
     assert int(figures["bits_checked"]) == 254
     assert float(figures["eye_min_mv"]) == pytest.approx(110.0, abs=0.01)
@@ -67,3 +70,26 @@ def test_missing_sent_fails(run_folder, tmp_path):
                "--sent", str(tmp_path / "sent.json"), "--vdd", "1.8"]
     result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": BENCHES})
     assert result.returncode != 0 and "no such file" in result.stderr
+
+
+def read_instants(path):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    return {int(index): float(offset) for index, offset in rows}
+
+
+def test_instants_follow_the_decision_delay_of_each_phase(run_folder, tmp_path):
+    plain, shifted = tmp_path / "plain.txt", tmp_path / "shifted.txt"
+    for path, extra in ((plain, []), (shifted, ["--decision-delay-even=10e-12", "--decision-delay-odd=-4e-12"])):
+        command = [sys.executable, "-m", "meas.lane_report", "--wave", str(run_folder / "lane.txt"),
+                   "--sent", str(run_folder / "sent.json"), "--vdd", "1.8", "--instants", str(path), *extra]
+        result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": BENCHES})
+        assert result.returncode == 0, result.stderr
+    before, after = read_instants(plain), read_instants(shifted)
+    assert len(before) == 127 and set(before) == set(after)
+    record = json.loads((run_folder / "sent.json").read_text())
+    parities = {index % 2 for index in before}
+    assert parities == {0, 1}
+    for index in before:
+        expected = 10e-12 if (index - record["window"]["first"]) % 2 == 0 else -4e-12
+        assert after[index] - before[index] == pytest.approx(expected, abs=1e-15)
+    assert all(0 < offset < 5e-9 for offset in before.values())

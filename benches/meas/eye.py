@@ -105,11 +105,16 @@ class Eye:
         return float(self.heights.min())
 
 
-def measure(wave, sent, vdd, max_delay=30e-9):
-    """Eye at the slicer input (ctle_p - ctle_n) on the lane's own sampling edges."""
+def measure(wave, sent, vdd, max_delay=30e-9, decision_delays=(0.0, 0.0)):
+    """Eye at the slicer input (ctle_p - ctle_n) at the lane's decision instants.
+
+    Each instant is its clock's rising mid-supply crossing plus that phase's decision delay
+    (ph0, ph180), because the StrongARM decides some 30 ps after the crossing.
+    """
     wave.require(["ctle_p", "ctle_n"])
     difference = wave["ctle_p"] - wave["ctle_n"]
     edge_times, is_even = sampling_edges(wave, vdd)
+    edge_times = edge_times + np.where(is_even, decision_delays[0], decision_delays[1])
     samples = sample(wave.time, difference, edge_times)
     alignment = align_samples(edge_times, is_even, samples, sent, max_delay)
     levels = sent.symbols[alignment.indices]

@@ -16,14 +16,24 @@ COLUMNS = ["ctle_p", "ctle_n", "ph0", "ph180", "ld_even", "ld_odd"] + \
      if (side, slicer) != ("o", "err") for index in range(4)] + ["ivdd"]
 
 
-def report(wave_path, sent_path, vdd, ui):
+def write_instants(path, sent, eye):
+    """Each compared symbol's decision instant, in seconds after its launch, for the model."""
+    instants = eye.edge_times[eye.alignment.edges] - sent.launch[eye.alignment.indices]
+    with open(path, "w") as handle:
+        for index, offset in zip(eye.alignment.indices, instants):
+            handle.write(f"{index} {offset:.6e}\n")
+
+
+def report(wave_path, sent_path, vdd, ui, decision_delays=(0.0, 0.0), instants_path=None):
     sent = load_sent(sent_path)
     if abs(sent.ui - ui) > 1e-15:
         raise MeasurementError(f"{sent_path}: ui is {sent.ui:g} s, the report was asked for {ui:g} s")
     wave = read_wrdata(wave_path, required=COLUMNS, min_rows=100)
 
     comparison, received = compare(wave, sent, vdd)
-    eye = measure(wave, sent, vdd)
+    eye = measure(wave, sent, vdd, decision_delays=decision_delays)
+    if instants_path:
+        write_instants(instants_path, sent, eye)
     loads = crossings(wave.time, wave["ld_even"], vdd / 2, "rising", 0.1 * vdd)
     energy = energy_per_bit(wave.time, wave["ivdd"], vdd, loads)
     power = mean_power(wave.time, wave["ivdd"], vdd, loads[0], loads[-1])
@@ -33,10 +43,12 @@ def report(wave_path, sent_path, vdd, ui):
         f"bit_errors = {comparison.bit_errors}",
         f"bits_checked = {comparison.bits_checked}",
         f"eye_min_mv = {eye.minimum * 1e3:.2f}",
+        *(f"eye_{name}_mv = {height * 1e3:.2f}" for name, height in zip(EYES, eye.heights)),
         f"energy_pj_per_bit = {energy:.4f}",
     ]
 
     # INFORMATION
+    lines.append(f"decision delays: ph0 {decision_delays[0] * 1e12:.1f} ps, ph180 {decision_delays[1] * 1e12:.1f} ps")
     lines.append("eye heights mV: " + ", ".join(
         f"{name} {height * 1e3:.1f}" for name, height in zip(EYES, eye.heights)))
     lines.append("level means mV: " + " ".join(f"{mean * 1e3:+.1f}" for mean in eye.means))
@@ -71,12 +83,18 @@ def main(argv=None):
     parser.add_argument("--sent", required=True, help="sent.json from meas.stimulus")
     parser.add_argument("--vdd", type=float, required=True, help="supply, V")
     parser.add_argument("--ui", type=float, default=500e-12, help="symbol time, s")
+    parser.add_argument("--decision-delay-even", type=float, default=0.0,
+                        help="decision instant after the ph0 rising crossing, s")
+    parser.add_argument("--decision-delay-odd", type=float, default=0.0,
+                        help="decision instant after the ph180 rising crossing, s")
+    parser.add_argument("--instants", help="file for each compared symbol's decision instant after its launch")
     args = parser.parse_args(argv)
     if not args.vdd > 0:
         print("lane_report: --vdd must be positive", file=sys.stderr)
         return 1
     try:
-        lines, problems = report(args.wave, args.sent, args.vdd, args.ui)
+        lines, problems = report(args.wave, args.sent, args.vdd, args.ui,
+                                 (args.decision_delay_even, args.decision_delay_odd), args.instants)
     except MeasurementError as error:
         print(f"lane_report: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,63 @@
+// Threshold codes of the seven slicers for each training state.
+module thresholds #(
+    parameter int NOMINAL_STEP = 54     // about 160 mV at 2.97 mV a code
+) (
+    input  logic            ck125,
+    input  logic            rst_n,
+    input  logic            trimming,
+    input  logic            waiting_data,
+    input  logic            leveling,
+    input  logic            running,
+    input  logic            stopped,
+    input  logic [6:0][7:0] trim,       // trial or trim codes, slicer order
+    input  logic [7:0]      level_code,
+    input  logic [3:0][7:0] levels,
+    output logic [6:0][7:0] code
+);
+
+    localparam int E_UP = 0, E_MID = 1, E_LO = 2, E_ERR = 3, O_UP = 4, O_MID = 5, O_LO = 6;
+
+    function automatic logic [7:0] clamp(input int value);
+        if (value < 0)   return 8'd0;
+        if (value > 255) return 8'd255;
+        return value[7:0];
+    endfunction
+
+    // (L_k + L_k+1)/2 - tau_error + tau_own, which takes the error slicer's offset out
+    function automatic logic [7:0] run_code(input logic [7:0] lower, input logic [7:0] upper,
+                                            input logic [7:0] error_trim,
+                                            input logic [7:0] own_trim);
+        return clamp((int'(lower) + int'(upper) + 1) / 2 - int'(error_trim) + int'(own_trim));
+    endfunction
+
+    logic [6:0][7:0] nominal;
+    logic [6:0][7:0] trained;
+
+    // NOMINAL THRESHOLDS
+    assign nominal[E_UP]  = clamp(int'(trim[E_UP]) + NOMINAL_STEP);
+    assign nominal[E_MID] = trim[E_MID];
+    assign nominal[E_LO]  = clamp(int'(trim[E_LO]) - NOMINAL_STEP);
+    assign nominal[E_ERR] = leveling ? level_code : trim[E_ERR];
+    assign nominal[O_UP]  = clamp(int'(trim[O_UP]) + NOMINAL_STEP);
+    assign nominal[O_MID] = trim[O_MID];
+    assign nominal[O_LO]  = clamp(int'(trim[O_LO]) - NOMINAL_STEP);
+
+    // RUN THRESHOLDS
+    assign trained[E_UP]  = run_code(levels[2], levels[3], trim[E_ERR], trim[E_UP]);
+    assign trained[E_MID] = run_code(levels[1], levels[2], trim[E_ERR], trim[E_MID]);
+    assign trained[E_LO]  = run_code(levels[0], levels[1], trim[E_ERR], trim[E_LO]);
+    assign trained[E_ERR] = level_code;
+    assign trained[O_UP]  = run_code(levels[2], levels[3], trim[E_ERR], trim[O_UP]);
+    assign trained[O_MID] = run_code(levels[1], levels[2], trim[E_ERR], trim[O_MID]);
+    assign trained[O_LO]  = run_code(levels[0], levels[1], trim[E_ERR], trim[O_LO]);
+
+    // CODE REGISTER
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n)                        code <= {7{8'd128}};
+        else if (trimming)                 code <= trim;
+        else if (waiting_data || leveling) code <= nominal;
+        else if (running)                  code <= trained;
+        else if (!stopped)                 code <= {7{8'd128}};
+    end
+
+endmodule
