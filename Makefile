@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/benches
 # A recipe that fails leaves no half-written target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist channel corners lane lane-ideal dca test pytest signoff pending review-r1 review-rterm review-ctle clean
+.PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
 all: netlist channel
 
 # LEAF CELLS
@@ -59,18 +59,12 @@ VDD_ss_hot := 1.71
 VDD_ss_cold := 1.71
 VDD_ff_hot := 1.89
 VDD_ff_cold := 1.89
-LANE_RUN = build/signoff/jacova.sim.lane/spec/lane/$(CORNER)
 
-lane: netlist channel
-	signoff sim signoff/jacova.toml lane --corner $(CORNER)
-	$(PYTHON) -m meas.eye_plot --wave $(LANE_RUN)/lane.txt --sent $(LANE_RUN)/sent.json \
-	    --vdd $(VDD_$(CORNER)) --title "Transistor lane, $(CORNER), PRBS7 PAM4" --out doc/eye_$(CORNER).png
-
-# Behavioural lane, a development bench with ideal blocks
-lane-ideal: channel build/corners/$(CORNER).spice build/cells/all.spice
+# The lane bench as signoff runs it, with this corner's model header; it fails on a bit error
+lane: netlist channel logic build/corners/$(CORNER).spice build/cells/all.spice
 	SIGNOFF_HEADER=build/corners/$(CORNER).spice SIGNOFF_NETLIST=build/cells/all.spice \
-	    SIGNOFF_DIR=build/run/lane_ideal/$(CORNER) SIGNOFF_VDD=$(VDD_$(CORNER)) \
-	    tclsh benches/lane.tcl --top rx_lane_ideal
+	    SIGNOFF_DIR=build/run/lane/$(CORNER) SIGNOFF_VDD=$(VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	    tclsh benches/lane.tcl --part lane --check --plot doc/eye_$(CORNER).png
 
 dca: netlist
 	signoff sim signoff/jacova.toml dca --corner $(CORNER)
@@ -84,6 +78,71 @@ review-rterm: netlist corners
 
 review-ctle: netlist corners
 	tclsh benches/ctle_ac.tcl
+
+# Threshold DAC gains under mismatch, 40 seeded samples at tt
+.PHONY: review-dac-mc
+review-dac-mc: netlist build/corners/tt.spice
+	tclsh benches/dac_mc.tcl
+
+# Crossings of process, supply, temperature and R/C beyond the five locked corners
+CROSSED := $(shell awk '!/^#/ && NF {print $$1}' benches/crossed_corners.txt)
+$(CROSSED:%=build/corners/%.spice): benches/crossed_corners.txt
+
+.PHONY: review-crossed
+review-crossed: netlist build/cells/all.spice $(CROSSED:%=build/corners/%.spice)
+	tclsh benches/crossed.tcl --rst doc/crossed_corners.rst.inc
+
+# LOGIC BENCH ON MODEL TABLES
+LOGIC_BENCH := build/logic/jacova_tb
+
+.PHONY: logic
+logic: $(LOGIC_BENCH)
+
+$(LOGIC_BENCH): $(wildcard rtl/*.sv) $(wildcard tb/*.sv)
+	@mkdir -p build/logic
+	verilator --binary --timing -j 2 -CFLAGS -O2 --top-module jacova_tb -Mdir build/logic/obj -o ../jacova_tb \
+	    tb/jacova_tb.sv $(wildcard rtl/*.sv)
+
+# RTL LINT AND RESET TEST
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: rtl-lint reset-test
+rtl-lint:
+	verilator --lint-only -Wall $(RTL) --top-module jacova_logic
+
+reset-test: build/logic/icarus/reset_test.vvp
+	vvp -n $<
+
+build/logic/icarus/reset_test.vvp: tb/reset_test.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s reset_test $^
+
+# CHARACTERISATION RECORD OF ONE CORNER, read by the model (make char CORNER=ss_cold)
+CHAR_SOURCES := benches/characterise.tcl benches/char_front.spice benches/meas/characterise.py $(wildcard spice/*.spice)
+
+.PHONY: char
+char: build/char/$(CORNER)/char.json
+
+build/char/%/char.json: build/corners/%.spice build/cells/all.spice build/channel/channel.spice $(CHAR_SOURCES)
+	SIGNOFF_HEADER=build/corners/$*.spice SIGNOFF_NETLIST=build/cells/all.spice \
+	    SIGNOFF_DIR=build/char/$* SIGNOFF_VDD=$(VDD_$*) SIGNOFF_CORNER=$* tclsh benches/characterise.tcl
+
+# LINK MODEL
+# Tables of each corner for the logic bench, from that corner's characterisation record
+.PHONY: model-tables model-synthetic
+model-tables: $(CORNERS:%=tests/cases/tables/%/samples.txt)
+
+tests/cases/tables/%/samples.txt: build/char/%/char.json $(wildcard model/*.py)
+	$(PYTHON) -m model tables --char $< --out $(@D)
+
+# The model on a record made by tests/synthetic_char.py, with ideally trained codes
+model-synthetic:
+	@mkdir -p build/model/synthetic
+	$(PYTHON) tests/synthetic_char.py --out build/model/synthetic
+	$(PYTHON) -m model tables --char build/model/synthetic/char.json --out build/model/synthetic
+	$(PYTHON) tests/synthetic_char.py --out build/model/synthetic --codes
+	$(PYTHON) -m model evaluate --char build/model/synthetic/char.json --codes build/model/synthetic/codes.txt \
+	    --bathtub-png build/model/synthetic/bathtub.png
 
 # CI
 test: netlist channel pytest pending signoff

@@ -1,18 +1,28 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/lane.tcl ?--top rx_lane|rx_lane_ideal?
+# Usage: tclsh benches/lane.tcl ?--part model|lane? ?--check? ?--plot EYE.png?
 # Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as signoff sets them.
+# The model part characterises the blocks, builds the model and trains the logic on it; the lane
+# part goes on to the whole transistor lane at the trained codes. --check exits 1 on a bit error.
 
 set bench lane
 set root [pwd]
 source [file join [file dirname [info script]] lib.tcl]
 
 # SETTINGS
-set top rx_lane
-foreach {option value} $argv {
+set part lane
+set check 0
+set plot ""
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set option [lindex $argv $index]
     switch -- $option {
-        --top { set top $value }
+        --part { set part [lindex $argv [incr index]] }
+        --check { set check 1 }
+        --plot { set plot [file normalize [lindex $argv [incr index]]] }
         default { fail "unknown option $option" }
     }
+}
+if {$part ni {model lane}} {
+    fail "--part must be model or lane, not '$part'"
 }
 set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
 set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
@@ -27,25 +37,13 @@ set flush 18
 set first_edge 1e-9
 
 # Netlists above the leaf cells
-if {$top eq "rx_lane"} {
-    set levels {}
-    foreach level {rx_slicer demux4 clock_path rx_lane} {
-        lappend levels [require_file [file join $root spice $level.spice]]
-    }
-} elseif {$top eq "rx_lane_ideal"} {
-    set levels [list [require_file [file join $root benches behavioural rx_lane_ideal.spice]]]
-} else {
-    fail "unknown top $top"
+set levels {}
+foreach level {rx_slicer demux4 clock_path rx_lane} {
+    lappend levels [require_file [file join $root spice $level.spice]]
 }
 set channel [require_file [file join $root build channel channel.spice]]
-
-# DAC AND DCA CODES
-set codes [figures [python meas.codes]]
-foreach name {thr_e_up thr_e_mid thr_e_lo thr_e_err thr_o_up thr_o_mid thr_o_lo dca} {
-    if {![dict exists $codes ${name}_code]} {
-        fail "meas.codes printed no ${name}_code"
-    }
-}
+set trainer [require_file [file join $root build logic jacova_tb]]
+source [file join $root benches characterise.tcl]
 
 proc code_sources {codes vdd} {
     set lines {}
@@ -89,7 +87,7 @@ proc output_vectors {} {
 
 # One deck for the pulse run and the PRBS run; only the transmitter and the length differ.
 proc lane_deck {title transmitter tstop wave} {
-    global header netlist levels channel codes vdd top first_edge
+    global header netlist levels channel codes vdd first_edge
     set lines [list "* $title" ".include $header" ".include $netlist"]
     foreach level $levels { lappend lines ".include $level" }
     lappend lines ".include $channel" "" \
@@ -109,7 +107,7 @@ proc lane_deck {title transmitter tstop wave} {
         "rckasync ckasync_source ckasync 50" "" \
         "* REFERENCE CURRENT" "iref supply iref 100u" "" \
         "* CONTROLS" "vshort short 0 0" [code_sources $codes $vdd] "" \
-        "* LANE" "xlane [join [lane_ports] { }] $top" "" \
+        "* LANE" "xlane [join [lane_ports] { }] rx_lane" "" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option noinit" "option klu" \
         "tran 20p $tstop" \
@@ -122,53 +120,131 @@ proc lane_deck {title transmitter tstop wave} {
         lappend lines "let $vector = v($vector)"
         lappend outputs $vector
     }
-    if {$top eq "rx_lane"} {
-        lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" \
-            "let ck250_buf = v(xlane.xclock.ck250_buf)" "let retimer_clock = v(xlane.xclock.sample0)"
-        lappend outputs ck1g ck250 ck250_buf retimer_clock
-    }
+    lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" \
+        "let ck250_buf = v(xlane.xclock.ck250_buf)" "let retimer_clock = v(xlane.xclock.sample0)"
+    lappend outputs ck1g ck250 ck250_buf retimer_clock
     lappend lines "wrdata $wave ctle_p ctle_n ph0 ph180 ld_even ld_odd [join $outputs { }] ivdd" \
         "quit" ".endc" ".end"
     return [join $lines "\n"]
 }
 
-# PULSE RUN
-# One outer-level symbol on a quiet line gives the front end's pulse response and the
-# clock path's phase at this corner; the launch delay of the PRBS run follows from both.
-set pulse_start 2e-9
-set rise 35e-12
-set t1 $pulse_start
-set t2 [expr {$pulse_start + $rise}]
-set t3 [expr {$pulse_start + $ui}]
-set t4 [expr {$pulse_start + $ui + $rise}]
-set transmitter [join [list \
-    "vtxp txp_open 0 pwl(0 1.2 $t1 1.2 $t2 1.5 $t3 1.5 $t4 1.2)" \
-    "vtxn txn_open 0 pwl(0 1.2 $t1 1.2 $t2 0.9 $t3 0.9 $t4 1.2)"] "\n"]
-set pulse_wave [file join $rundir pulse.txt]
-write_file [file join $rundir pulse.sp] [lane_deck "Jacova lane, pulse run" $transmitter 19n $pulse_wave]
-set cpu_pulse [run_ngspice [file join $rundir pulse.sp] [file join $rundir pulse.log]]
-set launch_report [python meas.launch --wave $pulse_wave --pulse-start $pulse_start --ui $ui --vdd $vdd]
-set launch [figures $launch_report]
-if {![dict exists $launch launch_delay_ns]} {
-    fail "meas.launch printed no launch_delay_ns"
+# Runs the logic bench's training on one table folder and returns its CPU seconds. codes.txt
+# lands beside the tables; the bench's own checks of the result are left to its log.
+proc train {tables} {
+    global trainer
+    set log [file join $tables train.log]
+    set script {"$1" "+tables=$2" +case=train > "$3" 2>&1; times}
+    if {[catch {exec bash -c $script bash $trainer $tables $log} message]} {
+        fail "training did not run: $message"
+    }
+    set children [lindex [split [string trim $message] "\n"] end]
+    if {![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} $children -> user_minutes user_seconds system_minutes system_seconds]} {
+        fail "no CPU time for the training run"
+    }
+    if {![file exists [file join $tables codes.txt]]} {
+        fail "training wrote no codes.txt (see $log)"
+    }
+    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
 }
-set launch_delay [expr {[dict get $launch launch_delay_ns] * 1e-9}]
+
+proc read_codes {path} {
+    set codes [dict create]
+    foreach line [split [read_file [require_file $path]] "\n"] {
+        if {[regexp {^\s*(\w+)\s+(-?\d+)\s*$} $line -> name value]} {
+            dict set codes $name $value
+        }
+    }
+    foreach slicer {e_up e_mid e_lo e_err o_up o_mid o_lo} {
+        if {![dict exists $codes thr_${slicer}_code]} { fail "$path holds no thr_${slicer}_code" }
+    }
+    foreach name {dca_code state cause} {
+        if {![dict exists $codes $name]} { fail "$path holds no $name" }
+    }
+    return $codes
+}
+
+# CHARACTERISATION
+set char [file join $rundir char.json]
+set cpu [characterise_all $rundir $header $netlist $vdd]
+
+# MODEL TABLES
+set tables [file join $rundir tables]
+set tables_report [python model tables --char $char --out $tables]
+
+# TRAINING ON THE MODEL
+dict set cpu training [train $tables]
+set codes [read_codes [file join $tables codes.txt]]
+set code [dict get $codes dca_code]
+
+# CLOCK PATH AT THE TRAINED CODE
+if {$code != 32} {
+    dict for {deck seconds} [characterise_clock $rundir $header $netlist $vdd $code] {
+        dict set cpu ${deck}_trained $seconds
+    }
+    characterise_record $rundir $header $vdd $code $cpu
+}
+
+# MODEL AT THE TRAINED CODES
+set model_report [python model evaluate --char $char --codes [file join $tables codes.txt] \
+    --bathtub-png [file join $rundir bathtub.png]]
+set model [figures $model_report]
+foreach name {eye_min_mv ser_log10 launch_delay_ns} {
+    if {![dict exists $model $name]} { fail "the model printed no $name" }
+}
+set delays [figures [python model delays --char $char]]
+foreach phase {even odd} {
+    if {![dict exists $delays decision_delay_${phase}_ps]} { fail "the model printed no $phase decision delay" }
+    dict set delays $phase [expr {[dict get $delays decision_delay_${phase}_ps] * 1e-12}]
+}
+
+if {$part eq "model"} {
+    puts [regsub -all -line {^} $tables_report "tables: "]
+    puts [read_file [file join $tables codes.txt]]
+    puts $model_report
+    # A loop that ends at a rail or a time-out stops the sequencer in ERROR; only RUN (5) is trained.
+    puts "train_failures = [expr {[dict get $codes state] == 5 ? 0 : 1}]"
+    dict for {name seconds} $cpu { puts "cpu_${name}_s = [format %.1f $seconds]" }
+    puts "cpu_s = [format %.1f [tcl::mathop::+ {*}[dict values $cpu]]]"
+    exit 0
+}
 
 # PRBS RUN
+set launch_delay [expr {[dict get $model launch_delay_ns] * 1e-9}]
 python meas.stimulus --out $rundir --preamble $preamble --symbols $symbols --flush $flush --launch-delay $launch_delay --ui $ui
 set transmitter [read_file [require_file [file join $rundir tx.inc]]]
 set tstop [expr {$launch_delay + ($preamble + $symbols + $flush) * $ui + 10e-9}]
 set prbs_wave [file join $rundir lane.txt]
 write_file [file join $rundir lane.sp] [lane_deck "Jacova lane, PRBS7 PAM4" $transmitter $tstop $prbs_wave]
-set cpu_lane [run_ngspice [file join $rundir lane.sp] [file join $rundir lane.log]]
-set report [python meas.lane_report --wave $prbs_wave --sent [file join $rundir sent.json] --vdd $vdd --ui $ui]
-if {$top eq "rx_lane"} {
-    append report "\n" [python meas.clock_x --wave $prbs_wave --vdd $vdd]
-}
+dict set cpu lane [run_ngspice [file join $rundir lane.sp] [file join $rundir lane.log]]
+set instants [file join $rundir instants.txt]
+set report [python meas.lane_report --wave $prbs_wave --sent [file join $rundir sent.json] --vdd $vdd --ui $ui \
+    --decision-delay-even=[dict get $delays even] \
+    --decision-delay-odd=[dict get $delays odd] --instants $instants]
+append report "\n" [python meas.clock_x --wave $prbs_wave --vdd $vdd]
+set lane [figures $report]
+
+# MODEL AGAINST TRANSISTORS
+set pattern_report [python model pattern-eye --char $char --codes [file join $tables codes.txt] \
+    --sent [file join $rundir sent.json] --instants $instants]
+set pattern [figures $pattern_report]
+set agreement [python meas.agreement \
+    --transistor [dict get $lane eye_lower_mv] [dict get $lane eye_middle_mv] [dict get $lane eye_upper_mv] \
+    --model [dict get $pattern model_eye_lower_mv] [dict get $pattern model_eye_middle_mv] [dict get $pattern model_eye_upper_mv]]
 
 # FIGURES
-puts $launch_report
 puts $report
-puts "cpu_pulse_s = [format %.1f $cpu_pulse]"
-puts "cpu_lane_s = [format %.1f $cpu_lane]"
-puts "cpu_s = [format %.1f [expr {$cpu_pulse + $cpu_lane}]]"
+puts $pattern_report
+puts $agreement
+puts "model: eye_min [dict get $model eye_min_mv] mV, ser_log10 [dict get $model ser_log10], launch [dict get $model launch_delay_ns] ns"
+puts "codes: [join [lmap {name value} $codes {string cat $name=$value}] { }]"
+dict for {name seconds} $cpu { puts "cpu_${name}_s = [format %.1f $seconds]" }
+puts "cpu_s = [format %.1f [tcl::mathop::+ {*}[dict values $cpu]]]"
+if {$plot ne ""} {
+    python meas.eye_plot --wave $prbs_wave --sent [file join $rundir sent.json] --vdd $vdd \
+        --decision-delay-even=[dict get $delays even] \
+        --decision-delay-odd=[dict get $delays odd] \
+        --title "Transistor lane, $::env(SIGNOFF_CORNER), PRBS7 PAM4, trained codes" --out $plot
+}
+if {$check && (![dict exists $lane bit_errors] || [dict get $lane bit_errors] != 0)} {
+    fail "bit errors in the lane"
+}

@@ -93,9 +93,12 @@ proc dca_bits {code} {
 }
 
 # Review decks: fills @CORNER@ and @CELLS@ of a template for each corner, runs it under
-# build/review/NAME and returns a dict of corner to log text.
+# build/review/NAME (or REVIEW_DIR/NAME) and returns a dict of corner to log text.
 proc run_corner_decks {name template cells corners} {
     set rundir [file join $::root build review $name]
+    if {[info exists ::env(REVIEW_DIR)] && $::env(REVIEW_DIR) ne ""} {
+        set rundir [file join [file normalize $::env(REVIEW_DIR)] $name]
+    }
     file mkdir $rundir
     set deck [read_file [require_file $template]]
     set logs [dict create]

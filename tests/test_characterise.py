@@ -1,0 +1,271 @@
+import copy
+import json
+import os
+
+import numpy as np
+import pytest
+
+from meas import MeasurementError
+from meas import characterise as char
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return str(path)
+
+
+def square(time, first_edge, period, high, edge=20e-12):
+    """Clock with linear edges whose mid-supply crossings fall exactly on the given instants."""
+    phase = np.mod(time - first_edge + 0.25 * period, period) - 0.25 * period
+    level = np.clip(np.minimum(phase / edge + 0.5, (high - phase) / edge + 0.5), 0.0, 1.0)
+    return np.where(time > first_edge - edge, VDD * level, 0.0)
+
+
+# WAVE FILES
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        char.read_columns(case("wrdata_garbled.txt"))
+    with pytest.raises(MeasurementError):
+        char.read_columns(case("wrdata_nan.txt"))
+    with pytest.raises(MeasurementError):
+        char.read_columns(str(tmp_path / "absent.txt"))
+    with pytest.raises(MeasurementError):
+        char.read_columns(case("wrdata_good.txt"), required=("v(ctle_p)",))
+
+
+# PULSE RESPONSE
+def test_pulse_response_removes_the_baseline_and_starts_at_the_launch():
+    time = np.linspace(0, 14e-9, 2801)
+    launch = 1e-9
+    shape = 0.25 * np.exp(-(((time - launch - 9e-9) / 0.2e-9) ** 2))
+    columns = {"time": time, "v(ctle_p)": 1.5 + 0.5 * shape + 0.004, "v(ctle_n)": 1.5 - 0.5 * shape}
+    response = char.pulse_response(columns, launch, 12e-9)
+    assert len(response) == 12001
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[9000] == pytest.approx(0.25, abs=1e-3)
+    assert response[9200] == pytest.approx(0.25 * np.exp(-1), abs=1e-3)
+    assert response[8800] == pytest.approx(0.25 * np.exp(-1), abs=1e-3)
+
+
+def test_pulse_run_too_short_or_noisy_before_the_launch_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    columns = {"time": time, "v(ctle_p)": 1.5 + 0 * time, "v(ctle_n)": 1.5 + 0 * time}
+    with pytest.raises(MeasurementError):
+        char.pulse_response(columns, 1e-9, 12e-9)
+    time = np.linspace(0, 14e-9, 1401)
+    columns = {"time": time, "v(ctle_p)": 1.5 + 0.01 * np.sin(time * 1e10), "v(ctle_n)": 1.5 + 0 * time}
+    with pytest.raises(MeasurementError):
+        char.pulse_response(columns, 1e-9, 12e-9)
+
+
+def test_pulse_figures_take_the_peak_and_the_other_cursors():
+    response = np.zeros(6001)
+    response[2000] = 0.2
+    response[2500] = -0.03
+    response[1500] = 0.01
+    response[3000] = 0.005
+    figures = char.pulse_figures(response)
+    assert figures["h0_v"] == pytest.approx(0.2)
+    assert figures["isi_v"] == pytest.approx(0.045)
+    assert figures["peak_s"] == pytest.approx(2e-9)
+
+
+# DAC THRESHOLDS
+def test_thresholds_follow_the_trip_points_at_every_code():
+    sweep = char.dac_sweep(char.read_columns(case("characterise_dac_sweep.txt")))
+    with open(case("characterise_trip_good.log")) as handle:
+        trips = char.read_trips(handle.read())
+    curve = char.thresholds(sweep, trips)
+    codes = np.arange(256)
+    assert np.allclose(curve, 1.1 * 2.75e-3 * (codes - 128) + 0.002, atol=1e-9)
+    assert char.interpolation_error(trips) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_inputs_that_are_incomplete_or_garbled_fail():
+    with pytest.raises(MeasurementError):
+        char.dac_sweep(char.read_columns(case("characterise_dac_repeated_code.txt")))
+    for name in ("characterise_trip_garbled.log", "characterise_trip_nan.log"):
+        with open(case(name)) as handle, pytest.raises(MeasurementError):
+            char.read_trips(handle.read())
+    sweep = char.dac_sweep(char.read_columns(case("characterise_dac_sweep.txt")))
+    with open(case("characterise_trip_no_ends.log")) as handle:
+        trips = char.read_trips(handle.read())
+    with pytest.raises(MeasurementError):
+        char.thresholds(sweep, trips)
+    with open(case("characterise_trip_good.log")) as handle:
+        trips = char.read_trips(handle.read())
+    with pytest.raises(MeasurementError):
+        char.thresholds(2 * sweep, trips)
+
+
+# DECISION INSTANTS
+def decision_columns(instant, offsets, step_time=20e-12):
+    """Clock edges every ns from 2 ns; input steps once a cycle at the given offsets."""
+    time = np.arange(0, 2e-9 + len(offsets) * 1e-9 + 1e-9, 1e-12)
+    clock = square(time, 2e-9, 1e-9, 0.5e-9)
+    signal = np.full(time.shape, -0.01)
+    decision = np.zeros(time.shape)
+    for cycle, offset in enumerate(offsets):
+        edge = 2e-9 + cycle * 1e-9
+        step = edge + offset
+        rising = (time > step - step_time / 2) & (time < step + step_time / 2)
+        signal[rising] = -0.01 + 0.02 * (time[rising] - step + step_time / 2) / step_time
+        signal[(time >= step + step_time / 2) & (time < edge + 0.4e-9)] = 0.01
+        if offset < instant:
+            decision[(time > edge + 0.3e-9) & (time < edge + 1.1e-9)] = VDD
+    return time, clock, signal, decision
+
+
+def test_decision_delay_lies_between_the_latest_one_and_the_earliest_zero():
+    offsets = np.arange(0, 64e-12, 4e-12)
+    time, clock, signal, decision = decision_columns(27e-12, offsets)
+    instant, gap, count = char.decision_delay(time, clock, [signal], [decision], VDD / 2)
+    assert instant == pytest.approx(26e-12, abs=0.5e-12)
+    assert gap == pytest.approx(4e-12, abs=0.5e-12)
+    assert count == len(offsets)
+
+
+def test_decision_delay_pools_slicers_in_either_order():
+    early = decision_columns(31e-12, np.arange(0, 60e-12, 6e-12))
+    late = decision_columns(31e-12, np.arange(3e-12, 63e-12, 6e-12))
+    forward = char.decision_delay(early[0], early[1], [early[2], late[2]], [early[3], late[3]], VDD / 2)
+    backward = char.decision_delay(early[0], early[1], [late[2], early[2]], [late[3], early[3]], VDD / 2)
+    assert forward == backward
+    assert forward[0] == pytest.approx(31.5e-12, abs=0.5e-12)
+
+
+def test_decision_delay_needs_a_bracket_and_no_overlap():
+    time, clock, signal, decision = decision_columns(80e-12, np.arange(0, 64e-12, 4e-12))
+    with pytest.raises(MeasurementError):
+        char.decision_delay(time, clock, [signal], [decision], VDD / 2)
+    time, clock, signal, decision = decision_columns(30e-12, np.arange(0, 64e-12, 4e-12))
+    first_cycle = (time > 2.3e-9) & (time < 3.1e-9)
+    decision[first_cycle] = 0.0
+    with pytest.raises(MeasurementError):
+        char.decision_delay(time, clock, [signal], [decision], VDD / 2)
+
+
+# CLOCK PATH
+def clock_columns(ph0=0.8e-9, spacing=0.513e-9, high=0.507e-9, retimer=0.71e-9, ck250=0.135e-9):
+    time = np.arange(0, 14e-9, 1e-12)
+    return {
+        "time": time,
+        "v(ck1g)": square(time, 1e-9, 1e-9, 0.5e-9),
+        "v(ph0)": square(time, 1e-9 + ph0, 1e-9, 0.5e-9),
+        "v(ph180)": square(time, 1e-9 + ph0 + spacing, 1e-9, 0.5e-9),
+        "v(xclock.dca_out)": square(time, 1e-9 + ph0 - 0.15e-9, 1e-9, high),
+        "v(xclock.sample0)": square(time, 1e-9 + retimer, 1e-9, 0.5e-9),
+        "v(ck250)": square(time, 1e-9, 4e-9, 2e-9),
+        "v(xclock.ck250_buf)": square(time, 1e-9 + ck250, 4e-9, 2e-9),
+    }
+
+
+def test_clock_delays_keep_each_phase_apart():
+    record, spacing, high = char.clock_delays(clock_columns(), VDD, 32)
+    assert record["ck1g_pin_s"] == pytest.approx(1e-9, abs=1e-12)
+    assert record["ph0_delay_s"] == pytest.approx(0.8e-9, abs=1e-12)
+    assert record["ph180_delay_s"] == pytest.approx(1.313e-9, abs=1e-12)
+    assert record["retimer_delay_s"] == pytest.approx(0.71e-9, abs=1e-12)
+    assert record["ck250_data_delay_s"] == pytest.approx(0.135e-9, abs=1e-12)
+    assert spacing == pytest.approx(0.513e-9, abs=1e-12)
+    assert high == pytest.approx(0.507e-9, abs=1e-12)
+    swapped = char.clock_delays(clock_columns(spacing=0.487e-9), VDD, 32)[0]
+    assert swapped["ph180_delay_s"] == pytest.approx(1.287e-9, abs=1e-12)
+
+
+def test_clock_delay_past_a_period_stays_unwrapped():
+    record = char.clock_delays(clock_columns(ph0=1.02e-9, retimer=0.93e-9), VDD, 0)[0]
+    assert record["ph0_delay_s"] == pytest.approx(1.02e-9, abs=1e-12)
+    assert record["ph180_delay_s"] == pytest.approx(1.533e-9, abs=1e-12)
+
+
+# DCA DUTY
+def dca_columns(highs, first=10.7e-9, hold=5e-9, delay=0.5e-9, unsettled_code=None):
+    stop = first + 63 * hold
+    time = np.arange(0, stop, 1e-12)
+    source = square(time, 1.06e-9, 1e-9, 0.5e-9)
+    output = np.zeros(time.shape)
+    for rise in np.arange(1.06e-9, stop, 1e-9):
+        code = 0 if rise < first else min(63, int((rise - first) // hold) + 1)
+        high = highs[code]
+        if code == unsettled_code and rise > first + (code - 1) * hold + hold - 2e-9:
+            high += 2e-12
+        inside = (time > rise + delay - 0.3e-9) & (time < rise + delay + 0.8e-9)
+        output[inside] = square(time[inside], rise + delay, 1e-9, high)
+    return {"time": time, "v(ck1g_buf)": source, "v(dca_out)": output}
+
+
+def test_dca_duty_reads_each_code_and_anchors_to_the_pins():
+    highs = 0.4e-9 + 3e-12 * np.arange(64)
+    duty, drift, skew = char.dca_duty(dca_columns(highs), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
+    assert skew == pytest.approx(0.5e-9 - highs[32], abs=1e-12)
+    assert np.allclose(duty, 100 * (highs + skew) / 1e-9, atol=2e-3)
+    assert duty[32] == pytest.approx(50.0, abs=2e-3)
+    assert drift < 0.01
+
+
+def test_dca_code_still_moving_fails():
+    highs = 0.4e-9 + 3e-12 * np.arange(64)
+    with pytest.raises(MeasurementError):
+        char.dca_duty(dca_columns(highs, unsettled_code=17), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
+
+
+# RECORD
+def good_record():
+    return {
+        "corner": "tt", "vdd": 1.8, "temp": 27.0, "source": "schematic", "ui_s": 5e-10,
+        "pulse": {"dt_s": 1e-12, "response_v": [0.0] * 12000 + [0.25], "symbol": 3, "launch_s": 0.0},
+        "ctle_transfer": {"input_v": list(np.linspace(-0.9, 0.9, 73)), "output_v": list(np.linspace(-0.4, 0.4, 73))},
+        "dac": {name: {"codes": list(range(256)), "threshold_v": list(np.linspace(-0.38, 0.38, 256))}
+                for name in char.SLICERS},
+        "slicer": {name: {"decision_delay_s": 25e-12} for name in char.SLICERS},
+        "clock": {"dca_code": 32, "period_s": 1e-9, "ck1g_pin_s": 1.025e-9, "ph0_delay_s": 0.8e-9,
+                  "ph180_delay_s": 1.31e-9, "retimer_delay_s": 0.71e-9, "ck250_data_delay_s": 0.135e-9},
+        "dca": {"codes": list(range(64)), "duty_pct": list(np.linspace(41, 60, 64))},
+        "cpu_s": {"front": 30.0},
+    }
+
+
+def test_a_complete_record_passes_and_survives_json():
+    record = json.loads(json.dumps(good_record()))
+    assert char.validate(record) is record
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("clock"),
+    lambda record: record["clock"].pop("retimer_delay_s"),
+    lambda record: record["dac"].pop("o_lo"),
+    lambda record: record["dac"]["e_up"]["threshold_v"].pop(),
+    lambda record: record["dac"]["e_mid"]["codes"].reverse(),
+    lambda record: record["slicer"]["e_err"].update(decision_delay_s=float("nan")),
+    lambda record: record["ctle_transfer"]["input_v"].reverse(),
+    lambda record: record["ctle_transfer"].update(input_v=list(np.linspace(-0.4, 0.4, 73))),
+    lambda record: record["pulse"].update(response_v=[0.0] * 6000 + [0.25]),
+    lambda record: record["pulse"].update(symbol=1),
+    lambda record: record["dca"]["duty_pct"].pop(),
+    lambda record: record["dca"]["duty_pct"].__setitem__(5, "50"),
+    lambda record: record.update(cpu_s={}),
+])
+def test_a_record_with_a_field_missing_or_wrong_fails(change):
+    record = copy.deepcopy(good_record())
+    change(record)
+    with pytest.raises(MeasurementError):
+        char.validate(record)
+
+
+def test_validate_command_fails_on_a_truncated_file(tmp_path):
+    path = tmp_path / "char.json"
+    path.write_text(json.dumps(good_record())[:-40])
+    assert char.main(["validate", str(path)]) == 1
+    path.write_text(json.dumps(good_record()))
+    assert char.main(["validate", str(path)]) == 0
