@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes the model header of one corner of signoff/jacova.limits.toml, for runs outside signoff.
+# Writes the model header of one corner of signoff/jacova.limits.toml or benches/crossed_corners.txt.
 # Usage: tclsh benches/corner.tcl CORNER ?OUTFILE?
 
 proc fail {message} {
@@ -29,6 +29,45 @@ proc read_corners {path} {
     return $corners
 }
 
+# The crossed table holds name, process, temp, vdd, res and cap on one line. Typical R and C
+# are left out of the dict, as in the locked corners.
+proc read_crossed {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set corners {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string match {#*} $line]} { continue }
+        if {[llength $line] != 6} {
+            fail "$path line $number: expected name process temp vdd res cap"
+        }
+        lassign $line name process temp vdd res cap
+        if {$process ni {tt ss ff sf fs}} { fail "$path line $number: unknown process '$process'" }
+        if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
+            fail "$path line $number: temperature '$temp' out of range"
+        }
+        if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.0} {
+            fail "$path line $number: '$vdd' is not a supply voltage"
+        }
+        if {$res ni {typical high low} || $cap ni {typical high low}} {
+            fail "$path line $number: R and C corners are typical, high or low"
+        }
+        if {($res eq "typical") != ($cap eq "typical")} {
+            fail "$path line $number: the kit pairs typical R only with typical C"
+        }
+        set corner [dict create name $name process $process vdd $vdd temp $temp]
+        if {$res ne "typical"} { dict set corner res $res }
+        if {$cap ne "typical"} { dict set corner cap $cap }
+        lappend corners $corner
+    }
+    return $corners
+}
+
 if {[llength $argv] < 1} {
     fail "usage: tclsh benches/corner.tcl CORNER ?OUTFILE?"
 }
@@ -39,7 +78,12 @@ foreach corner [read_corners [file join $root signoff jacova.limits.toml]] {
     if {[dict get $corner name] eq $wanted} { set found $corner }
 }
 if {$found eq {}} {
-    fail "no corner named '$wanted' in signoff/jacova.limits.toml"
+    foreach corner [read_crossed [file join $root benches crossed_corners.txt]] {
+        if {[dict get $corner name] eq $wanted} { set found $corner }
+    }
+}
+if {$found eq {}} {
+    fail "no corner named '$wanted' in signoff/jacova.limits.toml or benches/crossed_corners.txt"
 }
 
 set process [dict get $found process]
