@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/benches
 .DELETE_ON_ERROR:
 
 .PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
-all: netlist channel
+all: netlist channel logic build/logic/icarus/reset_test.vvp
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -145,12 +145,12 @@ model-synthetic:
 	    --bathtub-png build/model/synthetic/bathtub.png
 
 # CI
-test: netlist channel pytest pending signoff
+test: all pytest pending signoff
 
 pytest: netlist channel
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist channel
+signoff: all
 	signoff run signoff/jacova.toml
 
 pending:
