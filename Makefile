@@ -123,6 +123,9 @@ CHAR_SOURCES := benches/characterise.tcl benches/char_front.spice benches/meas/c
 .PHONY: char
 char: build/char/$(CORNER)/char.json
 
+# The records take minutes each, so make keeps them after building the tables from them.
+.PRECIOUS: build/char/%/char.json
+
 build/char/%/char.json: build/corners/%.spice build/cells/all.spice build/channel/channel.spice $(CHAR_SOURCES)
 	SIGNOFF_HEADER=build/corners/$*.spice SIGNOFF_NETLIST=build/cells/all.spice \
 	    SIGNOFF_DIR=build/char/$* SIGNOFF_VDD=$(VDD_$*) SIGNOFF_CORNER=$* tclsh benches/characterise.tcl

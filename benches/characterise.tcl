@@ -134,8 +134,8 @@ proc char_trip_deck {rundir header netlist vdd cm} {
         lappend lines "vdiff$copy diff$copy 0 dc 0" \
             "bsource_p$copy source_p$copy 0 v = $cm + 0.5*v(diff$copy)" \
             "bsource_n$copy source_n$copy 0 v = $cm - 0.5*v(diff$copy)" \
-            "xload_p$copy source_p$copy in_p$copy vss sky130_fd_pr__res_high_po_5p73 l=4.6" \
-            "xload_n$copy source_n$copy in_n$copy vss sky130_fd_pr__res_high_po_5p73 l=4.6" \
+            "xload_p$copy source_p$copy in_p$copy vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
+            "xload_n$copy source_n$copy in_n$copy vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
             "cw_in_p$copy in_p$copy vss 30f" "cw_in_n$copy in_n$copy vss 30f" \
             "xs$copy in_p$copy in_n$copy clock [join $bits { }] idac$copy q$copy qb$copy vdd vss rx_slicer" \
             "cw_idac$copy idac$copy vss 10f" \
@@ -312,8 +312,8 @@ proc char_clock_deck {rundir header netlist vdd code cm} {
         lappend lines "vstep_$slicer step_$slicer 0 dc -$amplitude" \
             "bsource_p_$slicer source_p_$slicer 0 v = $cm + 0.5*v(step_$slicer)" \
             "bsource_n_$slicer source_n_$slicer 0 v = $cm - 0.5*v(step_$slicer)" \
-            "xload_p_$slicer source_p_$slicer in_p_$slicer vss sky130_fd_pr__res_high_po_5p73 l=4.6" \
-            "xload_n_$slicer source_n_$slicer in_n_$slicer vss sky130_fd_pr__res_high_po_5p73 l=4.6" \
+            "xload_p_$slicer source_p_$slicer in_p_$slicer vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
+            "xload_n_$slicer source_n_$slicer in_n_$slicer vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
             "cw_in_p_$slicer in_p_$slicer vss 30f" "cw_in_n_$slicer in_n_$slicer vss 30f" \
             "xs_$slicer in_p_$slicer in_n_$slicer refp_$side refn_$side $phase s_$slicer sb_$slicer vdd vss slicer" \
             "cw_s_$slicer s_$slicer vss 4f"

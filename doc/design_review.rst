@@ -34,8 +34,12 @@ them. A run that has not been made yet is said so.
    * - R3
      - RUN thresholds carried the error slicer's offset into all six data slicers.
      - high
-     - Data code = (L_k + L_k+1)/2 - tau_error + tau_own.
-     - Not built yet: the logic and its bench case are in signoff/pending.
+     - Data code = (L_k + L_k+1)/2 - tau_error + tau_own (``rtl/thresholds.sv``), the odd
+       slicers too.
+     - The logic bench's case ``r3_offsets_and_gain`` (error-slicer offset +25 mV, data-slicer
+       offsets +-15 mV, DAC LSBs spread by the measured 0.57 %): every data threshold must land
+       within 1.5 LSB of its midpoint. The model prints each trained threshold's distance from its
+       midpoint at every corner (``thr_*_from_midpoint_lsb``).
    * - R4
      - The search ended a whole step off, the rails were undefined and the DCM could not see
        skew between unequally loaded trees.
@@ -43,7 +47,10 @@ them. A run that has not been made yet is said so.
      - Search keeps c and c+1, golden-ratio sampling clock, N = 131,072, the ph180 tree carries a
        dummy slicer and demux4 (``spice/rx_lane.spice``) and a spare retimer flop
        (``spice/clock_path.spice``).
-     - Tree loading is in the lane. The search and its rail cases wait for the logic.
+     - Tree loading is in the lane. The logic bench's cases ``r4_crossing_low`` and
+       ``r4_crossing_high`` (crossing 0.1 and 0.9 of a step above code 40, expect 40 and 41) and
+       the four rail cases (duty(63) 49.6 and 48.5 %, duty(0) 50.4 and 51.5 %, expect pass, fail,
+       pass, fail).
    * - R5
      - Switch-sized adjuster legs made the range follow transistor speed, about 2x over corners.
      - high
@@ -83,7 +90,9 @@ them. A run that has not been made yet is said so.
      - The sequencer gets two wait states, before TRIM and before LEVELS, shown in the status
        register and left by register writes ("transmitter idle", "data on"). Each time-out starts
        after that write.
-     - Not built yet: the rule is part of the logic's description in signoff/pending.
+     - The logic bench's cases ``no_tx_idle`` (ends in ERROR, cause 3) and ``levels_no_data``
+       (data on written with the far end idle, ends in ERROR, cause 8), and every nominal case,
+       which writes both.
    * - C2
      - x taken modulo 1 ns can pass at all five corners while a part between them sits on a CK250
        edge, so words slip as the link warms.
@@ -92,6 +101,26 @@ them. A run that has not been made yet is said so.
        n + 0.85 ns with one n at every corner and code. CK250 passes through a buffer matched to
        CK1G's input buffer.
      - ``benches/clock_delay.tcl`` prints x wrapped and unwrapped. The lane prints x at its corner.
+   * - L2
+     - Each threshold DAC mirrored IREF through its own small devices, so the seven LSBs differed
+       by sigma 5.7 % and the RUN rule, which cancels offsets but not gains, put a +-160 mV
+       threshold about 9 mV (sigma) off its midpoint.
+     - high
+     - The DACs are matched rather than searched one by one: each thr_dac feeds its bias leg into
+       a diode of 512 of its own 0.5/8 um source units, the loads are 1.41 um wide poly, and the
+       bias PMOS are 50/4 um units graded by count (``cells/thr_dac.sch``, ``cells/bias.sch``).
+     - ``make review-dac-mc`` (results below) and the logic bench's R3 case with the measured
+       sigma.
+   * - L4
+     - The eye and the launch were taken at ph0's mid-supply crossing, while the slicer decides
+       about 30 ps later, where the equalised pulse has already fallen from its peak.
+     - medium
+     - The model bench characterises each phase's decision instant at the corner
+       (``benches/characterise.tcl``). The model's eye, the launch delay, the lane's eye and the
+       model comparison all use it, and the launch is chosen from the model's eye with both timing
+       margins printed.
+     - The lane bench's eye at the decision instant and ``model_eye_error_pct``, the model bench's
+       bathtub and margins at every corner.
 
 Review runs
 -----------
@@ -201,12 +230,34 @@ R5, adjuster range and step
   cold (design notes), so dca_step is missed at three corners and stands in signoff/pending.
 
 R8, threshold DAC
-  ``tclsh benches/slicer_char.tcl`` at each corner: LSB 2.82 to 3.03 mV at the slicer input,
-  range -361/+358 mV at worst (ff_cold), no monotonicity error, DNL under 0.07 LSB around code
-  128 without mismatch.
+  ``tclsh benches/slicer_char.tcl`` at each corner on the matched DACs of L2: LSB 2.79 to
+  3.01 mV at the slicer input, range -357/+354 mV at worst (ff_cold), no monotonicity error, DNL
+  under 0.06 LSB around code 128 without mismatch. The model bench's characterisation gives 3.04 mV
+  (tt) and 3.33 mV (ss_cold) from the trip points of slicers clocked as in the lane.
 
 R9 and R10, power and residual ISI
   The lane's supply power is 11.6 mW at tt (2.90 pJ/bit) and 13.6 mW at ff_hot (3.41 pJ/bit),
   above the 10.6 mW plan because the clock path takes 3.2 to 4.6 mW against 2.3 mW. The pulse
   run puts the residual ISI at 11 to 18 % of h0 at the chosen sampling instant, inside the 22 %
   budget.
+
+L2, threshold DAC matching
+  ``make review-dac-mc``, schematic, bias, CTLE and the seven rx_slicer as in the lane with the
+  kit's mismatch models, 40 seeded samples at tt. The LSB of each DAC is referred to the slicer
+  input with the threshold pair's gain (1.042 at tt), and the threshold error is that of a data
+  threshold at +-160 mV after the RUN rule.
+
+  ================================== =========== ======================== =======
+  cells                              sigma(LSB)  worst / rms error (mV)   CPU s
+  ================================== =========== ======================== =======
+  first lane                         5.55 %      39.0 / 12.9              420
+  unit diode only                    1.29 %      9.5 / 3.1                416
+  and 1.41 um loads                  1.11 %      10.0 / 2.7               412
+  and 50/4 um bias units (drawn)     0.57 %      7.2 / 1.8                371
+  ================================== =========== ======================== =======
+
+  The budget of 1 % is met, so the RUN rule stays as it is. The DAC budgets on the new cells are
+  under R8 above.
+
+.. include:: crossed_corners.rst.inc
+
