@@ -8,7 +8,7 @@ from meas.stimulus import load_sent
 
 from . import ModelError
 from .clocking import phase_decision_delay, spacing_mismatch
-from .eye import find_launch, level_means, sent_eye
+from .eye import find_launch, level_medians, sent_eye
 from .longrun import long_run
 from .pulse import Link
 from .record import DATA_SLICERS, load_char
@@ -83,10 +83,10 @@ def threshold_figures(char, codes, launch, thresholds):
     figures = {}
     for phase, slicers in DATA_SLICERS.items():
         parity = 0 if phase == "even" else 1
-        means = dict(zip((-3, -1, 1, 3), level_means(launch.samples[parity::2], launch.levels[parity::2])))
+        medians = dict(zip((-3, -1, 1, 3), level_medians(launch.samples[parity::2], launch.levels[parity::2])))
         for slicer in slicers:
             below, above = MIDPOINTS[slicer.split("_")[1]]
-            midpoint = (means[below] + means[above]) / 2
+            midpoint = (medians[below] + medians[above]) / 2
             figures[f"thr_{slicer}_mv"] = thresholds[slicer] * 1e3
             figures[f"thr_{slicer}_from_midpoint_lsb"] = (thresholds[slicer] - midpoint) / dac_lsb(char, slicer)
     figures["thr_e_err_mv"] = thresholds["e_err"] * 1e3

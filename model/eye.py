@@ -45,10 +45,11 @@ def eye_heights(samples, levels):
     return np.stack(heights, axis=-1)
 
 
-def level_means(samples, levels):
+def level_medians(samples, levels):
+    """Each level's median, which is what the logic's level search finds."""
     samples = np.asarray(samples, dtype=float)
     levels = np.asarray(levels)
-    return np.array([samples[levels == level].mean() for level in LEVELS])
+    return np.array([np.median(samples[levels == level]) for level in LEVELS])
 
 
 # LAUNCH CHOICE

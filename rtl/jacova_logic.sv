@@ -7,16 +7,18 @@ module jacova_logic #(
     // The wait states give the host 1.05 ms (2^17 cycles) to see the state and switch the far end.
     parameter int WAIT_IDLE_TIMEOUT = 131072,
     parameter int WAIT_DATA_TIMEOUT = 131072,
-    // TRIM makes 8 steps of 8 settling and 8 counting cycles (128) and gets twice that.
-    parameter int TRIM_TIMEOUT      = 256,
-    // LEVELS makes 4 x 8 steps of 8 settling and about 32 counting cycles (1,280). The extra
-    // allows for the uneven spread of the levels over short stretches of the pattern.
-    parameter int LEVELS_TIMEOUT    = 4096,
+    // TRIM makes 8 search and 2 check steps of 8 settling and 8 counting cycles (160) and gets
+    // twice that.
+    parameter int TRIM_TIMEOUT      = 320,
+    // LEVELS makes 2 passes over 4 levels of 2 edges of 10 steps, each step 8 settling and
+    // 127 counting cycles (21,600), and 2^15 leaves half as much again.
+    parameter int LEVELS_TIMEOUT    = 32768,
     // RUN settles and sees four clean words in about 20 cycles, and the rest allows relocking.
     parameter int RUN_TIMEOUT       = 1024,
     parameter int DCM_SAMPLES       = 131072,
     parameter int SETTLE_CYCLES     = 8,
     parameter int TRIM_DECISIONS    = 64,
+    parameter int LEVEL_CYCLES      = 127,
     parameter int LEVEL_SAMPLES     = 64
 ) (
     input  logic        rst_n,
@@ -90,6 +92,7 @@ module jacova_logic #(
     logic                     trim_rail;
     logic [7:0]               level_code;
     logic [3:0][7:0]          levels;
+    logic                     refining;
     logic                     levels_done;
     logic                     levels_ordered;
     logic [6:0][7:0]          loop_code;
@@ -197,6 +200,7 @@ module jacova_logic #(
 
     level_search #(
         .SETTLE_CYCLES (SETTLE_CYCLES),
+        .COUNT_CYCLES  (LEVEL_CYCLES),
         .SAMPLES       (LEVEL_SAMPLES)
     ) level_search (
         .ck125     (ck125),
@@ -205,6 +209,7 @@ module jacova_logic #(
         .decisions (decisions[3:0]),
         .code      (level_code),
         .levels    (levels),
+        .refining  (refining),
         .done      (levels_done),
         .ordered   (levels_ordered)
     );
@@ -215,6 +220,7 @@ module jacova_logic #(
         .trimming     (state == TRIM),
         .waiting_data (state == WAIT_DATA),
         .leveling     (state == LEVELS),
+        .refining     (refining),
         .running      (state == RUN),
         .stopped      (state == ERROR),
         .trim         (trim),

@@ -2,9 +2,9 @@
 module sequencer #(
     parameter int DCC_TIMEOUT       = 2097152,
     parameter int WAIT_IDLE_TIMEOUT = 131072,
-    parameter int TRIM_TIMEOUT      = 256,
+    parameter int TRIM_TIMEOUT      = 320,
     parameter int WAIT_DATA_TIMEOUT = 131072,
-    parameter int LEVELS_TIMEOUT    = 4096,
+    parameter int LEVELS_TIMEOUT    = 32768,
     parameter int RUN_TIMEOUT       = 1024,
     parameter int SETTLE_CYCLES     = 8
 ) (

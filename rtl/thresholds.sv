@@ -7,6 +7,7 @@ module thresholds #(
     input  logic            trimming,
     input  logic            waiting_data,
     input  logic            leveling,
+    input  logic            refining,
     input  logic            running,
     input  logic            stopped,
     input  logic [6:0][7:0] trim,       // trial or trim codes, slicer order
@@ -23,11 +24,16 @@ module thresholds #(
         return value[7:0];
     endfunction
 
-    // (L_k + L_k+1)/2 - tau_error + tau_own, which takes the error slicer's offset out
+    // (L_k + L_k+1)/2 - tau_error + tau_own, which takes the error slicer's offset out.
+    // An odd sum is rounded to the even neighbour, so the half codes do not all go one way.
     function automatic logic [7:0] run_code(input logic [7:0] lower, input logic [7:0] upper,
                                             input logic [7:0] error_trim,
                                             input logic [7:0] own_trim);
-        return clamp((int'(lower) + int'(upper) + 1) / 2 - int'(error_trim) + int'(own_trim));
+        logic [8:0] sum;
+        logic [8:0] half;
+        sum  = {1'b0, lower} + {1'b0, upper};
+        half = {1'b0, sum[8:1]} + {8'd0, sum[0] & sum[1]};
+        return clamp(int'(half) - int'(error_trim) + int'(own_trim));
     endfunction
 
     logic [6:0][7:0] nominal;
@@ -55,6 +61,7 @@ module thresholds #(
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n)                        code <= {7{8'd128}};
         else if (trimming)                 code <= trim;
+        else if (leveling && refining)     code <= trained;
         else if (waiting_data || leveling) code <= nominal;
         else if (running)                  code <= trained;
         else if (!stopped)                 code <= {7{8'd128}};

@@ -496,15 +496,16 @@ module jacova_tb;
         rtl_errors = int'({high, low});
     endtask
 
-    function automatic real level_mean(input int level, input int phase);
-        real sum = 0.0;
-        int  count = 0;
+    // LEVELS finds medians, and ISI skews each level, so the median is the reference. In the tt
+    // tables the -3 level's median sits 4.3 mV below its mean on phi0.
+    function automatic real level_median(input int level, input int phase);
+        real values [$];
+        int  count;
         for (int k = phase; k < SAMPLES; k += 2)
-            if (sample_level[k] == level) begin
-                sum += sample_mv[k];
-                count++;
-            end
-        return sum / count;
+            if (sample_level[k] == level) values.push_back(sample_mv[k]);
+        values.sort();
+        count = values.size();
+        return (count % 2 == 1) ? values[count / 2] : 0.5 * (values[count / 2 - 1] + values[count / 2]);
     endfunction
 
     task automatic check_thresholds();
@@ -513,7 +514,7 @@ module jacova_tb;
             real midpoint, threshold, lsb, error_lsb;
             int  code = int'(thr_code[s]);
             if (s == ERR) continue;
-            midpoint = 0.5 * (level_mean(levels_below[s], s / 4) + level_mean(levels_below[s] + 2, s / 4));
+            midpoint = 0.5 * (level_median(levels_below[s], s / 4) + level_median(levels_below[s] + 2, s / 4));
             threshold = dac_mv[s][code] + offset_mv[s];
             lsb = (code < 255) ? dac_mv[s][code + 1] - dac_mv[s][code] : dac_mv[s][code] - dac_mv[s][code - 1];
             error_lsb = (threshold - midpoint) / lsb;
