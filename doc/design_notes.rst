@@ -490,3 +490,58 @@ Median inside a gap
   twice, once for the last code with more than half above and once for the last code with at
   least half above, and the level code is the middle of the two (odd sums to even). LEVELS takes
   21,600 cycles and its time-out is 2^15.
+
+CTLE output common mode
+-----------------------
+
+Outputs below the DAC reference
+  After the retune for the eye the CTLE outputs sat 104 mV (ff_cold) to 148 mV (ss_hot) below
+  refp and refn, which the threshold DACs hold at 1.316 V (ss_hot) to 1.613 V (ff_cold). The
+  slicer's threshold pair then runs at a higher overdrive than its data pair, so the
+  input-referred step grew to 2.88 to 5.21 mV at the mid code and bent upwards towards the ends of
+  the range. We reran the trip deck of ``benches/characterise.tcl`` with its source held at the
+  reference common mode plus an offset (-60 to +30 mV). At zero offset the mid-code LSB is 2.99
+  (tt), 3.54 (ss_hot), 3.21 (ss_cold), 2.76 (ff_hot) and 2.48 mV (ff_cold), and a positive offset
+  straightens the curve. The step of refp - refn itself spreads from 2.34 to 3.32 mV a code over
+  the corners, a ratio of 1.42 against 1.40 for the 2.5 to 3.5 mV budget. A CTLE load drop that
+  scales with the reference drop therefore leaves ss_hot or ff_cold out of range. The outputs must
+  sit above the reference at ss_hot and below it at ff_cold.
+
+Uniform cut of the tail current
+  With 35 tail units instead of 48 the outputs sit within 6 mV of the reference at every corner.
+  The full records gave eyes of 118.5, 115.0, 108.2, 120.6 and 120.5 mV (tt, ss_hot, ss_cold,
+  ff_hot, ff_cold), but the mid-code LSB was 3.55 mV at ss_hot and 2.48 mV at ff_cold, and
+  peaking at ff_hot fell to 5.62 dB because gm dropped with the current.
+
+Degenerated tail mirror
+  A resistor under each tail (49 or 98 ohm) makes the current fall with the sheet resistance, but
+  its PTAT term raises the current at hot, so the ratio of the ss_hot to the ff_cold load drop grew
+  from 1.42 to 1.46. A resistor under the mirror diode instead reached 1.40 and pulled the
+  ss_cold output 32 mV below the reference. Both were dropped.
+
+Centre-tapped degeneration
+  Rs is now split into two halves with a 520 ohm res_high_po from the centre tap to vss, which
+  carries about a third of the load current and 22 tail units carry the rest. The tap current is
+  the source voltage over a poly resistor, so it falls at ss_hot (high sheet resistance, lower
+  source voltage) and rises at ff_cold. Differentially the tap is a virtual ground, so the
+  equalisation is unchanged. With 23 units and the old input pair the outputs sat 19 mV above
+  the reference at ss_hot and 26 mV below at ff_cold, and the LSB was 2.56 to 3.40 mV, but peaking
+  at ff_hot was 5.80 dB. A 90 um pair raised it to 6.31 dB and took the ss_cold eye to 94.6 mV
+  with sum|h_k|/h0 of 0.249. A 70 um pair with 325 ohm halves holds 6.10 dB and was kept.
+
+  =========================  ==========  ===========  =========  ========  ===========  =========
+  Attempt                    LSB ss_hot  LSB ff_cold  pk ff_hot  eye tt    eye ss_cold  worst ISI
+  =========================  ==========  ===========  =========  ========  ===========  =========
+  retune, 48 units           5.21 mV     2.88 mV      6.01 dB    117 mV    102 mV       0.23
+  35 units                   3.55 mV     2.48 mV      5.62 dB    118.5 mV  108.2 mV     0.210
+  tap, 23 units, 50 um pair  3.40 mV     2.56 mV      5.80 dB    115.8 mV  105.9 mV     0.214
+  tap, 22 units, 90 um pair  3.42 mV     2.57 mV      6.31 dB    108.9 mV  94.6 mV      0.249
+  tap, 22 units, 70 um pair  3.39 mV     2.56 mV      6.10 dB    111.7 mV  99.4 mV      0.233
+  =========================  ==========  ===========  =========  ========  ===========  =========
+
+  The LSB is the mid-code step of the characterised curve. The rows with 23 units and with the
+  90 um pair come from the front decks with the clock and DCA runs of the retuned records, the
+  others from full records.
+  In the kept design the local LSB over codes 20 to 235 stays within 2.56 to 3.44 mV at every
+  corner, and every corner trains in the logic bench with thresholds at most 1.14 LSB (ss_hot)
+  from their level midpoints.
