@@ -29,8 +29,10 @@ them. A run that has not been made yet is said so.
      - high
      - x is measured on the unwrapped delay difference, the lane bench centres its launch on the
        measured clock phase and pulse response at each corner.
-     - ``benches/clock_delay.tcl`` at five corners, the lane's launch delay and clock phase
-       (figures below). The eye-centre comparison with the model waits for the model bench.
+     - ``benches/clock_delay.tcl`` at five corners (figures below). The model bench measures
+       CK1G to each phase and to the retimer at the trained DCA code, the launch delay comes from
+       the model's eye with those delays, and the lane compares its eye with the model's at the
+       same instants (``model_eye_error_pct``) at every corner.
    * - R3
      - RUN thresholds carried the error slicer's offset into all six data slicers.
      - high
@@ -81,7 +83,8 @@ them. A run that has not been made yet is said so.
      - Residual ISI of 12 % of h0 is out of reach for one CTLE stage.
      - low
      - Budget of 22 %.
-     - The lane's pulse run prints h0 and the residual ratio at its sampling instant.
+     - The model bench prints h0 and the residual ratio (``isi_ratio``) of the characterised pulse
+       at every corner.
    * - C1
      - TRIM needs the far end idle and LEVELS needs data, but the sequencer neither signals the
        change nor waits for it. With the far end sending, TRIM ends tens of mV off. With it idle,
@@ -152,16 +155,19 @@ CTLE and bias (R8, R10)
   ======== ======== =========== ======== ======== ========= ========= ==========
   corner   DC dB    peak dB     CM V     P mW     outer mV  comp %    ictle uA
   ======== ======== =========== ======== ======== ========= ========= ==========
-  tt       -1.14    7.42        1.464    3.63     235       0.6       97.0
-  ss_hot   -0.98    8.33        1.310    3.44     240       0.3       96.8
-  ss_cold  -0.64    8.65        1.357    3.27     250       0.4       94.1
-  ff_hot   -1.74    6.11        1.574    3.98     220       0.7       99.4
-  ff_cold  -0.43    6.77        1.607    3.83     254       1.3       97.3
+  tt       -1.36    6.81        1.469    2.89     226       0.5       97.4
+  ss_hot   -1.16    6.66        1.338    2.58     228       0.4       97.4
+  ss_cold  -0.98    7.31        1.387    2.42     233       0.5       94.9
+  ff_hot   -1.76    6.10        1.549    3.46     217       0.5       99.3
+  ff_cold  -0.76    7.02        1.589    3.29     243       0.9       97.7
   ======== ======== =========== ======== ======== ========= ========= ==========
 
-  The outer level reaches 280.9 mV at the slicer input at ss_hot in the lane (the DC sweep above
-  gives 240 mV from a +-270 mV input, while the lane's pad level is higher), 0.9 mV over its
-  budget, and stands in signoff/pending.
+  The CTLE was retuned for the eye at the decision instant and its output common mode set by a
+  centre-tapped source resistor (design notes, "CTLE equalisation" and "CTLE output common
+  mode"). The model bench's records give the residual ISI at the model's sampling phase as 0.169
+  (tt), 0.220 (ss_hot), 0.233 (ss_cold), 0.099 (ff_hot) and 0.136 (ff_cold) of h0, so the 22 %
+  budget of R10 is missed at ss_cold by 1.3 points. The threshold DAC's input-referred LSB at the
+  mid code is 2.99, 3.39, 3.00, 2.93 and 2.56 mV at the same corners.
 
 R1, load clocks
   ``tclsh benches/review_r1.tcl`` (``make review-r1`` runs all 15 rows), schematic,
@@ -235,11 +241,11 @@ R8, threshold DAC
   under 0.06 LSB around code 128 without mismatch. The model bench's characterisation gives 3.04 mV
   (tt) and 3.33 mV (ss_cold) from the trip points of slicers clocked as in the lane.
 
-R9 and R10, power and residual ISI
-  The lane's supply power is 11.6 mW at tt (2.90 pJ/bit) and 13.6 mW at ff_hot (3.41 pJ/bit),
-  above the 10.6 mW plan because the clock path takes 3.2 to 4.6 mW against 2.3 mW. The pulse
-  run puts the residual ISI at 11 to 18 % of h0 at the chosen sampling instant, inside the 22 %
-  budget.
+R9, power
+  The lane's supply power is 11.6 mW at tt (2.90 pJ/bit) and 13.6 mW at ff_hot (3.41 pJ/bit) on the
+  first lane, above the 10.6 mW plan because the clock path takes 3.2 to 4.6 mW against 2.3 mW.
+  The retuned CTLE takes 2.4 to 3.5 mW. The lane bench prints energy per bit at every corner (see
+  the README's results).
 
 L2, threshold DAC matching
   ``make review-dac-mc``, schematic, bias, CTLE and the seven rx_slicer as in the lane with the

@@ -4,8 +4,9 @@ Jacova is the receive slice of a 2 GBd PAM4 link (4 Gb/s) in SKY130 at 1.8 V. It
 differential signal at the pad, equalises it with one CTLE stage, slices it with StrongARM
 comparators whose thresholds come from 8-bit DACs, and demultiplexes each slicer's decisions to
 250 MS/s in TSPC registers. The whole slice runs half-rate from one 1 GHz clock, which passes
-through a digital duty-cycle adjuster before it reaches the slicers. The logic that trains the
-lane and assembles 32-bit words at 125 MHz follows in a later stage of the project.
+through a digital duty-cycle adjuster before it reaches the slicers. SystemVerilog logic captures
+the demultiplexer outputs, builds 32-bit words at 125 MHz and trains the lane by itself: the
+duty-cycle code, each slicer's offset trim, the PAM4 levels and the three thresholds.
 
 ```
  bench Tx --channel--> rx_pad x2 --> rx_term --> ctle --+--> rx_slicer x4 on ph0 (up, mid, lo, err) --> demux4 x4 --> q_e_*
@@ -70,13 +71,20 @@ their figure or reason in `signoff/pending`, which CI prints.
 ## Set-up
 
 ```
-make lane     # the transistor lane at tt (CORNER=ss_cold for another corner), writes doc/eye_tt.png
-make test     # everything CI runs: netlists, channel, pytest, signoff run
+make          # leaf-cell netlists, channel, the Verilator logic bench and the Icarus reset test
+make lane     # model, training and the transistor lane at tt (CORNER=ss_cold for another), writes doc/eye_tt.png
+make test     # everything CI runs: the build, pytest and signoff run
 ```
 
-`make review-r1`, `make review-rterm` and `make review-ctle` run the longer review sweeps, whose
-results are kept in `doc/design_review.rst`. `.ci/run` installs the Python packages (scikit-rf,
-scipy, matplotlib, pytest) and Debian's tcl, and then runs `make test`.
+`make lane` runs the lane bench directly on the corner's model header and exits non-zero on a bit
+error, a failed simulation or a missing figure of its own. `make logic`, `make reset-test` and
+`make rtl-lint` build, run and lint the logic. `make char CORNER=...` writes one corner's
+characterisation record and `make model-tables` the logic's tables from them. The longer review
+runs are `make review-r1`, `make review-rterm`, `make review-ctle`, `make review-dac-mc` (L2,
+about 6 CPU minutes) and `make review-crossed` (every block bench at six crossed corners, about
+65 CPU minutes), whose results are kept in `doc/design_review.rst`. `.ci/run` installs the Python
+packages (scikit-rf, scipy, matplotlib, pytest) and Debian's tcl, checks for the EDA tools, and
+then runs `make test`.
 
 ## Sign-off
 
@@ -85,15 +93,66 @@ The project needs the `signoff` command, which judges every locked row of
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the slice
 is not signed off while any row stands there.
 
-Other tools: ngspice 45, xschem, tclsh 8.6, GNU make and Python 3.11 with NumPy. The kit is
-sky130A under `$PDK_ROOT`.
+Other tools: ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh 8.6, GNU make and Python 3.11
+with NumPy. The kit is sky130A under `$PDK_ROOT`.
 
-## Codes before training
+## Training
 
-The logic does not exist yet, so the lane runs at nominal codes. Each DAC code is
-128 + round(threshold / 2.97 mV) for the design thresholds at the slicer input (0 and +-160 mV for
-the data slicers, +240 mV for the error slicer), and the dca code is 32. `benches/meas/codes.py`
-computes them.
+The logic trains the lane by itself after reset, on CK125, and stops in RUN with the PRBS7
+checker locked or in ERROR with a cause code. The far end must be idle during TRIM and sending
+PRBS7 during LEVELS and RUN, so the sequencer waits for two register writes that tell it so.
+
+| State | Short | What it does | Ends | Time-out (CK125 cycles) | Cause on failure |
+|---|---|---|---|---|---|
+| DCC | off | counts N = 131,072 monitor samples per estimate, six-step search from the MSB, then keeps c or c+1, whichever counts nearer N/2 | code kept | 2,097,152 | 1 off target (more than 0.5 % of N from N/2), 2 time-out |
+| WAIT_IDLE | on | waits for CONTROL.tx_idle | the write | 131,072 | 3 |
+| TRIM | on | each slicer's 8-bit code searched for half ones over 64 decisions a step, then c or c+1 nearer half | seven trim codes | 320 | 4 code at a rail, 5 time-out |
+| WAIT_DATA | off | waits for CONTROL.data_on | the write | 131,072 | 6 |
+| LEVELS | off | the error slicer finds each level's median in two passes: first with the data slicers at trim +-54 codes, then at the thresholds of the first pass | four ordered level codes | 32,768 | 7 not ordered, 8 time-out |
+| RUN | off | data code = (L_k + L_k+1)/2 - tau_error + tau_own, an odd sum rounded to even, the odd slicers too; the checker must lock | locked | 1,024 | 9 no lock |
+
+Every time-out counts from the write or the state entry that starts its state. The threshold
+rule cancels each slicer's offset but not its DAC's gain, so the seven DACs are matched (review
+finding L2): each thr_dac feeds its bias leg into a diode of 512 of its own 0.5/8 um source units,
+and `make review-dac-mc` (40 seeded mismatch samples at tt) gives sigma(LSB) 0.57 % between them
+against the 1 % budget, with a worst +-160 mV threshold error of 7.2 mV after the rule. We chose
+matching over a level search on every data slicer's own DAC because it keeps LEVELS on one slicer
+and leaves the rule exact for offsets.
+
+## Registers
+
+The register port is synchronous to CK125. A write takes effect on the clock edge that samples
+`reg_write`, and `reg_read_data` shows the register at `reg_address` one cycle later.
+
+| Address | Name | Access | Contents |
+|---|---|---|---|
+| 0x00 | CONTROL | W, reads 0 | bit 0 start (retrain from DCC), bit 1 tx_idle, bit 2 data_on, bit 3 clear the PRBS error count |
+| 0x01 | STATUS | R | bits 2:0 state (0 DCC, 1 WAIT_IDLE, 2 TRIM, 3 WAIT_DATA, 4 LEVELS, 5 RUN, 6 ERROR, 7 IDLE), bit 7 prbs_locked |
+| 0x02 | CAUSE | R | 0 none, 1 to 9 as in the training table |
+| 0x03 | DCA_CODE | R/W | read: code in use; write: override value (reset 32) |
+| 0x04 to 0x0A | THR0 to THR6 | R/W | read: code in use; write: override value (reset 128); order e_up, e_mid, e_lo, e_err, o_up, o_mid, o_lo |
+| 0x0B | OVERRIDE | R/W | bit k: DAC k uses its override value; bit 7: the DCA uses its override value |
+| 0x0C, 0x0D | ERRORS_LO, ERRORS_HI | R | saturating 16-bit PRBS7 error count |
+| 0x10 to 0x16 | TRIM0 to TRIM6 | R | trim codes |
+| 0x18 to 0x1B | L0 to L3 | R | level codes of -3, -1, +1, +3 |
+
+A tx_idle or data_on write counts only while STATUS shows the matching wait state.
+
+## Model
+
+The NumPy link model (`python3 -m model`) is built at each corner from short transistor runs of
+the same netlists as the lane (`benches/characterise.tcl`): the pulse response of channel, pads,
+termination and CTLE into the seven slicer inputs, the CTLE's static transfer, each DAC's
+input-referred threshold per code (trip points by bisection, one decision a step), each phase's
+decision instant after its clock crossing, the duty cycle per DCA code at the slicer clock pins,
+and the clock path's delays at the code in use. From these it builds the eye of the lane's own
+PRBS7 pattern at the decision instants, chooses the launch delay from that eye with both timing
+margins, and builds the statistical eye with 2 mV rms input-referred noise and 4 ps rms random
+jitter, its bathtub and a symbol error rate estimate at the trained thresholds. It also runs
+10^6 symbols through a PRBS7 checker. A rate from the model is an estimate under those
+assumptions and independent symbols, and a 127-symbol transistor run proves no low error rate.
+The model writes the tables that the logic trains on (`tests/cases/tables/` holds those of the
+five corners, generated by `make model-tables`).
 
 ## Differences from the published correction
 
@@ -119,8 +178,10 @@ to 2.3, with these differences:
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
 | spice/ | hand-written levels: rx_slicer, demux4, clock_path, rx_lane |
-| benches/ | bench scripts (Tcl), deck templates, the measurement package `meas` (Python), the behavioural lane |
-| model/ | the channel model |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| rtl/ | the logic, one SystemVerilog module a file, top `jacova_logic` |
+| tb/ | the Verilator bench on the model's tables, its table generator, the Icarus reset test |
+| benches/ | bench scripts (Tcl), deck templates, the measurement package `meas` (Python) |
+| model/ | the channel model and the NumPy link model |
+| signoff/ | the configuration, the copies of the locked limits, the pending list |
 | doc/ | design review table, design notes, plots |
-| tests/ | pytest tests, cases/ (own inputs), fixtures/, faults/ |
+| tests/ | pytest tests, cases/ (own inputs and the generated corner tables), faults/ |
