@@ -197,25 +197,6 @@ proc char_trip_deck {rundir header netlist vdd cm} {
     return $deck
 }
 
-proc characterise_front {rundir header netlist vdd} {
-    char_require $rundir $header $netlist $vdd
-    set cpu [dict create]
-
-    set deck [char_front_deck $rundir $header $netlist $vdd]
-    dict set cpu front [char_run $deck [list [file join $rundir transfer.txt] [file join $rundir pulse.txt]]]
-    set cm [figure [read_file [file join $rundir front.log]] ctle_cm_v]
-
-    set deck [char_dac_deck $rundir $header $netlist $vdd]
-    dict set cpu dac [char_run $deck [list [file join $rundir dac_sweep.txt]]]
-
-    set deck [char_trip_deck $rundir $header $netlist $vdd $cm]
-    dict set cpu trip [char_run $deck {}]
-    if {![regexp {\ntrip } [read_file [file join $rundir trip.log]]]} {
-        fail "trip.sp printed no trip points (see [file join $rundir trip.log])"
-    }
-    return $cpu
-}
-
 # DCA DUTY
 # One transient steps the code from 0 to 63. The adjuster's bias decoupling settles with a
 # time constant of a few nanoseconds, and an operating point per code would restart it from

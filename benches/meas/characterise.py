@@ -11,6 +11,7 @@ from scipy.interpolate import CubicSpline
 from . import MeasurementError
 from .clock_x import first_delay, settled_delay
 from .timing import crossings
+from .wave import read_table
 
 SLICERS = ("e_up", "e_mid", "e_lo", "e_err", "o_up", "o_mid", "o_lo")
 DAC_CODES = 256
@@ -27,24 +28,8 @@ CLOCK_FIELDS = ("dca_code", "period_s", "ck1g_pin_s", "ph0_delay_s", "ph180_dela
 
 
 def read_columns(path, required=(), min_rows=2):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise MeasurementError(f"{path}: empty file or no header line")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, the header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}: line {number} is not numeric") from None
+    """Columns of an ngspice wrdata file whose first column need not be time."""
+    header, rows = read_table(path)
     if len(rows) < min_rows:
         raise MeasurementError(f"{path}: {len(rows)} data rows, need at least {min_rows}")
     data = np.array(rows)

@@ -45,8 +45,8 @@ class Wave:
         return self
 
 
-def read_wrdata(path, required=(), min_rows=2):
-    """Reads ngspice wrdata output written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Header names and data rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     with open(path) as handle:
@@ -65,6 +65,12 @@ def read_wrdata(path, required=(), min_rows=2):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasurementError(f"{path}: line {number} is not numeric") from None
+    return header, rows
+
+
+def read_wrdata(path, required=(), min_rows=2):
+    """Reads ngspice wrdata output written with wr_singlescale and wr_vecnames."""
+    header, rows = read_table(path)
     if not rows:
         raise MeasurementError(f"{path}: header only, no data")
     wave = Wave(header, np.array(rows), source=path)
