@@ -21,7 +21,7 @@ def bathtub_png(path, phases, log10_ser, chosen, title, targets=(-9.0, -12.0)):
     axes.set_xlabel("sampling instant from the chosen phase (ps)")
     axes.set_ylabel("log10 SER estimate")
     axes.set_ylim(FLOOR_LOG10, 0.5)
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     try:

@@ -19,83 +19,6 @@ duty-cycle code, each slicer's offset trim, the PAM4 levels and the three thresh
  IREF 100 uA --> bias --> CTLE tails, seven DACs, dca legs
 ```
 
-## Results
-
-Every figure below comes from the transistor schematics simulated in ngspice with the kit's
-models, estimated wire loads and junction areas. Nothing is extracted from a layout yet, and no
-figure comes from the model, which is not built yet. The runs are single-corner runs of the
-signoff benches on the sources of the commit that carries this table, and a whole `.ci/run` on a
-clean clone of that commit printed the same bit errors, eyes and dca figures.
-
-| Row | Limit | Figure | Corner | Run | Source |
-|---|---|---|---|---|---|
-| prbs_typical | 0 bit errors | 0 | tt | lane bench | schematic |
-| prbs_bits_typical | at least 254 bits | 254 | tt | lane bench | schematic |
-| prbs | 0 bit errors | 0, 0, 0, 0, 0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
-| prbs_bits | at least 254 bits | 254 at each | all five | lane bench | schematic |
-| eye_slow | at least 50 mV | 102.9, 104.8 mV | ss_hot, ss_cold | lane bench | schematic (the chain is not drawn yet) |
-| latency | at most 24 ns | not measured | | the RTL is not built | |
-| model_agreement | at most 20 % | not measured | | the model is not built | |
-| energy (stretch) | at most 3 pJ/bit | 2.90, 2.76, 2.56, 3.41, 3.14 | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
-| model_eye | at least 50 mV | not measured | | the model is not built | |
-| model_training | 0 loops | not measured | | the model and logic are not built | |
-| ser (stretch) | at most -9 | not measured | | the model is not built | |
-| dcc_duty | at most 1 % | not measured | | the dcc bench is not built | |
-| dca_step | at most 0.5 % | 0.46, 0.32, **0.79**, **0.67**, **2.24** % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
-| dca_range_up | at least 6 % | 9.76, 7.57, 15.44, 7.51, 17.27 % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
-| dca_range_down | at least 6 % | 9.90, 6.17, 15.35, 13.26, 25.99 % | tt, ss_hot, ss_cold, ff_hot, ff_cold | dca bench | schematic |
-| offset_trimmed | at most 12 mV | not measured | | the offset bench is not built | |
-| offset_untrimmed (stretch) | reported | not measured | | the offset bench is not built | |
-| logic_bench, logic_cases, logic_reset | 0 failures, 5 cases, 0 bits | not measured | | the logic is not built | |
-| flow_setup, flow_hold, flow_derate, flow_route | 0 ns, 0 ns, 5 %, 0 | not measured | | the flow is not built | |
-| clock_x (own row, case C2) | 0.15 to 0.85 ns | 0.579, 0.622, 0.743, 0.490, 0.610 ns | tt, ss_hot, ss_cold, ff_hot, ff_cold | lane bench | schematic |
-
-The lane bench (`tclsh benches/lane.tcl`, the command that signoff runs) simulates the whole
-transistor lane for 157 symbols after a pulse run that sets the launch delay. It took 857 to
-995 CPU seconds a corner with eight runs sharing the machine. Its other figures at each corner:
-
-| Corner | Eye, smallest (mV) | Level means (mV) | Launch delay (ns) | Supply power (mW) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 106.5 | -222, -75, +75, +223 | 0.121 | 11.6 | 873 |
-| ss_hot | 102.9 | -277, -96, +92, +281 | 0.211 | 11.0 | 857 |
-| ss_cold | 104.8 | -275, -95, +92, +278 | 0.370 | 10.2 | 870 |
-| ff_hot | 95.1 | -187, -61, +64, +185 | 0.952 | 13.6 | 878 |
-| ff_cold | 102.6 | -197, -65, +69, +194 | 0.136 | 12.6 | 995 |
-
-The dca bench (`tclsh benches/dca.tcl`) sweeps the 64 codes with a 50 % input and took 131 to
-167 CPU seconds a corner.
-
-Rows of the specification that are not met, or whose bench does not exist yet, are listed with
-their figure or reason in `signoff/pending`, which CI prints.
-
-## Set-up
-
-```
-make          # leaf-cell netlists, channel, the Verilator logic bench and the Icarus reset test
-make lane     # model, training and the transistor lane at tt (CORNER=ss_cold for another), writes doc/eye_tt.png
-make test     # everything CI runs: the build, pytest and signoff run
-```
-
-`make lane` runs the lane bench directly on the corner's model header and exits non-zero on a bit
-error, a failed simulation or a missing figure of its own. `make logic`, `make reset-test` and
-`make rtl-lint` build, run and lint the logic. `make char CORNER=...` writes one corner's
-characterisation record and `make model-tables` the logic's tables from them. The longer review
-runs are `make review-r1`, `make review-rterm`, `make review-ctle`, `make review-dac-mc` (L2,
-about 6 CPU minutes) and `make review-crossed` (every block bench at six crossed corners, about
-65 CPU minutes), whose results are kept in `doc/design_review.rst`. `.ci/run` installs the Python
-packages (scikit-rf, scipy, matplotlib, pytest) and Debian's tcl, checks for the EDA tools, and
-then runs `make test`.
-
-## Sign-off
-
-The project needs the `signoff` command, which judges every locked row of
-`signoff/jacova.limits.toml` through `signoff/jacova.toml`. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the slice
-is not signed off while any row stands there.
-
-Other tools: ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh 8.6, GNU make and Python 3.11
-with NumPy. The kit is sky130A under `$PDK_ROOT`.
-
 ## Training
 
 The logic trains the lane by itself after reset, on CK125, and stops in RUN with the PRBS7
@@ -153,6 +76,88 @@ jitter, its bathtub and a symbol error rate estimate at the trained thresholds. 
 assumptions and independent symbols, and a 127-symbol transistor run proves no low error rate.
 The model writes the tables that the logic trains on (`tests/cases/tables/` holds those of the
 five corners, generated by `make model-tables`).
+
+## Results
+
+Every figure below comes from the transistor schematics simulated in ngspice with the kit's
+models, estimated wire loads and junction areas, or from the NumPy model built from them at the
+same corner. Nothing is extracted from a layout yet. The figures are those of one whole `.ci/run`
+on a clean clone of commit 775e418 (`signoff run signoff/jacova.toml`, whose
+rows the table names), whose last line was SIGNOFF OPEN: every row that failed stands in
+`signoff/pending` with its figure or reason, and both planted faults were caught (the logic
+fault by logic_bench with 14 failed checks, the CTLE fault by model_eye at every corner, -29 to
++14 mV). That run took 28.7 minutes on eight cores and 143 CPU minutes. The lane and model figures
+use the codes that the logic found on each corner's model.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|---|
+| prbs_typical | 0 bit errors | 0 | | | | | lane | schematic |
+| prbs_bits_typical | at least 254 | 254 | | | | | lane | schematic |
+| prbs | 0 bit errors | 0 | 0 | 0 | 0 | 0 | lane | schematic |
+| prbs_bits | at least 254 | 254 | 254 | 254 | 254 | 254 | lane | schematic |
+| eye_slow | at least 50 mV | | 117.5 | 109.4 | | | lane | schematic (the chain is not drawn yet) |
+| latency | at most 24 ns | not measured | | | | | lane | the latency path is not built |
+| model_agreement | at most 20 % | 3.5 | 7.6 | 7.9 | 1.1 | 2.7 | lane | model against schematic |
+| energy (stretch) | at most 3 pJ/bit | 2.69 | 2.49 | 2.32 | **3.20** | 2.98 | lane | schematic |
+| model_eye | at least 50 mV | 112.7 | 109.5 | 100.9 | 117.6 | 114.8 | model | model |
+| model_training | 0 loops | 0 | 0 | 0 | 0 | 0 | model | model and RTL |
+| ser (stretch) | at most -9 | -112 | -67 | -57 | -162 | -148 | model | model estimate |
+| dcc_duty | at most 1 % | | not built | not built | | | dcc | |
+| dca_step | at most 0.5 % | 0.46 | 0.32 | **0.79** | **0.67** | **2.24** | dca | schematic |
+| dca_range_up | at least 6 % | 9.76 | 7.57 | 15.44 | 7.51 | 17.27 | dca | schematic |
+| dca_range_down | at least 6 % | 9.90 | 6.17 | 15.35 | 13.26 | 25.99 | dca | schematic |
+| offset_trimmed | at most 12 mV | not built | | | | | offset | |
+| logic_bench | 0 failures | 0 of 19 cases | | | | | logic | RTL |
+| logic_cases | at least 5 | 19 | | | | | logic | RTL |
+| logic_reset | 0 bits | 0 | | | | | logic | RTL (Icarus) |
+| flow_setup, flow_hold, flow_derate, flow_route | | not built | | | | | flow | |
+| clock_x (own row) | 0.15 to 0.85 ns | 0.590 | 0.641 | 0.754 | 0.489 | 0.607 | lane | schematic |
+
+The ser row is an estimate from the model, assuming 2 mV rms Gaussian input-referred noise, 4 ps
+rms random jitter and independent symbols. The transistor lane compares 254 bits a corner, which
+proves no low error rate. The model's long run checked 10^6 symbols a corner with the same noise
+and jitter and found no bit error.
+
+| Corner | DCA code | Outer/inner DAC codes | Launch (ns) | Model margins at 1e-12, left/right (ps) | Lane eye heights (mV) | Level means (mV) | Supply (mW) | CPU model / lane (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 28 | 188, 128, 68, err 218 | 0.943 | 110 / 125 | 112.7, 117.2, 116.7 | -260, -88, +88, +261 | 10.8 | 391 / 824 |
+| ss_hot | 23 | 190, 127, 66, err 221 | 0.033 | 84 / 96 | 120.5, 117.5, 122.7 | -305, -107, +103, +309 | 9.9 | 372 / 787 |
+| ss_cold | 29 | 198, 128, 57, err 234 | 0.177 | 94 / 108 | 110.6, 109.4, 113.3 | -305, -106, +104, +307 | 9.3 | 395 / 830 |
+| ff_hot | 35 | 179, 128, 77, err 204 | 0.823 | 121 / 135 | 115.8, 118.6, 118.2 | -217, -72, +73, +216 | 12.8 | 344 / 839 |
+| ff_cold | 34 | 194, 128, 62, err 226 | 0.942 | 137 / 146 | 111.9, 115.5, 114.7 | -243, -81, +83, +243 | 11.9 | 385 / 935 |
+
+The eyes are taken at each phase's decision instant, which the model bench characterises at the
+corner (14.6 to 37.1 ps after the clock's mid-supply crossing). The lane bench also runs the
+model bench's work, because benches share no results. The logic bench took about 90 CPU seconds
+and the dca bench 131 to 167.
+
+## Set-up
+
+```
+make          # leaf-cell netlists, channel, the Verilator logic bench and the Icarus reset test
+make lane     # model, training and the transistor lane at tt (CORNER=ss_cold for another), writes doc/eye_tt.png
+make test     # everything CI runs: the build, pytest and signoff run
+```
+
+`make lane` runs the lane bench directly on the corner's model header and exits non-zero on a bit
+error, a failed simulation or a missing figure of its own. `make logic`, `make reset-test` and
+`make rtl-lint` build, run and lint the logic. `make char CORNER=...` writes one corner's
+characterisation record and `make model-tables` the logic's tables from them. The longer review
+runs are `make review-r1`, `make review-rterm`, `make review-ctle`, `make review-dac-mc` (L2,
+about 6 CPU minutes) and `make review-crossed` (every block bench at six crossed corners, about
+65 CPU minutes), whose results are kept in `doc/design_review.rst`. `.ci/run` installs the Python
+packages (scikit-rf, scipy, matplotlib, pytest) and Debian's tcl, checks for the EDA tools, and
+then runs `make test`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every locked row of
+`signoff/jacova.limits.toml` through `signoff/jacova.toml`. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the slice
+is not signed off while any row stands there.
+
+Other tools: ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh 8.6, GNU make and Python 3.11
+with NumPy. The kit is sky130A under `$PDK_ROOT`.
 
 ## Differences from the published correction
 
