@@ -137,14 +137,11 @@ proc train {tables} {
     if {[catch {exec bash -c $script bash $trainer $tables $log} message]} {
         fail "training did not run: $message"
     }
-    set children [lindex [split [string trim $message] "\n"] end]
-    if {![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} $children -> user_minutes user_seconds system_minutes system_seconds]} {
-        fail "no CPU time for the training run"
-    }
+    set seconds [children_cpu $message "the training run"]
     if {![file exists [file join $tables codes.txt]]} {
         fail "training wrote no codes.txt (see $log)"
     }
-    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
+    return $seconds
 }
 
 proc read_codes {path} {

@@ -54,9 +54,14 @@ proc run_ngspice {deck log} {
             fail "ngspice reported '$pattern' on $deck (see $log)"
         }
     }
+    return [children_cpu $message $deck]
+}
+
+# CPU seconds of a shell's children, from the last line that bash's times printed.
+proc children_cpu {message what} {
     set children [lindex [split [string trim $message] "\n"] end]
     if {![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} $children -> user_minutes user_seconds system_minutes system_seconds]} {
-        fail "no CPU time for $deck"
+        fail "no CPU time for $what"
     }
     return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
 }
