@@ -69,6 +69,15 @@ lane: netlist channel logic build/corners/$(CORNER).spice build/cells/all.spice
 dca: netlist
 	signoff sim signoff/jacova.toml dca --corner $(CORNER)
 
+# Closed duty-cycle loop at one corner and CK1G duty (make dcc CORNER=ss_cold DUTY_IN=45)
+DUTY_IN ?= 50
+
+.PHONY: dcc
+dcc: netlist logic build/corners/$(CORNER).spice build/cells/all.spice
+	SIGNOFF_HEADER=build/corners/$(CORNER).spice SIGNOFF_NETLIST=build/cells/all.spice \
+	    SIGNOFF_DIR=build/run/dcc/$(CORNER)_$(DUTY_IN) SIGNOFF_VDD=$(VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	    SIGNOFF_DUTY_IN=$(DUTY_IN) tclsh benches/dcc.tcl
+
 # REVIEW RUNS (outside CI, results in doc/design_review.rst)
 review-r1: build/cells/all.spice corners
 	tclsh benches/review_r1.tcl --netlist build/cells/all.spice --rundir build/review/r1
@@ -83,6 +92,11 @@ review-ctle: netlist corners
 .PHONY: review-dac-mc
 review-dac-mc: netlist build/corners/tt.spice
 	tclsh benches/dac_mc.tcl
+
+# Duty-cycle monitor reading against the rising-edge spacing at tt and ss_cold
+.PHONY: review-l1
+review-l1: build/cells/all.spice build/corners/tt.spice build/corners/ss_cold.spice
+	tclsh benches/clock_monitor.tcl
 
 # Crossings of process, supply, temperature and R/C beyond the five locked corners
 CROSSED := $(shell awk '!/^#/ && NF {print $$1}' benches/crossed_corners.txt)
@@ -146,6 +160,22 @@ model-synthetic:
 	$(PYTHON) tests/synthetic_char.py --out build/model/synthetic --codes
 	$(PYTHON) -m model evaluate --char build/model/synthetic/char.json --codes build/model/synthetic/codes.txt \
 	    --bathtub-png build/model/synthetic/bathtub.png
+
+# ADJUSTER LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/dca.gds
+
+# Magic exits 0 when the script fails, so the GDS is removed first and must be there after
+build/layout/dca.gds: layout/dca.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dca.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/magic.log >&2; echo "layout: layout/dca.tcl wrote no GDS" >&2; exit 1; }
+
+doc/dca_layout.png: build/layout/dca.gds layout/dca_png.py
+	$(PYTHON_EXE) layout/dca_png.py $< $@
 
 # CI
 test: all pytest pending signoff

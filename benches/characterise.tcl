@@ -203,7 +203,8 @@ proc char_trip_deck {rundir header netlist vdd cm} {
 # its DC value, so the codes follow each other and each starts from its neighbour's state.
 # Each code is held 5 ns and changes 0.3 ns before the CK1G source rises. The switched legs
 # kick the bias by up to 5 ps of high time at ss_cold, which takes two pulses to fade, so the
-# duty is read from the last of the four pulses that pass the chain before the next change.
+# rising-edge spacing of ph0 and ph180 is read from the last of the four pulses that pass the
+# chain before the next change.
 proc char_dca_deck {rundir header netlist vdd} {
     set first $::char_dca_first
     set hold $::char_dca_hold
@@ -241,7 +242,7 @@ proc char_dca_deck {rundir header netlist vdd} {
         "xsample vss sample0 sample_q vdd vss tspc_dff" "xbalance vss sample180 balance_q vdd vss tspc_dff" \
         "xeven vss early180 even_q vdd vss tspc_dff" "xodd vss early0 odd_q vdd vss tspc_dff" "" \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "option vntol=1e-4" \
-        "tran 10p [format %.3fn $stop]" "wrdata $wave v(code) v(ck1g_buf) v(dca_out)" \
+        "tran 10p [format %.3fn $stop]" "wrdata $wave v(code) v(ck1g_buf) v(ph0) v(ph180)" \
         "quit 0" ".endc" ".end"
     set deck [file join $rundir dca.sp]
     write_file $deck [join $lines "\n"]

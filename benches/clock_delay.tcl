@@ -49,7 +49,7 @@ lappend lines "" "* SUPPLIES" \
     "rck250 ck250_source ck250 50" \
     "vckasync ckasync_source 0 pulse(0 $vdd 3.3n 50p 50p 5.259017n 10.618034n)" \
     "rckasync ckasync_source ckasync 50" "" \
-    "* CONTROLS" "iref vdd idca 50u"
+    "* CONTROLS" "iref vdd idca 100u"
 set bits [dca_bits $code]
 set ctl {}
 for {set bit 0} {$bit < 64} {incr bit} {
@@ -99,6 +99,7 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
     "let x_wrapped = x_unwrapped - floor(x_unwrapped)" \
     "let high_time = (t_ph180 - t_ph0) * 1e9" \
     "let high_time_ph0 = (t_ph0_fall - t_ph0) * 1e9" \
+    "let split_skew = (t_ph180 - t_ph0_fall) * 1e12" \
     "let power_mw = -q_clk * $vdd * 1e3" \
     "let ph0_rise_ps = ph0_rise * 1e12" "let ph0_fall_ps = ph0_fall * 1e12" \
     "let ph180_rise_ps = ph180_rise * 1e12" "let ph180_fall_ps = ph180_fall * 1e12" \
@@ -110,6 +111,7 @@ lappend lines "" ".control" "set num_threads=1" "option noinit" \
     "echo \"figure x_ns \$&x_wrapped\"" \
     "echo \"figure high_time_ns \$&high_time\"" \
     "echo \"figure ph0_high_ns \$&high_time_ph0\"" \
+    "echo \"figure split_skew_ps \$&split_skew\"" \
     "echo \"figure ph0_rise_ps \$&ph0_rise_ps\"" \
     "echo \"figure ph0_fall_ps \$&ph0_fall_ps\"" \
     "echo \"figure ph180_rise_ps \$&ph180_rise_ps\"" \
@@ -130,7 +132,7 @@ foreach line [split $log "\n"] {
         dict set values $name $value
     }
 }
-foreach name {ph0_delay_ns ph180_delay_ns retimer_clock_delay_ns ck250_delay_ns x_unwrapped_ns x_ns high_time_ns ph0_high_ns ph0_rise_ps ph0_fall_ps ph180_rise_ps ph180_fall_ps clock_path_power_mw} {
+foreach name {ph0_delay_ns ph180_delay_ns retimer_clock_delay_ns ck250_delay_ns x_unwrapped_ns x_ns high_time_ns ph0_high_ns split_skew_ps ph0_rise_ps ph0_fall_ps ph180_rise_ps ph180_fall_ps clock_path_power_mw} {
     if {![dict exists $values $name]} {
         fail "the deck gave no $name (see [file join $rundir clock_delay.log])"
     }

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set first_window_ns 10.0     ;# the 0.8 pF bias decoupling settles before code 0
+set first_window_ns 12.0     ;# code 0 from the operating point to its switching average
+set sweep_window_ns 5.0      ;# one code step
+set jump_window_ns 10.0      ;# a jump of half the range
 set edge_ns 0.05
-set lead_ns 0.2              ;# code change to the next clock edge
+set lead_ns 0.5              ;# code change to the next clock edge
 
 set bench dca
 source [file join $root benches lib.tcl]
@@ -25,17 +27,15 @@ if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_file $header]]} {
 }
 
 # WINDOWS
-# Each code is held for one clock pulse, high and low pulses in turn: the two edges enter
-# lead_ns and lead_ns + 0.5 ns after the code change and must leave before the next one.
-# Codes 0, 32 and 63 then run with 45 % and 55 % inputs, each for one high pulse.
-set windows {}
-for {set code 0} {$code < 64} {incr code} {
-    lappend windows [list $code 50 1.5]
+# Codes step in order with a 50 % input, then codes 63, 32 and 0 with a 45 % input and 0, 32
+# and 63 with a 55 % input, so no window jumps more than half the range. The figures read the
+# last two clock periods of each window, and the measurement fails when they disagree.
+set windows [list [list 0 50 $first_window_ns]]
+for {set code 1} {$code < 64} {incr code} {
+    lappend windows [list $code 50 $sweep_window_ns]
 }
-foreach duty_in {45 55} {
-    foreach code {0 32 63} {
-        lappend windows [list $code $duty_in 2.0]
-    }
+foreach {code duty_in} {63 45 32 45 0 45 0 55 32 55 63 55} {
+    lappend windows [list $code $duty_in $jump_window_ns]
 }
 
 set codes {}
@@ -49,7 +49,7 @@ if {[llength $words] != [llength $windows]} {
 
 set plan ""
 set starts {}
-set start $first_window_ns
+set start 0.0
 foreach window $windows {
     lassign $window code duty_in length
     lappend starts $start
@@ -60,8 +60,9 @@ foreach window $windows {
 set stop_ns $start
 
 # CLOCK
-# A rising edge every nanosecond at lead_ns past the whole ns, so a window that starts half
-# way through a period sees the falling edge first.
+# A rising edge every nanosecond at lead_ns past the whole ns, with the high time of the
+# window that the edge falls in. With a 0.5 ns lead the last whole output pulse of a window
+# leaves just before the next code, so it reads the code 3.5 ns after it was set.
 set points [list "0 0"]
 set window_index 0
 for {set period 0} {$period < $stop_ns} {incr period} {
@@ -124,7 +125,7 @@ if {![file isfile $wave_path]} {
 set figures [python meas.dca_code sweep $wave_path $plan_path --curve [file join $work duty_curve.txt]]
 set required {step_max_pct step_min_pct range_up_pct range_down_pct delay_code0_ns delay_code63_ns
     duty_code0_in45_pct duty_code32_in45_pct duty_code63_in45_pct
-    duty_code0_in55_pct duty_code32_in55_pct duty_code63_in55_pct}
+    duty_code0_in55_pct duty_code32_in55_pct duty_code63_in55_pct settle_max_pct}
 foreach name $required {
     if {![regexp -line "^$name = \[-+0-9.eE\]+$" $figures]} {
         fail "measurement printed no $name"

@@ -6,7 +6,7 @@
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd ibias 50u
+iref vdd ibias 100u  $ the bias block's idca mirror
 
 * CLOCK SOURCE AND INPUT BUFFER
 rsource source pad 50

@@ -18,7 +18,7 @@ vckasync ckasync_source 0 pulse(0 @VDD@ 3.3n 50p 50p 5.259017n 10.618034n)
 rckasync ckasync_source ckasync 50
 
 * CONTROLS
-iref vdd idca 50u
+iref vdd idca 100u
 @CTL_SOURCES@
 
 * CLOCK PATH

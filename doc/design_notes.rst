@@ -545,3 +545,306 @@ Centre-tapped degeneration
   In the kept design the local LSB over codes 20 to 235 stays within 2.56 to 3.44 mV at every
   corner, and every corner trains in the logic bench with thresholds at most 1.14 LSB (ss_hot)
   from their level midpoints.
+
+Adjuster layout
+---------------
+
+Lone gate contacts under the metal 1 area rule
+  The first DRC run of ``layout/dca.tcl`` (``signoff run signoff/dca.toml --only drc``) found 144
+  m1.6 errors in the KLayout deck and 432 met1.6 errors in Magic. The kit generator contacts a
+  gate at both ends, and on a 0.15 um gate the contact that no wire uses carries 0.067 um² of
+  metal 1, under the 0.083 um² rule. Every gate now gets a metal 1 bar on both sides.
+
+MiM capacitors 1 um apart
+  The same run found capm.11 errors. The bottom plate of the next capacitor is unrelated metal 3
+  and must stay 1.34 um from the capacitor. The capacitors are now 2 um apart.
+
+Small metal 3 pads
+  The via3 and via2 stack that takes a capacitor lead to its spine had a 0.44 by 0.4 um metal 3
+  pad, and the ``in`` and ``out`` tracks, which meet their drops at one point, were as small.
+  Both are under the 0.24 um² rule (m3.6). The stack pad is now 0.5 um square, and a track
+  shorter than 0.3 um is widened about its centre, which keeps 0.31 um to the next node.
+
+A rerun that read the previous layout
+  The script saved ``dca.mag`` in its run folder and began with ``load dca``, so the second run
+  drew a second set of capacitors over the first, which the DRC run reported as via3 errors inside
+  the capacitors. The script no longer saves a .mag, and ``make layout`` removes the GDS before
+  Magic starts.
+
+Stage nodes on parallel tracks
+  In the first extraction (``signoff extract signoff/dca.toml dca``) n1 to n4 carried 7.3 fF of
+  wiring each, 1.3 fF of it to the neighbouring stage nodes, because alternate nodes ran on two
+  parallel metal 3 tracks and each inverter's gate and drain drops ran 0.16 um apart. Each
+  inverter now has its p device over its n device, drains on the second strip, and all stage
+  nodes share one track. n1 to n3 now carry 5.0 fF and n4 4.2 fF, of which 0.75 fF is to each
+  neighbouring node.
+
+Duty-cycle loop bench
+---------------------
+
+CK1G held high for the whole run
+  The first curve run (``benches/dcc.tcl`` at ss_hot with a 45 % input) saw a single ph0 edge.
+  The pulse width was computed in seconds and then written with an ``n`` suffix, so CK1G stayed
+  high after its first edge. The width is now computed in nanoseconds, and the measurement fails
+  when a window holds fewer than two whole periods.
+
+Run time of the loaded clock path
+  With the eight load slicers, their 32 shift flops, two threshold DACs for the references and
+  64 kit buffers on the control lines, a 6 ns run at ss_hot cost 49 CPU s, of which about 22 s is
+  ngspice's expansion of the netlist before the operating point. A 20 ps step limit saved a
+  quarter of the time but moved the spacing by up to 0.5 %, so the 10 ps step stays. The static
+  control lines now switch at the rails from sources, the slicer references come from a source
+  behind the CTLE's load resistor, and KLU gives the same spacing 15 % sooner. A whole run still
+  takes 172 to 227 CPU s at the slow corners against the 120 s planned (about 110 s for the
+  curve, 80 s for the final run and 3 s for the search).
+
+Edge movement with the CK250 phase
+  On the committed chain at ss_hot the spacing at a fixed code moved by up to 0.23 % from one
+  period to the next, repeating every CK250 period, so no code passed the 0.05 % settling check.
+  The retimer's data and the monitor's kickback load the split. The curve run now holds CK250 and
+  CKASYNC low, where each code settles to 0.02 %. The final run keeps every clock running and
+  compares the means of its last two CK250 periods, and it prints the spread within the last one
+  (0.19 % at ss_hot with a 45 % input).
+
+Bias settling at code 0 and code 63
+  With 6 ns windows, code 0 at ss_cold moved by 0.059 % between its last two periods and code 63
+  by 0.09 %. The first window is now 10.7 ns and the others 7 ns.
+
+Search that stops off target
+  At ss_hot with a 55 % input the committed chain gives 50.63 % at code 0, so the search ends in
+  ERROR with cause 1 at code 0. The bench was first run with the search's exit status passed
+  through bash, which hid its CPU time and failed the bench. The status is now read from a line
+  of its own, and the bench goes on to the transistor run and prints ``search_cause``.
+
+Duty-cycle adjuster, steering DAC
+---------------------------------
+
+The notes below come from quick decks of the chain alone at codes 0, 1, 32, 62 and 63 (ideal
+control sources, the bench's input buffer and load, 100 uA into ibias), unless they name the dca
+bench.
+
+Side B switches that never closed
+  With kit ``pfet_01v8`` diodes at L = 1 um, pb sat 1.43 V below vdd at tt (a 4 um diode at
+  32 uA), so MSB, whose gate sits at 0 V, stayed off and every d<k> on side B fell to 0 V. The
+  chain moved by 2.8 % over the whole code range. The PMOS diodes, mirrors, P starving devices
+  and MSB are now ``pfet_01v8_lvt``, which puts pb at 0.79 V at tt.
+
+Range that hung on the starving current
+  With 8 um P and 4 um N starving devices at 48 uA the range was 2.8 %, because the drain
+  capacitance of sp<k> and sn<k> dumps onto the stage node before the starved current takes over.
+  At 2 to 3.2 um the range was 55 % at 15 uA, 23 % at 24 uA and 7.5 % at 36 uA, and moved about
+  as steeply over corners. The starving devices now stay narrow at 28 to 36 uA, and the range is
+  set by the base of each side instead: 160 units against 64 switched ones keep the side current
+  within 17 % of its middle value.
+
+MSB starved of headroom at ss_cold
+  At ss_cold pb fell to 0.66 V, and a 1.5 um MSB with its body at vdd passed under one unit, so
+  d0 sat at 0.085 V and the legs on side B lost current. The side diodes are now 9.6 um wide,
+  which puts pb at 0.71 V and d0 at 0.69 V there with a 1 um MSB.
+
+PMOS trip point at slow corners
+  With standard input PMOS devices the range was 39 % at ss_cold and 8 % at ff_hot, because a
+  falling stage node must pass |Vtp| (about 1 V at ss_cold on a 1.71 V supply) before the next
+  PMOS conducts. LVT input PMOS devices (0.84/0.35 um) brought the spread to 27.5 % at ss_cold and
+  12.0 % at ff_hot, with the largest step 0.51 % at ss_cold.
+
+Code 32 off centre
+  Code 32 read 53.5 % at tt and 56.9 % at ss_cold. Cell 1 sees the sharp input, which shortens its
+  N edge (47 ps mid to mid against 88 ps in the later cells) more than its P edge (50 against
+  66 ps), and the rising path carries that N edge. The fixed cell now pulls down with 25 uA and
+  pulls up with 46 uA, and code 32 reads 50.7 % at tt (dca bench). The centre still moves with
+  process, to about 48.4 % at ff_cold and 52.0 % at ss_hot (quick decks), which costs range on
+  one side.
+
+Kick of a code edge held on d<k>
+  A rising ctl<k> kicked d<k> from 0.90 V to 1.42 V, and a standard MSA, with its source near
+  0.96 V, had too little overdrive to drain it, so the unit current went into d<k> for about
+  1.5 ns before it reached side A. MSA is now ``nfet_01v8_lvt``, and d<k> settles in 0.3 ns.
+
+Codes read before they settled
+  The dca bench first held each code 4 ns with the clock 0.2 ns after the code change, and its
+  last whole pulse left 1.8 ns before the next code, so it read each code 2.2 ns after the change
+  and the last two periods differed by 0.15 % at tt. The clock now leads by 0.5 ns and codes are
+  held 5 ns. At tt the last two periods still differ by up to 0.056 % at codes 1 to 11, against
+  0.05 %, so the bench fails there. After a step the first period dips by about one step, from
+  the kick of the switch gates on pa and pb, and the rest follows with a time constant near 1 ns at
+  tt and 2 ns at ss_cold. Twice the current in the NMOS diodes with 8 fF in place of the 32 fF
+  capacitors gave the same tail in a quick deck, so the side and NMOS diodes are not its cause,
+  and the cause is still open.
+
+Bench run at the five corners
+  ``signoff sim signoff/jacova.toml dca --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`` on the
+  schematic failed its settling check at tt, ss_hot, ss_cold and ff_hot and passed at ff_cold. The
+  figures below are read from the kept waveforms with the check set aside, except at ff_cold.
+
+  ======== ========= ========== ============ ============== =================
+  Corner   Step (%)  Up (%)     Down (%)     Code 32 (%)    Last two (%)
+  ======== ========= ========== ============ ============== =================
+  tt       0.266     8.04       6.52         50.72          0.056
+  ss_hot   0.320     10.71      6.58         52.04          0.117
+  ss_cold  0.505     15.05      12.18        51.78          0.113
+  ff_hot   0.226     5.01       6.94         48.93          0.051
+  ff_cold  0.220     4.68       7.87         48.41          0.032
+  ======== ========= ========== ============ ============== =================
+
+  Every sweep is monotonic (smallest step 0.139 % at tt). The range up misses at the ff corners
+  and the step misses at ss_cold, because the range still spreads by 2.3 times over process and
+  code 32 moves from 48.4 % (ff_cold) to 52.0 % (ss_hot). The run took 246 CPU seconds at ff_cold.
+
+Code 32 moved by mismatch
+  ``signoff sim signoff/jacova.toml dca --corner tt --samples 2 -j 2`` (the nominal run and seeds
+  1 and 2, with the kit's mismatch switched on in the header) gave code 32 at 44.43 % and 52.53 %,
+  against 50.72 % without mismatch. The largest step stayed at 0.325 % and 0.322 %, and both sweeps
+  rose at every code, but seed 1 left 1.98 % of range up and seed 2 5.13 % down. The bench's own
+  input buffer and the kit buffers also carry mismatch in these runs, and their share of the
+  offset has not been separated. Both runs failed the settling check (0.060 % and 0.056 %) and
+  were read with it set aside.
+
+Clock split and duty-cycle monitor
+----------------------------------
+
+Tree driver out of balance
+  With two equal inverting paths cross-coupled at the d stage, ph180 still rose 8.9 ps (tt) and
+  14.4 ps (ss_cold) after ph0 fell (``clock_delay.tcl``, code 32), because the 27 um NMOS of the
+  tree driver fell faster than its PMOS rose. A cross pair on the tree ends (16.8/6 um) only
+  brought ss_cold to 12.9 ps. With a 19.5 um NMOS the skew was -0.2, -6.7, +5.4 and -6.7 ps (tt,
+  ss_hot, ss_cold, ff_hot), but ph0 fell in 61.8 ps at ss_hot, and at 21 um ph180 still fell in
+  60.2 ps there. The driver is now 79.2/22 um. The skew moves by about 11 ps between ss_hot and
+  ss_cold, because the NMOS loses more than the PMOS when hot, so the ratio centres that spread.
+
+Set pulse as long as the phase
+  The first monitor latch made its pulses with three inverters of L = 0.5 um. They lasted about
+  430 ps at tt, so each pulse still held the latch when the other phase rose, and the monitor read
+  50.66 % where the spacing was 56.12 % (``clock_monitor.tcl`` at tt, 50 % input). At L = 0.25 um
+  the pulses last 186 ps (tt) and 250 ps (ss_cold).
+
+Outputs resting at the same rail
+  In a NAND latch one output moves a gate delay after the other, so q and qb both sit high for
+  that delay at every edge. The sampler decided that flat part by its own small imbalance, which
+  differs between the two edges, and a latch fed by ideal 550 ps phases read 51.5 % at ss_cold. The
+  latch now drives each output with a PMOS from its own pulse and an NMOS from the other pulse,
+  with a weak keeper, so every edge has one output rising and the other falling at the same time.
+  The same test read 55.01 % at tt.
+
+Sampling pulse too short at ss_cold
+  With 250 ps CKASYNC pulses the sampler was reset before it had decided near the flip points,
+  and the ideal-phase test read 54.10 % against 55 % at ss_cold. On the whole clock path at
+  ss_cold a 0.5 ns pulse still read 54.91 % where the spacing was 55.70 %, while tt agreed within
+  0.07 %. With 0.9 ns pulses, and the decision read after the pulse, the ideal-phase test read
+  54.97 % (1.5 ns pulses gave 55.03 %). The bench now uses 0.9 ns, and the lane's CKASYNC is high
+  for 5.3 ns.
+
+Samples the bench lost
+  The first bisection deck stopped placing samples after 25 decisions and ran on to the end of
+  its transient. Each new stop now follows a ``delete all``, and a small deck took 40 stops in a
+  row that way. The same deck also took a settled 0 (dcm_q at -0.2 uV) for a missing decision,
+  so a decision is now missing only below -0.5 V.
+
+Monitor bracket too narrow at ss_cold
+  At ss_cold the sampler decides about 240 ps after the CKASYNC source edge, so the first up
+  bracket (250 ps before the latch crossing) held no flip and the deck stopped. The bracket now
+  starts 350 ps before the crossing and ends 50 ps after it.
+
+Pin spacing that had not settled
+  The first model bench with the redesigned adjuster (``signoff sim signoff/jacova.toml model
+  --corner tt``) stopped in the characterisation: code 1's last two pulses differed by 0.326 %,
+  and in that run the spacing was still rising by 0.5 to 1.8 ps a period at the end of each 5 ns
+  code. The same pin measurement on the previous adjuster (``characterise.tcl --only dca`` at tt)
+  settled every code within 0.007 %. The hold per code is left at 5 ns, and the adjuster's
+  settling stays with that cell.
+
+Adjuster layout, LVT devices
+----------------------------
+
+Standard devices where the schematic has LVT ones
+  Once the schematic used ``pfet_01v8_lvt`` for every PMOS but the end inverter and
+  ``nfet_01v8_lvt`` for MSA, ``signoff extract signoff/dca.toml dca`` on the previous script
+  failed LVS on the device kinds, because every transistor came from the standard generators.
+  The size table now names the kit device of each row, and the script stops on a length under
+  the kit minimum (0.35 um for ``pfet_01v8_lvt``), which the generator would silently raise to
+  0.35 um. The generated LVTN implant needed no extra shapes, and both DRC decks pass with it.
+
+Widths divided as integers
+  With MSP5 at 9 um on 2 fingers and MSN5 at 50 um on 4, the next extraction found 8 um and
+  48 um in the layout. Tcl divided the whole widths of the table by nf as integers. The table
+  values are now converted to floating point when they are read.
+
+Tall MSN5 fingers on the stage nodes
+  In the same run (``signoff run signoff/dca.toml --only drc,lvs,pex``) the 12.5 um fingers of
+  MSN5 set the height of the whole n row, so the drops from the stage node track down to MIN1 to
+  MIN5 grew. n1 to n3 carried 6.5 fF of wiring in place of 5.1 fF, 1.2 fF of it to each
+  neighbouring node. MSN5 is now folded into fingers of 5 um, the height of MREF (5 fingers
+  where the schematic has 2), and LVS matches it after merging the parallel fingers.
+
+Duty-cycle adjuster, doubled unit current
+-----------------------------------------
+
+Settling tail that is not numerical
+  The tt bench deck, cut to codes 0 to 12 (72 ns), was rerun with reltol 1e-4, vntol 1 uV,
+  abstol 1e-13 and a 2 ps maximum step. The last two periods of codes 1 to 12 still differed by
+  0.049 to 0.056 %, against 0.048 to 0.056 % with the bench settings, and no duty moved by more
+  than 0.04 %. The tight run took 238 CPU seconds against 61, so the deck keeps its accuracy.
+
+Side node pa after a code step
+  Per-period means of the bias nodes in the cut deck showed ibias still to 0.02 mV and pb at its
+  new value within one period. A rising ctl<k> kicks pa up by 1.6 mV (the channel charge of MSA
+  and MSB, which reaches pa through d<k>), and pa then falls to a value 1.2 mV below the old one
+  with a time constant near 1.2 ns at 40 uA. na follows pa with a further pole near 0.7 ns. On
+  side B the kick goes the way of the step, which is why pb looked fast. Three changes were tried
+  on the cut deck at tt:
+
+  * CPA and CPB at 2 by 2 um (8 fF): last two periods 0.046 to 0.059 %, no gain, so the MIM
+    capacitors are not what loads pa.
+  * MMA and MMB at 9.6 um with MNA and MNB at 4 um: 0.055 to 0.065 %, worse, because the larger
+    mirror gate loads pa.
+  * Twice the unit current (MREF 100 um, 0.5 uA a unit, 80 to 112 uA a side) with the side diodes
+    at 19.2 um, so pa and pb sit where they did: 0.023 to 0.031 %. MSP1 to MSP4 keep 5.5 um and
+    their current, MDF and MSN5 scale with the reference.
+
+  With the larger mirrors on top of the doubled current, na fell by 28 mV and the step at tt grew
+  to 0.29 %. MNA and MNB at 3.5 um restore na, and that set (0.021 to 0.031 %) is the one now in
+  the schematic. It also cuts the mirror mismatch, because MMA and MMB are 9.6 um2 in place of
+  2.8 um2 and MNA and MNB 3.5 um2 in place of 1.15 um2.
+
+Bench run with the doubled unit current
+  ``signoff sim signoff/jacova.toml dca --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2`` on the
+  schematic passed at tt, ff_hot and ff_cold and failed its settling check at ss_hot (code 3,
+  0.070 %) and ss_cold (code 3, 0.055 %, the only code above 0.05 %). The ss figures below are
+  read from the kept waveforms with the check set aside. The bench prints no CPU time when it
+  fails.
+
+  ======== ========= ========== ======== ========== ============ ============ =======
+  Corner   Step (%)  Least (%)  Up (%)   Down (%)   Code 32 (%)  Last two (%) CPU (s)
+  ======== ========= ========== ======== ========== ============ ============ =======
+  tt       0.303     0.191      7.95     8.16       49.88        0.031        262
+  ss_hot   0.349     0.276      10.65    8.28       51.23        0.070        n/a
+  ss_cold  0.545     0.384      14.58    14.44      50.48        0.055        n/a
+  ff_hot   0.252     0.186      4.92     8.43       48.19        0.026        220
+  ff_cold  0.254     0.204      4.73     9.70       47.54        0.017        218
+  ======== ========= ========== ======== ========== ============ ============ =======
+
+  The slow corners still settle too slowly, and the step at ss_cold grew from 0.505 to 0.545 %,
+  because the old sweep read each code before its step had finished. Code 32 now spans 47.5 to
+  51.2 %, so the range up still misses at both ff corners. The first tt run took 262 CPU seconds,
+  over the 240 s limit, and a rerun of tt took 210, so the CPU time moves by about 20 % with the
+  load on the machine.
+
+Code 32 moved by the inverter NMOS devices
+  ``signoff sim signoff/jacova.toml dca --corner tt --samples 2 -j 2`` gave code 32 at 43.41 %
+  (seed 1) and 51.57 % (seed 2) against 49.88 %, close to the 44.43 % and 52.53 % of the smaller
+  mirrors, so the mirror chain was not the cause. A static deck at code 32 with the seed 1 header
+  reproduces 43.42 %. Setting the ``mult`` parameter of a group of instances to 1e6 removes their
+  mismatch and leaves their nominal current, and with it the shift fell from -6.47 % to:
+
+  * -0.42 % with every inverter device of the chain matched,
+  * -0.47 % with only MIN1 to MIN5 and MNO matched,
+  * -6.37 % with only MIP1 to MIP5 and MPO matched,
+  * -6.18 % with MSP1 to MSP5 and MSN1 to MSN5 matched,
+  * -6.10 % with MREF, the diodes, the mirrors and the legs matched (MBA, MBB and MBF kept
+    theirs),
+  * -6.73 % with the bench's input buffer and load matched.
+
+  The 0.42/0.15 um input NMOS devices (13 mV of threshold spread) set the centre. Four times
+  their area (0.84/0.3 um) moved the nominal centre to 54.5 % and gave shifts of -4.9 and +3.3 %
+  for seeds 1 and 2, because the larger gate also slows the starved edge that drives it. This
+  has not been solved in the schematic.

@@ -50,8 +50,12 @@ xdrv_odd_a ld_odd_q vss vss vdd vdd ld_odd_n sky130_fd_sc_hd__clkinv_2 $ light l
 xdrv_odd_b ld_odd_n vss vss vdd vdd ld_odd sky130_fd_sc_hd__clkinv_8 $ sixteen load flops with the dummy
 
 * DUTY-CYCLE MONITOR
-* The threshold pair is held off with refp and refn at vss, so the sampler compares
-* the two phases alone.
-xdcm ph0 ph180 vss vss ckasync_buf dcm_q dcm_qb vdd vss slicer
+* The latch is set by ph0 rising and reset by ph180 rising at the tree ends, and the sampler
+* compares its two outputs, so an overlap or a gap of the phases does not bias the count.
+* The threshold pair of the sampler is held off with refp and refn at vss.
+xdcm_latch ph0 ph180 dcm_high dcm_low vdd vss dcm_latch
+cw_dcm_high dcm_high vss 2f $ 10 um to the sampler
+cw_dcm_low dcm_low vss 2f $ 10 um to the sampler
+xdcm dcm_high dcm_low vss vss ckasync_buf dcm_q dcm_qb vdd vss slicer
 cw_dcm_qb dcm_qb vss 2f $ 10 um, unused
 .ends clock_path

@@ -171,16 +171,11 @@ module jacova_tb;
         $fclose(handle);
     endtask
 
-    task automatic read_tables();
+    task automatic read_duty();
         string rows [$];
         string field [4];
-        bit    given [SLICERS][256];
         bit    duty_given [64];
-        bit    offset_given [SLICERS];
-        bit    symbol_given [SAMPLES];
-        logic [6:0] history;
-        logic [1:0] pair;
-        int    code, slicer, symbol, level;
+        int    code;
 
         read_lines("duty.txt", 2, rows);
         if (rows.size() != 64) bad_input($sformatf("duty.txt has %0d records, need 64", rows.size()));
@@ -193,7 +188,19 @@ module jacova_tb;
             duty_pct[code] = field[1].atoreal();
             if (duty_pct[code] <= 0.0 || duty_pct[code] >= 100.0) bad_input({"duty.txt: duty outside 0 to 100 in ", rows[i]});
         end
+    endtask
 
+    task automatic read_tables();
+        string rows [$];
+        string field [4];
+        bit    given [SLICERS][256];
+        bit    offset_given [SLICERS];
+        bit    symbol_given [SAMPLES];
+        logic [6:0] history;
+        logic [1:0] pair;
+        int    code, slicer, symbol, level;
+
+        read_duty();
         read_lines("dac.txt", 3, rows);
         if (rows.size() != SLICERS * 256) bad_input($sformatf("dac.txt has %0d records, need 1792", rows.size()));
         foreach (rows[i]) begin
@@ -613,6 +620,37 @@ module jacova_tb;
         exit(misses == "" ? 0 : 1);
     endtask
 
+    // DUTY LOOP ALONE
+    // The search ends when the sequencer leaves DCC, for WAIT_IDLE or for ERROR.
+    task automatic finish_duty_loop();
+        logic [7:0] value, cause;
+        int dca = dca_code_of(dca_ctl);
+
+        read_register(STATUS, value);
+        state = int'(value[2:0]);
+        read_register(CAUSE, cause);
+        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+        if (malformed_ctl) miss($sformatf("dca_ctl %h is not a thermometer code", first_malformed_ctl));
+        if (expect_cause == 0 && state != WAIT_IDLE)
+            miss($sformatf("ended in state %0d with cause %0d, not WAIT_IDLE", state, cause));
+        if (expect_cause != 0 && (state != ERROR || int'(cause) != expect_cause))
+            miss($sformatf("ended in state %0d with cause %0d, expected ERROR with cause %0d", state, cause, expect_cause));
+        if (expect_dca >= 0 && dca != expect_dca) miss($sformatf("kept DCA code %0d, expected %0d", dca, expect_dca));
+        read_register(DCA_CODE, value);
+        if (int'(value) != dca) miss($sformatf("DCA_CODE reads %0d, dca_ctl carries %0d", value, dca));
+        $fclose(trace_file);
+
+        $display("state = %0d", state);
+        $display("cause = %0d", cause);
+        $display("dca_code = %0d", dca);
+        $display("table_duty_pct = %.3f", duty_pct[dca]);
+        $display("time_us = %.1f", $realtime / 1000.0);
+        if (misses == "") $display("case %s: PASS", case_name);
+        else $display("case %s: MISS (%s)", case_name, misses);
+        $fflush;
+        exit(misses == "" ? 0 : 1);
+    endtask
+
     // MAIN
     initial begin
         real limit_ms;
@@ -623,14 +661,19 @@ module jacova_tb;
         void'($value$plusargs("expect_dca=%d", expect_dca));
         void'($value$plusargs("seed=%d", seed));
         if ($value$plusargs("limit_ms=%f", limit_ms)) limit_ns = limit_ms * 1.0e6;
-        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim"})) bad_input({"unknown +flow=", flow});
+        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim", "dcc"})) bad_input({"unknown +flow=", flow});
         random_state = seed;
-        read_tables();
+        if (flow == "dcc") read_duty();
+        else read_tables();
         trace_file = $fopen({tables, "/trace.txt"}, "w");
         if (trace_file == 0) bad_input({"cannot write ", tables, "/trace.txt"});
         $fdisplay(trace_file, "# time_ns state dca_code thr_e_up thr_e_mid thr_e_lo thr_e_err thr_o_up thr_o_mid thr_o_lo");
 
         release_reset();
+        if (flow == "dcc") begin
+            wait_state(WAIT_IDLE);
+            finish_duty_loop();
+        end
         train(flow != "no_idle", flow != "no_data", flow == "reset_trim");
         if (state == RUN) check_stream();
         finish_case();

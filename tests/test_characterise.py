@@ -190,34 +190,47 @@ def test_clock_delay_past_a_period_stays_unwrapped():
 
 
 # DCA DUTY
-def dca_columns(highs, first=10.7e-9, hold=5e-9, delay=0.5e-9, unsettled_code=None):
+def dca_columns(spacings, first=10.7e-9, hold=5e-9, delay=0.8e-9, unsettled_code=None):
+    """ph0 rises delay after each input rise and ph180 spacings[code] after ph0."""
     stop = first + 63 * hold
     time = np.arange(0, stop, 1e-12)
     source = square(time, 1.06e-9, 1e-9, 0.5e-9)
-    output = np.zeros(time.shape)
+    ph0 = square(time, 1.06e-9 + delay, 1e-9, 0.5e-9)
+    ph180 = np.zeros(time.shape)
     for rise in np.arange(1.06e-9, stop, 1e-9):
         code = 0 if rise < first else min(63, int((rise - first) // hold) + 1)
-        high = highs[code]
+        spacing = spacings[code]
         if code == unsettled_code and rise > first + (code - 1) * hold + hold - 2e-9:
-            high += 2e-12
-        inside = (time > rise + delay - 0.3e-9) & (time < rise + delay + 0.8e-9)
-        output[inside] = square(time[inside], rise + delay, 1e-9, high)
-    return {"time": time, "v(ck1g_buf)": source, "v(dca_out)": output}
+            spacing += 2e-12
+        edge = rise + delay + spacing
+        inside = (time > edge - 0.3e-9) & (time < edge + 0.7e-9)
+        ph180[inside] = square(time[inside], edge, 1e-9, 0.5e-9)
+    return {"time": time, "v(ck1g_buf)": source, "v(ph0)": ph0, "v(ph180)": ph180}
 
 
-def test_dca_duty_reads_each_code_and_anchors_to_the_pins():
-    highs = 0.4e-9 + 3e-12 * np.arange(64)
-    duty, drift, skew = char.dca_duty(dca_columns(highs), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
-    assert skew == pytest.approx(0.5e-9 - highs[32], abs=1e-12)
-    assert np.allclose(duty, 100 * (highs + skew) / 1e-9, atol=2e-3)
+def test_dca_duty_reads_the_pin_spacing_at_each_code_and_anchors_it():
+    spacings = 0.45e-9 + 3e-12 * np.arange(64)
+    duty, drift, shift = char.dca_duty(dca_columns(spacings), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
+    assert shift == pytest.approx(0.5e-9 - spacings[32], abs=1e-12)
+    assert np.allclose(duty, 100 * (spacings + shift) / 1e-9, atol=2e-3)
     assert duty[32] == pytest.approx(50.0, abs=2e-3)
+    assert duty[0] == pytest.approx(40.4, abs=2e-3)
     assert drift < 0.01
 
 
+def test_dca_duty_with_the_phases_swapped_reads_the_other_spacing():
+    spacings = 0.45e-9 + 3e-12 * np.arange(64)
+    columns = dca_columns(spacings)
+    columns["v(ph0)"], columns["v(ph180)"] = columns["v(ph180)"], columns["v(ph0)"]
+    duty = char.dca_duty(columns, VDD, 10.7e-9, 5e-9, 32, 0.5e-9)[0]
+    assert duty[0] == pytest.approx(59.6, abs=2e-3)
+    assert duty[63] < duty[0]
+
+
 def test_dca_code_still_moving_fails():
-    highs = 0.4e-9 + 3e-12 * np.arange(64)
+    spacings = 0.45e-9 + 3e-12 * np.arange(64)
     with pytest.raises(MeasurementError):
-        char.dca_duty(dca_columns(highs, unsettled_code=17), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
+        char.dca_duty(dca_columns(spacings, unsettled_code=17), VDD, 10.7e-9, 5e-9, 32, 0.5e-9)
 
 
 # RECORD

@@ -2,7 +2,12 @@ import numpy as np
 import pytest
 
 from benches.meas import MeasurementError
-from benches.meas.dca_code import ctl_bits, pulse_duty, read_plan, sweep_figures
+import os
+
+from benches.meas.dca_code import (ctl_bits, figures, measure, read_plan, rising_delay, settling,
+                                   sweep_figures, window_duty)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # MAPPING
@@ -35,26 +40,83 @@ def square(time, rise, width, delay, period=1e-9, edge=50e-12):
     return 1.8 * high
 
 
-def test_high_and_low_pulse_give_the_duty():
-    time = np.arange(0, 6e-9, 1e-12)
-    reference = square(time, 0.2e-9, 0.5e-9, 0.0)
-    # output high time 0.46 ns: rising edge delayed 0.42 ns, falling edge 0.38 ns
-    signal = np.maximum(square(time, 0.2e-9, 0.46e-9, 0.42e-9), 0)
-    delays = {"rising": 0.42e-9, "falling": 0.38e-9}
-    high = pulse_duty(time, reference, signal, 0.9, 1.0e-9, 2.5e-9, 1e-9, delays)
-    low = pulse_duty(time, reference, signal, 0.9, 2.5e-9, 4.0e-9, 1e-9, delays)
-    assert high == pytest.approx(46.0, abs=0.01)
-    assert low == pytest.approx(46.0, abs=0.01)
-    assert delays["rising"] == pytest.approx(0.42e-9, abs=1e-12)
+def test_window_reads_the_last_two_periods():
+    time = np.arange(0, 8e-9, 1e-12)
+    # high 0.46 ns until 5 ns, then 0.54 ns: only the later periods may count
+    signal = np.where(time < 5e-9, square(time, 0.2e-9, 0.46e-9, 0.42e-9),
+                      square(time, 0.2e-9, 0.54e-9, 0.42e-9))
+    duties, last_rise = window_duty(time, signal, 0.9, 1e-9, 8e-9, 1e-9)
+    assert duties == pytest.approx([54.0, 54.0], abs=0.01)
+    assert last_rise == pytest.approx(6.645e-9, abs=2e-12)
+    duties, _ = window_duty(time, signal, 0.9, 1e-9, 5.1e-9, 1e-9)
+    assert duties == pytest.approx([46.0, 46.0], abs=0.01)
 
 
-def test_late_edge_fails():
+def test_pulse_cut_by_the_window_end_is_left_out():
     time = np.arange(0, 6e-9, 1e-12)
-    reference = square(time, 0.2e-9, 0.5e-9, 0.0)
-    signal = square(time, 0.2e-9, 0.5e-9, 0.9e-9)
-    delays = {"rising": 0.9e-9, "falling": 0.9e-9}
+    signal = square(time, 0.2e-9, 0.5e-9, 0.42e-9)
+    # the pulse rising at 4.645 ns falls at 5.145 ns, after the window
+    _, last_rise = window_duty(time, signal, 0.9, 1e-9, 5.0e-9, 1e-9)
+    assert last_rise == pytest.approx(3.645e-9, abs=2e-12)
     with pytest.raises(MeasurementError):
-        pulse_duty(time, reference, signal, 0.9, 1.0e-9, 2.5e-9, 1e-9, delays)
+        window_duty(time, signal, 0.9, 1e-9, 2.0e-9, 1e-9)
+
+
+def test_rising_delay_against_its_own_input_edge():
+    time = np.arange(0, 6e-9, 1e-12)
+    reference = square(time, 0.2e-9, 0.5e-9, 0.0)
+    assert rising_delay(time, reference, 0.9, 3.845e-9, 1e-9) == pytest.approx(0.62e-9, abs=2e-12)
+    assert rising_delay(time, reference, 0.9, 3.245e-9, 1e-9) == pytest.approx(1.02e-9, abs=2e-12)
+
+
+def test_settling_limit_and_worst():
+    settled = [(0, 50.0, [45.00, 45.03], 0.4e-9), (1, 50.0, [45.41, 45.37], 0.4e-9)]
+    assert settling(settled) == pytest.approx(0.04)
+    assert settling(settled[::-1]) == pytest.approx(0.04)
+    drifting = settled + [(2, 50.0, [45.60, 45.70], 0.4e-9)]
+    with pytest.raises(MeasurementError, match="code 2 .* did not settle"):
+        settling(drifting)
+    falling = settled + [(3, 45.0, [46.10, 46.00], 0.4e-9)]
+    with pytest.raises(MeasurementError, match="code 3 with a 45 % input"):
+        settling(falling)
+
+
+def sweep_results(step=0.25):
+    results = [(code, 50.0, [42.0 + step * code] * 2, 0.4e-9 + 1e-12 * code) for code in range(64)]
+    for duty_in, offset in ((45, -5.0), (55, 5.0)):
+        for code in (0, 32, 63):
+            results.append((code, float(duty_in), [50.0 + offset + 0.1 * code] * 2, 0.4e-9))
+    return results
+
+
+def test_figures_of_a_known_sweep():
+    values, curve = figures(sweep_results())
+    assert values["step_max_pct"] == pytest.approx(0.25)
+    assert values["range_up_pct"] == pytest.approx(42.0 + 0.25 * 63 - 50.0)
+    assert values["range_down_pct"] == pytest.approx(8.0)
+    assert values["delay_code0_ns"] == pytest.approx(0.4)
+    assert values["delay_code63_ns"] == pytest.approx(0.463)
+    assert values["duty_code63_in45_pct"] == pytest.approx(51.3)
+    assert values["duty_code0_in55_pct"] == pytest.approx(55.0)
+    assert values["settle_max_pct"] == pytest.approx(0.0)
+    assert curve[10] == pytest.approx(44.5)
+
+
+def test_figures_fail_on_an_unsettled_window():
+    results = sweep_results()
+    code, duty_in, (previous, last), delay = results[40]
+    results[40] = (code, duty_in, [previous - 0.06, last], delay)
+    with pytest.raises(MeasurementError, match="code 40"):
+        figures(results)
+
+
+def test_garbled_or_missing_wave_fails(tmp_path):
+    plan = tmp_path / "plan.txt"
+    plan.write_text("0 50 0 3e-11\n")
+    with pytest.raises(MeasurementError):
+        measure(os.path.join(CASES, "dca_sweep_garbled.txt"), plan)
+    with pytest.raises(MeasurementError):
+        measure(tmp_path / "missing.txt", plan)
 
 
 def test_sweep_figures_signs_and_worst_steps():

@@ -256,47 +256,58 @@ def slicer_delays(columns, vdd):
 
 # DCA DUTY
 def dca_duty(columns, vdd, first, hold, anchor_code, anchor_spacing, clean_after=0.1e-9, edge_time=0.4e-9):
-    """Duty (%) at every code from the stepped sweep, anchored to the pins at one code.
+    """Rising-edge spacing (%) of ph0 and ph180 at every code from the stepped sweep.
 
-    The sweep sees the adjuster output, and the rising-edge spacing at the slicer clock pins
-    measured at anchor_code adds the split's and the trees' skew to every code.
+    The sweep's trees carry wire loads only, so the spacing at anchor_code is moved onto the
+    spacing that the lane's loads give there (anchor_spacing), and the same shift applies to
+    every code, because both trees are loaded alike.
 
-    A pulse counts when its input edges enter after the code change and its falling input edge
-    enters edge_time before the next change. The duty is read from the last counted pulse, and
-    the last two must agree within SETTLED_PCT.
+    An input pulse counts when its edges enter after the code change and its falling edge enters
+    edge_time before the next change. Its ph0 and ph180 rising edges are those nearest its rising
+    and falling input edges plus the chain delay, taken from the first edge of the run. The
+    duty is read from the last counted pulse, and the last two must agree within SETTLED_PCT.
     """
     time = increasing(columns["time"], "dca time")
     level = vdd / 2
     source = columns["v(ck1g_buf)"]
-    output = columns["v(dca_out)"]
     rising_in = crossings(time, source, level, "rising", 0.1 * level)
     falling_in = crossings(time, source, level, "falling", 0.1 * level)
-    rising_out = crossings(time, output, level, "rising", 0.1 * level)
-    falling_out = crossings(time, output, level, "falling", 0.1 * level)
+    rising_ph0 = crossings(time, columns["v(ph0)"], level, "rising", 0.1 * level)
+    rising_ph180 = crossings(time, columns["v(ph180)"], level, "rising", 0.1 * level)
+    if len(rising_in) < 4 or len(rising_ph0) < 2 or len(rising_ph180) < 2:
+        raise MeasurementError("the DCA run has too few clock edges")
     period = float(np.median(np.diff(rising_in)))
-    duties, drifts = [], []
+    delay = first_delay(time, source, columns["v(ph0)"], level)
+
+    def nearest(edges, when):
+        index = int(np.argmin(np.abs(edges - when)))
+        if abs(edges[index] - when) > 0.25 * period:
+            return None
+        return edges[index]
+
+    spacings, drifts = [], []
     for code in range(DCA_CODES):
         start = 0.0 if code == 0 else first + (code - 1) * hold
         stop = first + code * hold
-        highs = []
+        pulses = []
         for rise in rising_in[(rising_in > start + clean_after) & (rising_in < stop)]:
             fall = falling_in[falling_in > rise]
             if not len(fall) or fall[0] + edge_time > stop:
                 continue
-            out_rise = rising_out[rising_out > rise]
-            out_fall = falling_out[falling_out > fall[0]]
-            if not len(out_rise) or not len(out_fall):
+            up = nearest(rising_ph0, rise + delay)
+            down = nearest(rising_ph180, fall[0] + delay)
+            if up is None or down is None:
                 continue
-            highs.append(out_fall[0] - out_rise[0])
-        if len(highs) < 3:
-            raise MeasurementError(f"DCA code {code}: {len(highs)} clean pulses, need three")
-        drift = 100.0 * abs(highs[-1] - highs[-2]) / period
+            pulses.append(down - up)
+        if len(pulses) < 3:
+            raise MeasurementError(f"DCA code {code}: {len(pulses)} clean pulses, need three")
+        drift = 100.0 * abs(pulses[-1] - pulses[-2]) / period
         if drift > SETTLED_PCT:
             raise MeasurementError(f"DCA code {code} is not settled: its last pulses differ by {drift:.3f} %")
-        duties.append(highs[-1])
+        spacings.append(pulses[-1])
         drifts.append(drift)
-    skew = anchor_spacing - duties[anchor_code]
-    return [100.0 * (high + skew) / period for high in duties], max(drifts), skew
+    shift = anchor_spacing - spacings[anchor_code]
+    return [100.0 * (spacing + shift) / period for spacing in spacings], max(drifts), shift
 
 
 # RECORD
@@ -402,8 +413,8 @@ def assemble(rundir, corner, vdd, temp, code, cpu, launch, record_length, dca_fi
     clock_columns = read_columns(os.path.join(rundir, f"clock_{code}.txt"), ("time", "v(ck1g)", "v(ph0)", "v(ph180)"))
     clock, spacing, high = clock_delays(clock_columns, vdd, code)
     slicer = slicer_delays(clock_columns, vdd)
-    duty, drift, skew = dca_duty(read_columns(os.path.join(rundir, "dca.txt"), ("time", "v(ck1g_buf)", "v(dca_out)")),
-                                 vdd, dca_first, dca_hold, code, spacing)
+    duty, drift, shift = dca_duty(read_columns(os.path.join(rundir, "dca.txt"), ("time", "v(ck1g_buf)", "v(ph0)", "v(ph180)")),
+                                  vdd, dca_first, dca_hold, code, spacing)
 
     record = {
         "corner": corner, "vdd": vdd, "temp": temp, "source": "schematic", "ui_s": UI,
@@ -443,8 +454,8 @@ def assemble(rundir, corner, vdd, temp, code, cpu, launch, record_length, dca_fi
         "retimer_delay_ns": 1e9 * clock["retimer_delay_s"],
         "ck250_data_delay_ns": 1e9 * clock["ck250_data_delay_s"],
         "pin_spacing_pct": 100.0 * spacing / clock["period_s"],
-        "split_skew_ps": 1e12 * skew,
-        "adjuster_high_difference_ps": 1e12 * (high + skew - spacing),
+        "load_shift_ps": 1e12 * shift,
+        "adjuster_high_difference_ps": 1e12 * (spacing - high),
         "duty_min_pct": min(duty),
         "duty_max_pct": max(duty),
         "duty_at_code_pct": duty[code],

@@ -9,14 +9,15 @@ from .wave import read_wrdata
 
 CODES = 64
 WIRES = 64
+SETTLE_LIMIT_PCT = 0.05   # last two periods of a window
 
 
 def ctl_bits(code):
     """Thermometer word for DCA code c, index k = ctl<k>: ctl<k> is 1 exactly when k < c.
 
-    Bit k steers one leg of variable cell k mod 4 + 1. Bits 0 to 31 switch on legs that bring
-    the rising output edge forward and bits 32 to 63 switch off legs, which delays the falling
-    edge, so duty rises with c and every leg is on at c = 32. ctl<63> is never asserted.
+    A set bit steers unit k of the current DAC to the side that speeds the edges of the rising
+    output, and a clear bit to the side that starves the falling output, so duty rises with c.
+    ctl<63> is never asserted.
     """
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
         raise MeasurementError(f"DCA code must be an integer, not {code!r}")
@@ -25,34 +26,37 @@ def ctl_bits(code):
     return [1 if k < code else 0 for k in range(WIRES)]
 
 
-def pulse_duty(time, reference, signal, level, start, stop, clock_period, delays):
-    """Duty (%) from the first two input edges after start and the output edges they cause.
+def window_duty(time, signal, level, start, stop, clock_period):
+    """Duty (%) of the last two output periods that begin and end between start and stop.
 
-    delays holds the last rising and falling delays (s) and is updated. A rising first edge
-    gives a high pulse and a falling one a low pulse. Both output edges must land before
-    stop, where the next code arrives.
+    A period runs from an output rising edge to the next one, and its duty is the high time
+    over the clock period. Returns the two duties, older first, and the last rising edge.
     """
-    edges = []
-    for edge in ("rising", "falling"):
-        found = crossings(time, reference, level, edge)
-        edges += [(instant, edge) for instant in found if start < instant < stop]
-    edges.sort()
-    if len(edges) < 2 or edges[0][1] == edges[1][1]:
-        raise MeasurementError(f"no input pulse between {start:g} and {stop:g} s")
-    outputs = []
-    for instant, edge in edges[:2]:
-        found = crossings(time, signal, level, edge)
-        later = found[found > instant]
-        if not len(later):
-            raise MeasurementError(f"no {edge} output edge after {instant:g} s")
-        output = later[np.argmin(np.abs(later - instant - delays[edge]))]
-        if output > stop:
-            raise MeasurementError(
-                f"the {edge} edge entering at {instant:g} s leaves at {output:g} s, after the code changes")
-        delays[edge] = output - instant
-        outputs.append(output)
-    width = (outputs[1] - outputs[0]) / clock_period
-    return 100.0 * (width if edges[0][1] == "rising" else 1.0 - width)
+    rising = crossings(time, signal, level, "rising")
+    falling = crossings(time, signal, level, "falling")
+    rising = rising[(rising > start) & (rising < stop)]
+    pulses = []
+    for instant in rising:
+        later = falling[falling > instant]
+        if len(later) and later[0] < stop:
+            pulses.append((instant, later[0]))
+    if len(pulses) < 2:
+        raise MeasurementError(f"fewer than two whole output pulses between {start:g} and {stop:g} s")
+    duties = [100.0 * (fall - rise) / clock_period for rise, fall in pulses[-2:]]
+    return duties, pulses[-1][0]
+
+
+def rising_delay(time, reference, level, output_edge, clock_period):
+    """Delay (s) from the input rising edge that launched output_edge.
+
+    The input edge taken is the latest one at least a tenth of a period before the output
+    edge, so the chain must delay a rising edge by less than 1.1 periods.
+    """
+    entering = crossings(time, reference, level, "rising")
+    entering = entering[entering < output_edge - 0.1 * clock_period]
+    if not len(entering):
+        raise MeasurementError(f"no input rising edge before {output_edge:g} s")
+    return output_edge - entering[-1]
 
 
 def sweep_figures(duty):
@@ -99,34 +103,42 @@ def read_plan(path):
 
 
 def measure(wave_path, plan_path, input_node="v(in)", output_node="v(out)", supply_node="v(vdd)"):
-    """Duty (%) and rising-edge delay (s) of every window in the plan, in plan order."""
+    """Duty (%) of the last two periods, and rising delay (s), of every window in plan order."""
     wave = read_wrdata(wave_path, required=("time", input_node, output_node, supply_node))
     windows = read_plan(plan_path)
     time = wave.time
     reference, signal = wave[input_node], wave[output_node]
     level = 0.5 * float(np.median(wave[supply_node]))
     clock_period = period(crossings(time, reference, level, "rising"))
-
-    # FIRST DELAYS, BEFORE THE SWEEP
-    delays = {}
-    for edge in ("rising", "falling"):
-        entering = crossings(time, reference, level, edge)
-        leaving = crossings(time, signal, level, edge)
-        if not len(entering) or not len(leaving) or leaving[0] < entering[0]:
-            raise MeasurementError(f"no {edge} edge passes the chain")
-        delays[edge] = leaving[0] - entering[0]
+    if time[-1] < windows[-1][3]:
+        raise MeasurementError(f"{wave_path} ends at {time[-1]:g} s, before the last window")
 
     results = []
     for code, duty_in, start, stop in windows:
-        duty = pulse_duty(time, reference, signal, level, start, stop, clock_period, delays)
-        results.append((code, duty_in, duty, delays["rising"]))
+        duties, last_rise = window_duty(time, signal, level, start, stop, clock_period)
+        delay = rising_delay(time, reference, level, last_rise, clock_period)
+        results.append((code, duty_in, duties, delay))
     return results
+
+
+def settling(results, limit=SETTLE_LIMIT_PCT):
+    """Largest difference (%) between the last two periods of a window; fails above limit."""
+    worst = 0.0
+    for code, duty_in, (previous, last), _ in results:
+        difference = abs(last - previous)
+        if difference > limit:
+            raise MeasurementError(
+                f"code {code} with a {duty_in:g} % input did not settle: its last two periods read "
+                f"{previous:.3f} and {last:.3f} %, {difference:.3f} % apart against {limit:g} %")
+        worst = max(worst, difference)
+    return worst
 
 
 def figures(results):
     sweep = {}
     extra = {}
-    for code, duty_in, duty, delay in results:
+    settle = settling(results)
+    for code, duty_in, (_, duty), delay in results:
         if duty_in == 50.0:
             sweep[code] = (duty, delay)
         else:
@@ -142,6 +154,7 @@ def figures(results):
             if (code, duty_in) not in extra:
                 raise MeasurementError(f"no window for code {code} with a {duty_in} % input")
             values[f"duty_code{code}_in{duty_in}_pct"] = extra[(code, duty_in)]
+    values["settle_max_pct"] = settle
     return values, [sweep[code][0] for code in range(CODES)]
 
 

@@ -1,0 +1,212 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/dcc.tcl
+# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DUTY_IN (CK1G duty, %),
+# as signoff sets them, and build/logic/jacova_tb (make logic).
+
+set bench dcc
+set root [pwd]
+source [file join [file dirname [info script]] lib.tcl]
+
+# SETTINGS
+set curve_codes {0 11 21 32 42 53 63}
+set first_ns 10.0           ;# the bias decoupling settles from its operating point
+set hold_ns 7.0
+set change_ns 0.7            ;# code change ahead of the next CK1G rising edge
+set final_settle_ns 21.0
+set final_periods 8          ;# two CK250 periods
+set edge_ns 0.05
+set trainer [file join $root build logic jacova_tb]
+
+# ENVIRONMENT
+set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
+set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
+set rundir [file normalize [require_env SIGNOFF_DIR]]
+set vdd [require_env SIGNOFF_VDD]
+set duty_in [require_env SIGNOFF_DUTY_IN]
+if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.0} {
+    fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
+}
+if {![string is double -strict $duty_in] || $duty_in < 30.0 || $duty_in > 70.0} {
+    fail "SIGNOFF_DUTY_IN '$duty_in' is not a CK1G duty cycle between 30 and 70 %"
+}
+if {![file executable $trainer]} {
+    fail "missing $trainer (make logic)"
+}
+set clock_path [require_file [file join $root spice clock_path.spice]]
+
+# Every cell that clock_path instantiates, and those placed here, must be in the netlist.
+set needed {slicer tspc_dff bias}
+foreach line [split [regsub -all {\n\+} [read_file $clock_path] { }] "\n"] {
+    if {[regexp -nocase {^\s*x\S*\s(.*)$} $line -> rest]} {
+        set words [lsearch -all -inline -not [split [string trim [regsub {\$.*} $rest {}]]] *=*]
+        lappend needed [lindex $words end]
+    }
+}
+set cells [read_file $netlist]
+foreach cell [lsort -unique $needed] {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
+        fail "$netlist holds no .subckt $cell"
+    }
+}
+file mkdir $rundir
+
+# CLOCK PATH DECK
+# The clock path runs as in the lane, each tree loaded by four slicers (three and the dummy on
+# ph180) and their four shift flops. CK1G has the bench duty with 50 ps edges behind 50 ohm.
+# The load slicers see a fixed 10 mV input against a zero threshold, both at vdd - 0.35 V,
+# the common mode that the CTLE output and the threshold DACs are held to.
+# With quiet set, CK250 and CKASYNC are held low. The retimer's data and the monitor's
+# kickback otherwise move the spacing by up to 2.3 ps with the CK250 phase, several times the
+# settling tolerance, and the duty search reads the curve, not the monitor.
+proc clock_deck {title schedule tstop wave quiet} {
+    global header netlist clock_path vdd duty_in edge_ns
+    set width_ns [expr {$duty_in / 100.0 - $edge_ns}]
+    set lines [list "* $title" ".include \"$header\"" ".include \"$netlist\"" ".include \"$clock_path\"" "" \
+        "* SUPPLY AND REFERENCE" "vsupply vdd 0 $vdd" "vground vss 0 0" "iref vdd iref 100u" \
+        "xbias iref ictle idac0 idac1 idac2 idac3 idac4 idac5 idac6 idca vdd vss bias" \
+        "cw_iref iref vss 10f" "cw_idac0 idac0 vss 10f" "cw_idac4 idac4 vss 10f" \
+        "cw_idca idca vss 15f \$ 80 um to the clock path" "" \
+        "* CLOCKS" \
+        [format "vck1g ck1g_source 0 pulse(0 %s 1n %gn %gn %.4fn 1n)" $vdd $edge_ns $edge_ns $width_ns] \
+        "rck1g ck1g_source ck1g 50" \
+        [expr {$quiet ? "vck250 ck250_source 0 0" : "vck250 ck250_source 0 pulse(0 $vdd 1n 50p 50p 1950p 4n)"}] \
+        "rck250 ck250_source ck250 50" \
+        [expr {$quiet ? "vckasync ckasync_source 0 0" : "vckasync ckasync_source 0 pulse(0 $vdd 3.3n 50p 50p 5.259017n 10.618034n)"}] \
+        "rckasync ckasync_source ckasync 50" "" \
+        "* DCA CODE" \
+        "* The control lines switch between the rails, where the lane's kit buffers hold them."]
+
+    # Each control line follows the schedule of codes, switching over edge_ns at each change.
+    set words {}
+    foreach step $schedule {
+        lappend words [dca_bits [lindex $step 0]]
+    }
+    set controls {}
+    for {set bit 0} {$bit < 64} {incr bit} {
+        set previous [lindex $words 0 $bit]
+        set points [list "0 [expr {$previous ? $vdd : 0}]"]
+        foreach step [lrange $schedule 1 end] word [lrange $words 1 end] {
+            set value [lindex $word $bit]
+            if {$value != $previous} {
+                set start [lindex $step 1]
+                lappend points [format "%.4fn %s" $start [expr {$previous ? $vdd : 0}]] \
+                    [format "%.4fn %s" [expr {$start + $edge_ns}] [expr {$value ? $vdd : 0}]]
+                set previous $value
+            }
+        }
+        lappend lines "vctl$bit ctl$bit 0 pwl([join $points { }])"
+        lappend controls ctl$bit
+    }
+
+    lappend lines "" "* CLOCK PATH" \
+        "xclock ck1g ck250 ckasync [join $controls { }] idca ph0 ph180 ld_even ld_odd dcm_q vdd vss clock_path" \
+        "cw_ph0 ph0 vss 40f \$ 200 um tree end to eight loads" "cw_ph180 ph180 vss 40f" \
+        "cw_ld_even ld_even vss 20f" "cw_ld_odd ld_odd vss 20f" "cw_dcm_q dcm_q vss 5f" "" \
+        "* SLICER INPUTS AND REFERENCES" \
+        [format "vin_p source_p 0 %.4f" [expr {$vdd - 0.345}]] [format "vin_n source_n 0 %.4f" [expr {$vdd - 0.355}]] \
+        [format "vref source_ref 0 %.4f" [expr {$vdd - 0.35}]] \
+        "xload_p source_p in_p vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
+        "xload_n source_n in_n vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
+        "xload_ref source_ref ref vss sky130_fd_pr__res_high_po_5p73 l=6.0" \
+        "cw_in_p in_p vss 30f" "cw_in_n in_n vss 30f" "cw_ref ref vss 40f" "" "* SLICER AND SHIFT LOADS"
+    foreach slicer {e_up e_mid e_lo e_err o_up o_mid o_lo o_dummy} {
+        set side [string index $slicer 0]
+        set phase [expr {$side eq "e" ? "ph0" : "ph180"}]
+        lappend lines "xs_$slicer in_p in_n ref ref $phase s_$slicer sb_$slicer vdd vss slicer" \
+            "cw_s_$slicer s_$slicer vss 4f"
+        set data s_$slicer
+        for {set stage 0} {$stage < 4} {incr stage} {
+            lappend lines "xshift_${slicer}_$stage $data $phase shift_${slicer}_$stage vdd vss tspc_dff" \
+                "cw_shift_${slicer}_$stage shift_${slicer}_$stage vss 2f"
+            set data shift_${slicer}_$stage
+        }
+        lappend lines "cw_clock_$slicer $phase vss 6f"
+    }
+    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
+        "* static devices are bypassed at a 100 uV node tolerance" "option vntol=1e-4" "option klu" \
+        [format "tran 10p %.3fn" $tstop] \
+        "if length(time) < 2" "  echo \"dcc: transient did not run\"" "  quit 1" "end" \
+        "wrdata $wave v(ck1g) v(ph0) v(ph180)" "quit 0" ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Runs a deck and checks that it wrote its waveform; returns its CPU seconds.
+proc run_deck {name text wave} {
+    global rundir
+    set deck [file join $rundir $name.sp]
+    write_file $deck $text
+    file delete -force $wave
+    set cpu [run_ngspice $deck [file join $rundir $name.log]]
+    if {![file isfile $wave] || [file size $wave] == 0} {
+        fail "$name.sp wrote no waveform $wave"
+    }
+    return $cpu
+}
+
+set cpu [dict create]
+
+# DUTY CURVE
+# The codes follow each other in one transient, so each starts from its neighbour's bias.
+set schedule {}
+set plan ""
+set start 0.0
+foreach code $curve_codes {
+    set stop [expr {$start == 0.0 ? $first_ns + $change_ns : $start + $hold_ns}]
+    lappend schedule [list $code $start]
+    append plan [format "%d %.4e %.4e\n" $code [expr {$start * 1e-9}] [expr {$stop * 1e-9}]]
+    set start $stop
+}
+set curve_wave [file join $rundir curve.txt]
+set plan_path [file join $rundir curve_plan.txt]
+write_file $plan_path $plan
+dict set cpu curve [run_deck curve [clock_deck "dcc duty curve, CK1G duty $duty_in %" $schedule $start $curve_wave 1] \
+    $curve_wave]
+set tables [file join $rundir tables]
+file mkdir $tables
+set curve_report [python meas.dcc curve $curve_wave $plan_path --vdd $vdd --table [file join $tables duty.txt]]
+set curve [figures $curve_report]
+foreach name {curve_min_pct curve_max_pct curve_drift_pct} {
+    if {![dict exists $curve $name]} { fail "meas.dcc curve printed no $name" }
+}
+
+# SEARCH IN THE LOGIC
+set log [file join $tables search.log]
+set script {"$1" "+tables=$2" +flow=dcc +case=dcc > "$3" 2>&1; echo "status $?"; times}
+if {[catch {exec bash -c $script bash $trainer $tables $log} message]} {
+    fail "the duty search did not run: $message"
+}
+dict set cpu search [children_cpu $message "the duty search"]
+set failed [expr {![regexp -line {^status 0$} $message]}]
+set search_text [read_file [require_file $log]]
+foreach name {state cause dca_code table_duty_pct} {
+    if {![regexp -line "^$name = (\\S+)$" $search_text -> value] || ![string is double -strict $value]} {
+        fail "the duty search printed no $name (see $log)"
+    }
+    set search($name) $value
+}
+# cause 2 is the search's own time-out; an off-target end (cause 1) is judged on the transistors.
+if {$search(cause) == 2 || ($failed && $search(cause) == 0)} {
+    fail "the duty search failed with state $search(state) and cause $search(cause) (see $log)"
+}
+set code $search(dca_code)
+
+# CLOCK PATH AT THE CODE FOUND
+set final_wave [file join $rundir final.txt]
+set final_stop [expr {1.0 + $final_settle_ns + $final_periods}]
+dict set cpu final [run_deck final [clock_deck "dcc clock path at DCA code $code, CK1G duty $duty_in %" \
+    [list [list $code 0.0]] $final_stop $final_wave 0] $final_wave]
+set final_report [python meas.dcc final $final_wave --vdd $vdd --after [expr {($final_stop - $final_periods - 1.0) * 1e-9}]]
+set final [figures $final_report]
+foreach name {spacing_pct duty_error_pct} {
+    if {![dict exists $final $name]} { fail "meas.dcc final printed no $name" }
+}
+
+# FIGURES
+puts "duty_in_pct = $duty_in"
+puts "dca_code = $code"
+puts "search_cause = $search(cause)"
+puts "table_duty_pct = $search(table_duty_pct)"
+puts $curve_report
+puts $final_report
+dict for {name seconds} $cpu { puts [format "cpu_%s_s = %.1f" $name $seconds] }
+puts [format "cpu_s = %.1f" [tcl::mathop::+ {*}[dict values $cpu]]]

@@ -1,0 +1,168 @@
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasurementError
+from .timing import crossings
+from .wave import read_wrdata
+
+CODES = 64
+SETTLED_PCT = 0.05
+PERIOD_TOLERANCE = 0.05
+GROUP = 4
+COLUMNS = ("time", "v(ck1g)", "v(ph0)", "v(ph180)")
+
+
+def clock_period(time, ck1g, level):
+    rising = crossings(time, ck1g, level, "rising", 0.1 * level)
+    if len(rising) < 3:
+        raise MeasurementError(f"{len(rising)} CK1G rising edges, need three for a period")
+    return float(np.median(np.diff(rising)))
+
+
+def spacings(time, ph0, ph180, level, period, start, stop):
+    """Rising-edge spacing ph0 to ph180 (%) of every period whose two edges lie in [start, stop].
+
+    The last two must come from ph0 edges one CK1G period apart, so a lost pulse fails.
+    """
+    rising0 = crossings(time, ph0, level, "rising", 0.1 * level)
+    rising180 = crossings(time, ph180, level, "rising", 0.1 * level)
+    inside = rising0[(rising0 >= start) & (rising0 <= stop)]
+    values, edges = [], []
+    for edge in inside:
+        later = rising180[rising180 > edge]
+        if not len(later) or later[0] > stop:
+            continue
+        spacing = (later[0] - edge) / period
+        if spacing >= 1.0:
+            raise MeasurementError(f"no ph180 rising edge within a period of the ph0 edge at {edge:g} s")
+        values.append(100.0 * spacing)
+        edges.append(edge)
+    if len(edges) >= 2:
+        ratio = (edges[-1] - edges[-2]) / period
+        if abs(ratio - 1.0) > PERIOD_TOLERANCE:
+            raise MeasurementError(f"ph0 period at {edges[-2]:g} s is {ratio:.3f} of the CK1G period")
+    return values
+
+
+def settled(values, where):
+    """Last spacing (%) and its change from the one before, which must be within SETTLED_PCT."""
+    if len(values) < 2:
+        raise MeasurementError(f"{where}: {len(values)} whole periods, need two")
+    drift = abs(values[-1] - values[-2])
+    if drift > SETTLED_PCT:
+        raise MeasurementError(f"{where} is not settled: its last two periods differ by {drift:.3f} %")
+    return values[-1], drift
+
+
+def read_plan(path):
+    """Windows of the curve run, one a line: code, code change and next change (s), codes rising."""
+    windows = []
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, need 3")
+        try:
+            code, start, stop = int(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not numeric") from None
+        if stop <= start:
+            raise MeasurementError(f"{path}: line {number} stops before it starts")
+        windows.append((code, start, stop))
+    codes = [window[0] for window in windows]
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES - 1 or np.any(np.diff(codes) <= 0):
+        raise MeasurementError(f"{path}: codes must rise from 0 to {CODES - 1}, got {codes}")
+    return windows
+
+
+def interpolate(codes, duty):
+    """Duty (%) at every code, linear between the measured codes."""
+    return np.interp(np.arange(CODES), codes, duty)
+
+
+def curve(wave_path, plan_path, vdd):
+    wave = read_wrdata(wave_path, required=COLUMNS)
+    windows = read_plan(plan_path)
+    level = vdd / 2
+    period = clock_period(wave.time, wave["v(ck1g)"], level)
+    codes, duty, drifts = [], [], []
+    for code, start, stop in windows:
+        values = spacings(wave.time, wave["v(ph0)"], wave["v(ph180)"], level, period, start, stop)
+        value, drift = settled(values, f"DCA code {code}")
+        codes.append(code)
+        duty.append(value)
+        drifts.append(drift)
+    return codes, duty, max(drifts)
+
+
+def final(wave_path, vdd, after, group=GROUP):
+    """Mean spacing (%) over the last group of periods, which must agree with the group before.
+
+    The retimer and the monitor move the edges with the CK250 phase, so a group is one CK250
+    period of four clock periods.
+    """
+    wave = read_wrdata(wave_path, required=COLUMNS)
+    level = vdd / 2
+    period = clock_period(wave.time, wave["v(ck1g)"], level)
+    if wave.time[-1] <= after:
+        raise MeasurementError(f"{wave_path}: ends at {wave.time[-1]:g} s, before {after:g} s")
+    values = spacings(wave.time, wave["v(ph0)"], wave["v(ph180)"], level, period, after, wave.time[-1])
+    if len(values) < 2 * group:
+        raise MeasurementError(f"the code found: {len(values)} whole periods, need {2 * group}")
+    last = np.array(values[-group:])
+    value, drift = settled([float(np.mean(values[-2 * group:-group])), float(np.mean(last))], "the code found")
+    return {"spacing_pct": value, "duty_error_pct": abs(value - 50.0), "spacing_spread_pct": float(np.ptp(last)),
+            "final_drift_pct": drift, "period_ns": period * 1e9}
+
+
+def write_table(path, duty, codes):
+    with open(path, "w") as handle:
+        handle.write("# duty per DCA code, ph0 to ph180 rising-edge spacing at the slicer clock pins\n")
+        handle.write(f"# measured at codes {' '.join(str(code) for code in codes)}, linear between them\n")
+        handle.write("# code duty_pct\n")
+        for code, value in enumerate(duty):
+            handle.write(f"{code} {value:.5f}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Duty curve and corrected duty of the dcc bench.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep = commands.add_parser("curve", help="spacing per code from the stepped run, and the duty table")
+    sweep.add_argument("wave")
+    sweep.add_argument("plan")
+    sweep.add_argument("--vdd", type=float, required=True)
+    sweep.add_argument("--table", required=True, help="duty.txt to write")
+    held = commands.add_parser("final", help="spacing at the code found, after it has settled")
+    held.add_argument("wave")
+    held.add_argument("--vdd", type=float, required=True)
+    held.add_argument("--after", type=float, required=True, help="first ph0 edge to use (s)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.vdd <= 0:
+            raise MeasurementError(f"supply {arguments.vdd} V is not positive")
+        if arguments.command == "curve":
+            codes, duty, drift = curve(arguments.wave, arguments.plan, arguments.vdd)
+            write_table(arguments.table, interpolate(codes, duty), codes)
+            figures = {f"duty_code{code}_pct": value for code, value in zip(codes, duty)}
+            figures.update({"curve_min_pct": min(duty), "curve_max_pct": max(duty), "curve_drift_pct": drift})
+        else:
+            figures = final(arguments.wave, arguments.vdd, arguments.after)
+    except MeasurementError as error:
+        print(f"dcc: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

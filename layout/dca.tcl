@@ -1,0 +1,639 @@
+# SIZES
+# Name, kit device, total w and l in um, nf, m. MSP and MSN stand for cells 1 to 4 and MIP and
+# MIN for all five, unless a row names one. MSN5 is folded into 5 fingers (2 in the schematic)
+# so that the n row keeps the height of MREF and the stage node drops stay short.
+set sizes {
+    MU    nfet_01v8      0.5   1     1   1
+    MBA   nfet_01v8      0.5   1     1   160
+    MBB   nfet_01v8      0.5   1     1   160
+    MBF   nfet_01v8      0.5   1     1   56
+    MREF  nfet_01v8      100   1     20  1
+    MSA   nfet_01v8_lvt  0.42  0.15  1   1
+    MSB   pfet_01v8_lvt  1     0.35  1   1
+    MDA   pfet_01v8_lvt  19.2  1     4   1
+    MDB   pfet_01v8_lvt  19.2  1     4   1
+    MDF   pfet_01v8_lvt  5.5   1     1   1
+    MMA   pfet_01v8_lvt  9.6   1     2   1
+    MMB   pfet_01v8_lvt  9.6   1     2   1
+    MNA   nfet_01v8      3.5   1     1   1
+    MNB   nfet_01v8      3.5   1     1   1
+    MSP   pfet_01v8_lvt  5.5   1     1   1
+    MSP5  pfet_01v8_lvt  9     1     2   1
+    MSN   nfet_01v8      3     1     1   1
+    MSN5  nfet_01v8      25    1     5   1
+    MIP   pfet_01v8_lvt  0.84  0.35  1   1
+    MIN   nfet_01v8      0.42  0.15  1   1
+    MPO   pfet_01v8      2     0.15  1   1
+    MNO   nfet_01v8      1.4   0.15  1   1
+    CPA   cap_mim_m3_1   4     4     1   1
+    CPB   cap_mim_m3_1   4     4     1   1
+    CNA   cap_mim_m3_1   4     4     1   1
+    CNB   cap_mim_m3_1   4     4     1   1
+}
+
+set legs 64
+set spine_nets {vss vdd ibias pa pb pf na nb}
+set track_pitch 0.8
+
+# The LVT PMOS has no model under 0.35 um, and the generator would draw it at 0.35 anyway.
+set min_length {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35 cap_mim_m3_1 2}
+
+foreach {name type w l nf m} $sizes {
+    if {![dict exists $min_length $type]} {
+        error "dca.tcl: $name is a $type, which the script does not draw"
+    }
+    if {$l < [dict get $min_length $type]} {
+        error "dca.tcl: $name has l = $l, under the [dict get $min_length $type] um of $type"
+    }
+    if {$m != 1 && $name ni {MBA MBB MBF}} {
+        error "dca.tcl: $name has m = $m, but only the bases are drawn as repeated units"
+    }
+    # A whole width such as 9 on 2 fingers must not divide as integers.
+    set size($name) [list $type [expr {double($w)}] [expr {double($l)}] $nf $m]
+}
+
+proc size_of {name} {
+    global size
+    if {[info exists size($name)]} {return $size($name)}
+    regsub {[0-9_]+$} $name {} base
+    if {[info exists size($base)]} {return $size($base)}
+    error "dca.tcl: no size for $name"
+}
+
+# DRAWING PRIMITIVES
+proc grid {value} {expr {round($value * 200) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Each cut gets its metal overhang along y, so that strips 0.44 um apart keep their spacing.
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc tag {net layer x1 y1 x2 y2 {index ""}} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $net c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
+# KIT DEVICES
+# One generated cell for each size, reused by every instance of that size.
+proc kit_cell {name} {
+    global cell_of cell_size
+    set key [lrange [size_of $name] 0 3]
+    if {[info exists cell_of($key)]} {return $cell_of($key)}
+    lassign $key type w l nf
+    box values 0 0 0 0
+    if {[string match cap_* $type]} {
+        magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$type scratch w [expr {$w / $nf}] l $l nf $nf \
+            guard 1 viagt 100 viagb 100
+    }
+    set cell [instance list celldef scratch]
+    select cell scratch
+    lassign [box values] x1 y1 x2 y2  ;# internal units of 5 nm
+    set cell_size($cell) [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]]
+    delete
+    select clear
+    set cell_of($key) $cell
+    return $cell
+}
+
+# Places NAME with its centre at (x, y) and keeps what the wiring needs.
+proc place {name x y} {
+    global dev cell_size
+    set cell [kit_cell $name]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+    select clear
+    lassign [size_of $name] type w l nf
+    lassign $cell_size($cell) half_width half_height
+    set dev($name) [dict create type $type w $w l $l nf $nf x [grid $x] y [grid $y] \
+        hw $half_width hh $half_height]
+}
+
+proc half_width {name} {
+    global cell_size
+    lindex $cell_size([kit_cell $name]) 0
+}
+
+proc half_height {name} {
+    global cell_size
+    lindex $cell_size([kit_cell $name]) 1
+}
+
+# Finger pitch and contact offsets follow the kit generator: 0.145 um from gate to diffusion
+# contact, gate contacts 0.275 um (n) or 0.32 um (p) past the channel, and fingers shorter
+# than 0.26 um contacted on alternate sides.
+proc finger_pitch {l nf} {
+    if {$nf > 1 && $l < 0.185} {
+        return [expr {ceil((0.185 + 0.29) * 100 - 1e-6) / 100.0}]
+    }
+    expr {$l + 0.29}
+}
+
+# Distance from the first strip to the centre of the device
+proc first_strip_offset {name} {
+    lassign [size_of $name] type w l nf
+    expr {$nf / 2.0 * [finger_pitch $l $nf]}
+}
+
+proc strips {name} {
+    global dev
+    dict with dev($name) {}
+    set pitch [finger_pitch $l $nf]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [grid [expr {$x + ($i - $nf / 2.0) * $pitch}]]
+    }
+    return $xs
+}
+
+proc gate_pads {name side} {
+    global dev
+    dict with dev($name) {}
+    set xs [strips $name]
+    set offset [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set pads {}
+    for {set f 0} {$f < $nf} {incr f} {
+        if {$alternate && (($side eq "top") != ($f % 2 == 1))} continue
+        lappend pads [expr {([lindex $xs $f] + [lindex $xs [expr {$f + 1}]]) / 2.0}]
+    }
+    set y_pad [expr {$side eq "top" ? $y + $w / $nf / 2.0 + $offset : $y - $w / $nf / 2.0 - $offset}]
+    list $y_pad $pads
+}
+
+# Gate contacts joined on metal 1 to a via 0.42 um left of the first strip. Both sides get a bar,
+# because a lone contact of a short gate is under the metal 1 area rule. Returns the via.
+proc gate_via {name side} {
+    global dev
+    dict with dev($name) {}
+    set gate_x [expr {[lindex [strips $name] 0] - 0.42}]
+    foreach s {top bottom} {
+        lassign [gate_pads $name $s] y_pad pads
+        rect m1 [expr {$gate_x - 0.13}] [expr {$y_pad - 0.115}] [lindex $pads end] [expr {$y_pad + 0.115}]
+        set y_$s $y_pad
+    }
+    if {$nf > 1 && $l < 0.26} {
+        vwire m1 $gate_x $y_bottom $y_top
+    }
+    set y_via [set y_$side]
+    via1 $gate_x $y_via
+    list $gate_x $y_via
+}
+
+# WIRING
+# A terminal (g, or a and b for the even and odd strips) drops on metal 2 to its net's
+# metal 3 track at height track_y. The tracks are painted at the end, once every drop is known.
+proc attach {name terminal net track_y} {
+    global dev track
+    dict with dev($name) {}
+    if {$terminal eq "g"} {
+        lassign [gate_via $name [expr {$track_y > $y ? "top" : "bottom"}]] x_via y_via
+        vwire m2 $x_via $y_via $track_y
+        via2 $x_via $track_y
+        lappend track([list $track_y $net]) $x_via
+        return
+    }
+    set parity [expr {$terminal eq "a" ? 0 : 1}]
+    set i 0
+    foreach x_strip [strips $name] {
+        if {$i % 2 == $parity} {
+            via1 $x_strip $y
+            vwire m2 $x_strip $y $track_y
+            via2 $x_strip $track_y
+            lappend track([list $track_y $net]) $x_strip
+        }
+        incr i
+    }
+}
+
+proc wire {name args} {
+    foreach {terminal net track_y} $args {
+        attach $name $terminal $net $track_y
+    }
+}
+
+# The guard rings of a row share one metal 1 line on their outer side, where the generator
+# puts the ring's metal 0.265 um inside the cell edge.
+proc ring_line {names side net} {
+    global dev ring
+    set x2 -1e9
+    foreach name $names {
+        dict with dev($name) {}
+        set x2 [expr {max($x2, $x + $hw)}]
+        set y_ring [expr {$side eq "top" ? $y + $hh - 0.265 : $y - $hh + 0.265}]
+    }
+    lappend ring($net) [list $y_ring $x2]
+}
+
+proc well {names} {
+    global dev
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach name $names {
+        dict with dev($name) {}
+        set x1 [expr {min($x1, $x - $hw)}]
+        set x2 [expr {max($x2, $x + $hw)}]
+        set y1 [expr {min($y1, $y - $hh)}]
+        set y2 [expr {max($y2, $y + $hh)}]
+    }
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+proc channel {bottom nets} {
+    global track_pitch
+    set y [expr {$bottom + 0.6}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    list $tracks [expr {$y - $track_pitch + 0.6}]
+}
+
+# START
+load dca -force
+drc off
+box values 0 0 0 0
+
+# SPINES
+set spine_x0 0.5
+set spine_pitch 1.0
+set i 0
+foreach net $spine_nets {
+    set spine($net) [expr {$spine_x0 + $i * $spine_pitch}]
+    incr i
+}
+set x0 [expr {$spine_x0 + [llength $spine_nets] * $spine_pitch + 1.5}]
+
+set caps {CPA vdd pa CPB vdd pb CNA na vss CNB nb vss}  ;# top plate first
+set lead_pitch 0.9
+set y [expr {1.0 + [llength $caps] / 3 * 2 * $lead_pitch}]  ;# room for the capacitor leads
+
+# CHAIN ROWS
+# Each slot holds a p device over an n device, and only the inverters drop into the
+# channel between them. The wide starving pair of the fixed cell goes last, out of the
+# way of n4 and n5.
+set slots {
+    MDA -  MMA MNA  MDB -  MMB MNB  MDF MREF
+    MSP1 MSN1  MIP1 MIN1  MSP2 MSN2  MIP2 MIN2  MSP3 MSN3  MIP3 MIN3
+    MSP4 MSN4  MIP4 MIN4  MIP5 MIN5  MPO MNO  MSP5 MSN5
+}
+lassign [channel $y {sn ibias nb na vss}] z_tracks y
+set n_bottom $y
+set n_height 0
+set p_height 0
+foreach {p_name n_name} $slots {
+    if {$p_name ne "-"} {
+        set p_height [expr {max($p_height, 2 * [half_height $p_name])}]
+    }
+    if {$n_name ne "-"} {
+        set n_height [expr {max($n_height, 2 * [half_height $n_name])}]
+    }
+}
+lassign [channel [expr {$n_bottom + $n_height}] {n}] x_tracks p_bottom
+set p_top [expr {$p_bottom + $p_height}]
+
+# The two devices of a slot share the x of their first strip, and so of their gate drop.
+set x $x0
+set n_row {}
+set p_row {}
+foreach {p_name n_name} $slots {
+    set names [lsearch -all -inline -not -exact [list $p_name $n_name] -]
+    set left 0
+    set right 0
+    foreach name $names {
+        set left [expr {max($left, [half_width $name] - [first_strip_offset $name])}]
+        set right [expr {max($right, [half_width $name] + [first_strip_offset $name])}]
+    }
+    set x_strip [expr {$x + $left}]
+    if {$p_name ne "-"} {
+        place $p_name [expr {$x_strip + [first_strip_offset $p_name]}] [expr {$p_top - [half_height $p_name]}]
+        lappend p_row $p_name
+    }
+    if {$n_name ne "-"} {
+        place $n_name [expr {$x_strip + [first_strip_offset $n_name]}] [expr {$n_bottom + [half_height $n_name]}]
+        lappend n_row $n_name
+    }
+    set x [expr {$x_strip + $right + 0.4}]
+}
+set chain_right $x
+ring_line $n_row bottom vss
+ring_line $p_row top vdd
+well $p_row
+
+lassign [channel $p_top {sp pf pb pa vdd na nb ibias vss}] mid_tracks y
+
+# CAPACITORS
+# Leads leave each capacitor downward on metal 4 and turn left under the chain to the
+# spines, the rightmost lead lowest so that no lead crosses another.
+set cap_y [expr {($n_bottom + $p_top) / 2.0}]
+set cap_leads {}
+set x [expr {$chain_right + 2.0}]
+foreach {name top bottom} $caps {
+    set half [half_width $name]
+    set x [expr {$x + $half}]
+    place $name $x $cap_y
+    lassign [size_of $name] type w l
+    lappend cap_leads [list [expr {$x - 0.73}] $top [expr {-$l / 2.0 + 0.4}]]
+    lappend cap_leads [list [expr {$x + $w / 2.0 + 0.67}] $bottom [expr {-$l / 2.0}]]
+    set x [expr {$x + $half + 2.0}]
+}
+set caps_right $x
+set level 0
+foreach lead [lsort -real -decreasing -index 0 $cap_leads] {
+    lassign $lead x net top
+    set y_lead [expr {1.0 + $level * $lead_pitch}]
+    vwire m4 $x [expr {$cap_y + $top}] $y_lead 0.4
+    hwire m4 $y_lead $spine($net) $x 0.4
+    via3 $spine($net) $y_lead
+    via2 $spine($net) $y_lead
+    incr level
+}
+
+proc z {net} {global z_tracks; dict get $z_tracks $net}
+proc x_track {net} {global x_tracks; dict get $x_tracks $net}
+proc mid {net} {global mid_tracks; dict get $mid_tracks $net}
+
+# MIRRORS AND CHAIN WIRING
+foreach side {a b} {
+    wire MD[string toupper $side] g p$side [mid p$side] a p$side [mid p$side] b vdd [mid vdd]
+    wire MM[string toupper $side] g p$side [mid p$side] a n$side [mid n$side] b vdd [mid vdd]
+    wire MN[string toupper $side] a n$side [z n$side] g n$side [z n$side] b vss [z vss]
+}
+wire MDF g pf [mid pf] a pf [mid pf] b vdd [mid vdd]
+wire MREF a ibias [z ibias] g ibias [z ibias] b vss [z vss]
+
+set p_gate {1 pb 2 pa 3 pb 4 pa 5 pf}
+set n_gate {1 na 2 nb 3 na 4 nb 5 ibias}
+# The stage nodes share one track. Each node runs from its drains at the second strip to the
+# next gate, which keeps the gate and drain drops 0.86 um apart and no two nodes side by side.
+set x_n [x_track n]
+for {set k 1} {$k <= 5} {incr k} {
+    set input [expr {$k == 1 ? "in" : "n[expr {$k - 1}]"}]
+    wire MSP$k g [dict get $p_gate $k] [mid [dict get $p_gate $k]] a vdd [mid vdd] b sp$k [mid sp]
+    wire MIP$k a sp$k [mid sp] b n$k $x_n g $input $x_n
+    wire MIN$k a sn$k [z sn] b n$k $x_n g $input $x_n
+    wire MSN$k a sn$k [z sn] b vss [z vss] g [dict get $n_gate $k] [z [dict get $n_gate $k]]
+}
+wire MPO a vdd [mid vdd] b out $x_n g n5 $x_n
+wire MNO a vss [z vss] b out $x_n g n5 $x_n
+
+# UNIT ARRAY
+# Bases in rows under the legs, each kind placed in point-symmetric pairs so that every
+# kind shares the array centre. Dummies fill the outermost pairs and close every row.
+set unit_half_width [half_width MU]
+set unit_half_height [half_height MU]
+foreach name {MBA MBB MBF} {
+    if {[lrange [size_of $name] 0 3] ne [lrange [size_of MU] 0 3]} {
+        error "dca.tcl: $name must be the unit device"
+    }
+}
+set column_pitch [grid [expr {2 * max($unit_half_width, [half_width MSA], [half_width MSB])}]]
+set counts [list A [lindex [size_of MBA] 4] B [lindex [size_of MBB] 4] F [lindex [size_of MBF] 4]]
+set base_units 0
+foreach {kind count} $counts {
+    if {$count % 2} {
+        error "dca.tcl: the base counts must be even to pair about the centre"
+    }
+    incr base_units $count
+}
+set base_rows [expr {($base_units + $legs - 1) / $legs}]
+
+set pairs {}
+for {set r 0} {$r < $base_rows} {incr r} {
+    for {set j 1} {$j <= $legs} {incr j} {
+        set mirror_r [expr {$base_rows - 1 - $r}]
+        set mirror_j [expr {$legs + 1 - $j}]
+        if {$r * $legs + $j > $mirror_r * $legs + $mirror_j} continue
+        set distance [expr {pow(($r - ($base_rows - 1) / 2.0) * 2, 2) + pow($j - ($legs + 1) / 2.0, 2)}]
+        lappend pairs [list $distance $r $j $mirror_r $mirror_j]
+    }
+}
+set left $counts
+foreach pair [lsort -real -index 0 $pairs] {
+    lassign $pair distance r j mirror_r mirror_j
+    set kind D
+    set best 0
+    foreach {k total} $counts {
+        set share [expr {double([dict get $left $k]) / $total}]
+        if {[dict get $left $k] > 0 && $share > $best} {
+            set best $share
+            set kind $k
+        }
+    }
+    if {$kind ne "D"} {
+        dict incr left $kind -2
+    }
+    set slot($r,$j) $kind
+    set slot($mirror_r,$mirror_j) $kind
+}
+
+set drain_net {A pa B pb F pf}
+set base_index {A 0 B 0 F 0}
+set row_bottom $y
+for {set r 0} {$r < $base_rows} {incr r} {
+    set names {}
+    set y_row [expr {$row_bottom + $unit_half_height}]
+    for {set j 0} {$j <= $legs + 1} {incr j} {
+        set kind [expr {$j == 0 || $j == $legs + 1 ? "D" : $slot($r,$j)}]
+        if {$kind eq "D"} {
+            set name MUD_${r}_$j
+            set size($name) [size_of MU]
+        } else {
+            set name MB${kind}_[dict get $base_index $kind]
+            dict incr base_index $kind
+        }
+        place $name [expr {$x0 + $unit_half_width + $j * $column_pitch}] $y_row
+        lappend names $name
+        set role($name) $kind
+    }
+    ring_line $names bottom vss
+    lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {pa pb pf ibias vss}] above y
+    foreach name $names {
+        if {$role($name) eq "D"} {
+            wire $name a vss [mid vss] b vss [mid vss] g vss [mid vss]
+        } else {
+            set net [dict get $drain_net $role($name)]
+            wire $name a $net [dict get $above $net] b vss [mid vss] g ibias [mid ibias]
+        }
+    }
+    set mid_tracks $above
+    set row_bottom $y
+}
+
+# LEGS AND SWITCHES
+# Leg k sits at the centre for k = 0 and alternates outward, so every code keeps its
+# switched units centred.
+for {set k 0} {$k < $legs} {incr k} {
+    if {$k % 2 == 0} {
+        set column($k) [expr {$legs / 2 - $k / 2}]
+    } else {
+        set column($k) [expr {$legs / 2 + 1 + $k / 2}]
+    }
+}
+set leg_row {}
+set y_leg [expr {$row_bottom + $unit_half_height}]
+foreach j [list 0 [expr {$legs + 1}]] {
+    set size(MUD_leg_$j) [size_of MU]
+    place MUD_leg_$j [expr {$x0 + $unit_half_width + $j * $column_pitch}] $y_leg
+    lappend leg_row MUD_leg_$j
+}
+for {set k 0} {$k < $legs} {incr k} {
+    place MU$k [expr {$x0 + $unit_half_width + $column($k) * $column_pitch}] $y_leg
+    lappend leg_row MU$k
+}
+ring_line $leg_row bottom vss
+foreach j [list 0 [expr {$legs + 1}]] {
+    wire MUD_leg_$j a vss [mid vss] b vss [mid vss] g vss [mid vss]
+}
+for {set k 0} {$k < $legs} {incr k} {
+    wire MU$k b vss [mid vss] g ibias [mid ibias]
+}
+
+lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {pa vss}] sa_tracks sa_bottom
+set sa_top [expr {$sa_bottom + 2 * [half_height MSA]}]
+set sb_bottom [expr {$sa_top + 1.6}]
+set sb_top [expr {$sb_bottom + 2 * [half_height MSB]}]
+lassign [channel $sb_top {pb vdd}] sb_tracks top_edge
+set top_edge [expr {$top_edge + 1.0}]
+
+# Switches keep their first strip over the unit's first strip, where the leg's drain line runs.
+set drain_offset [expr {-[first_strip_offset MU]}]
+foreach name {MSA MSB} {
+    if {[lindex [size_of $name] 3] != 1} {
+        error "dca.tcl: $name must have one finger"
+    }
+}
+set columns [list D_left 0 D_right [expr {$legs + 1}]]
+for {set k 0} {$k < $legs} {incr k} {
+    lappend columns $k $column($k)
+}
+set sa_row {}
+set sb_row {}
+foreach {suffix j} $columns {
+    set x_drain($suffix) [expr {$x0 + $unit_half_width + $j * $column_pitch + $drain_offset}]
+    foreach name {MSA MSB} {
+        set size($name$suffix) [size_of $name]
+        set x_switch [expr {$x_drain($suffix) + [first_strip_offset $name]}]
+        if {$name eq "MSA"} {
+            place MSA$suffix $x_switch [expr {$sa_bottom + [half_height MSA]}]
+            lappend sa_row MSA$suffix
+        } else {
+            place MSB$suffix $x_switch [expr {$sb_top - [half_height MSB]}]
+            lappend sb_row MSB$suffix
+        }
+    }
+}
+
+foreach suffix {D_left D_right} {
+    set y_vss [dict get $sa_tracks vss]
+    set y_vdd [dict get $sb_tracks vdd]
+    wire MSA$suffix a vss $y_vss b vss $y_vss g vss $y_vss
+    wire MSB$suffix a vdd $y_vdd b vdd $y_vdd g vdd $y_vdd
+}
+
+for {set k 0} {$k < $legs} {incr k} {
+    wire MSA$k b pa [dict get $sa_tracks pa]
+    wire MSB$k b pb [dict get $sb_tracks pb]
+
+    # drain line of the leg through both switches
+    set x $x_drain($k)
+    set y_unit [dict get $dev(MU$k) y]
+    set y_top [dict get $dev(MSB$k) y]
+    via1 $x $y_unit
+    via1 $x [dict get $dev(MSA$k) y]
+    via1 $x $y_top
+    vwire m2 $x $y_unit $y_top
+    tag d$k m2 [expr {$x - 0.13}] [expr {$sa_top + 0.2}] [expr {$x + 0.13}] [expr {$sa_top + 0.6}]
+
+    # control line from both gates to the top edge
+    lassign [gate_via MSA$k top] x_gate y_gate
+    gate_via MSB$k bottom
+    vwire m2 $x_gate $y_gate [expr {$top_edge - 0.13}]
+    tag ctl$k m2 [expr {$x_gate - 0.13}] [expr {$top_edge - 0.6}] [expr {$x_gate + 0.13}] $top_edge [expr {3 + $k}]
+}
+ring_line $sa_row bottom vss
+ring_line $sb_row top vdd
+well $sb_row
+set array_right [expr {$x0 + ($legs + 2) * $column_pitch}]
+
+# SPINES, TRACKS AND RING LINES
+set port_index {in 1 out 2 ibias 67 vdd 68 vss 69}
+foreach key [array names track] {
+    lassign $key y_track net
+    set xs $track($key)
+    if {[info exists spine($net)]} {
+        lappend xs $spine($net)
+        via2 $spine($net) $y_track
+    }
+    set xs [lsort -real $xs]
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    if {$x2 - $x1 < 0.3} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.15}]
+        set x2 [expr {$x1 + 0.3}]
+    }
+    hwire m3 $y_track $x1 $x2 0.4
+    if {![info exists spine($net)]} {
+        set x [lindex $xs [expr {$net eq "out" ? "end" : 0}]]
+        tag $net m3 [expr {$x - 0.2}] [expr {$y_track - 0.2}] [expr {$x + 0.2}] [expr {$y_track + 0.2}] \
+            [expr {[dict exists $port_index $net] ? [dict get $port_index $net] : ""}]
+    }
+}
+foreach net {vss vdd} {
+    foreach line $ring($net) {
+        lassign $line y_ring x2
+        hwire m1 $y_ring $spine($net) $x2 0.23
+        via1 $spine($net) $y_ring
+    }
+}
+set spine_top [expr {$top_edge - 0.2}]
+foreach net $spine_nets {
+    set x $spine($net)
+    vwire m2 $x 0.8 $spine_top 0.5
+    tag $net m2 [expr {$x - 0.25}] [expr {$spine_top - 0.5}] [expr {$x + 0.25}] [expr {$spine_top + 0.25}] \
+        [expr {[dict exists $port_index $net] ? [dict get $port_index $net] : ""}]
+}
+
+# OUTPUT
+select top cell
+box values 0 0 0 0
+gds write dca.gds
+puts "dca: [format %.1f [expr {max($array_right, $caps_right) + 0.5}]] x [format %.1f $top_edge] um"
+quit -noprompt
