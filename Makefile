@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/benches
 .DELETE_ON_ERROR:
 
 .PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
-all: netlist channel logic build/logic/icarus/reset_test.vvp
+all: netlist channel logic build/logic/icarus/reset_test.vvp build/layout/dca.gds
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -184,6 +184,7 @@ pytest: netlist channel
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/dca.toml
 	signoff run signoff/jacova.toml
 
 pending:

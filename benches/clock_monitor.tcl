@@ -34,13 +34,13 @@ foreach level {demux4 clock_path} {
 set limit_pct 0.1
 
 # The monitor is sampled from 20 ns on, after the trees and the adjuster bias have settled.
-# Each flip point is bracketed from the latch crossing and bisected 12 times, down to 0.1 ps.
-# Note that ngspice passes the sampling instant to the source with six digits, which rounds it
-# to 0.1 ps.
+# Each flip point is bracketed from the latch crossing and bisected 10 times, down to 0.4 ps
+# (0.04 %). Note that ngspice passes the sampling instant to the source with six digits, which
+# rounds it to 0.1 ps.
 set settle 20e-9
 set bracket_early 350e-12
 set bracket_late 50e-12
-set steps 12
+set steps 10
 set read_after 1.2e-9
 
 # Writes the deck of one corner and one CK1G high time.
@@ -81,9 +81,10 @@ proc monitor_deck {path header vdd high} {
     # Each sample places one CKASYNC pulse at a phase of the 1 ns period in the first cycle that
     # leaves the sampler 0.9 ns of reset, and reads dcm_q 1.2 ns later, after the pulse. The pulse
     # is held high for 0.9 ns, because at ss_cold shorter pulses (0.25 and 0.5 ns) pulled the
-    # reading 0.8 to 0.9 % low. The run pauses 20 ps after the read instant, because the pause
-    # time is passed with six digits and can land before it.
-    lappend lines "" ".control" "option noinit" "stop when time = $settle" "tran 5p 200n" \
+    # reading 0.8 to 0.9 % low. The run pauses at the first step from 20 ps after the read
+    # instant. The pause time is passed with six digits and can land before the read, and a
+    # stop on time equal to it was passed over without a pause at tt.
+    lappend lines "" ".control" "option noinit" "stop when time ge $settle" "tran 5p 200n" \
         "meas tran latch_up when v(xclock.dcm_high)=v(xclock.dcm_low) rise=last" \
         "meas tran latch_down when v(xclock.dcm_high)=v(xclock.dcm_low) fall=last" \
         "let now = $settle" "let period = 1n"
@@ -99,7 +100,7 @@ proc monitor_deck {path header vdd high} {
         "let now = at + @READ@"
         "let pause_time = now + 20p"
         "delete all"
-        "stop when time = $&pause_time"
+        "stop when time ge $&pause_time"
         "resume"
         "let decision = -1"
         "meas tran decision find v(dcm_q) at=$&now"

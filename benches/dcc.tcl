@@ -8,13 +8,14 @@ set root [pwd]
 source [file join [file dirname [info script]] lib.tcl]
 
 # SETTINGS
-set curve_codes {0 11 21 32 42 53 63}
-set first_ns 10.0           ;# the bias decoupling settles from its operating point
-set hold_ns 7.0
+set curve_codes {0 8 16 24 32 40 48 56 63}
+set first_ns 18.0            ;# bias start-up, then code 0
+set hold_ns 20.0             ;# an eight-code step settles to 0.05 % in 16 to 18 ns
 set change_ns 0.7            ;# code change ahead of the next CK1G rising edge
-set final_settle_ns 21.0
+set final_settle_ns 20.0
 set final_periods 8          ;# two CK250 periods
 set edge_ns 0.05
+set tree_load_f 156          ;# per phase, see CURVE DECK
 set trainer [file join $root build logic jacova_tb]
 
 # ENVIRONMENT
@@ -50,38 +51,29 @@ foreach cell [lsort -unique $needed] {
 }
 file mkdir $rundir
 
-# CLOCK PATH DECK
-# The clock path runs as in the lane, each tree loaded by four slicers (three and the dummy on
-# ph180) and their four shift flops. CK1G has the bench duty with 50 ps edges behind 50 ohm.
-# The load slicers see a fixed 10 mV input against a zero threshold, both at vdd - 0.35 V,
-# the common mode that the CTLE output and the threshold DACs are held to.
-# With quiet set, CK250 and CKASYNC are held low. The retimer's data and the monitor's
-# kickback otherwise move the spacing by up to 2.3 ps with the CK250 phase, several times the
-# settling tolerance, and the duty search reads the curve, not the monitor.
-proc clock_deck {title schedule tstop wave quiet} {
-    global header netlist clock_path vdd duty_in edge_ns
+# SHARED DECK LINES
+proc supply_lines {title} {
+    global header netlist vdd duty_in edge_ns
     set width_ns [expr {$duty_in / 100.0 - $edge_ns}]
-    set lines [list "* $title" ".include \"$header\"" ".include \"$netlist\"" ".include \"$clock_path\"" "" \
+    return [list "* $title" ".include \"$header\"" ".include \"$netlist\"" "" \
         "* SUPPLY AND REFERENCE" "vsupply vdd 0 $vdd" "vground vss 0 0" "iref vdd iref 100u" \
         "xbias iref ictle idac0 idac1 idac2 idac3 idac4 idac5 idac6 idca vdd vss bias" \
         "cw_iref iref vss 10f" "cw_idac0 idac0 vss 10f" "cw_idac4 idac4 vss 10f" \
         "cw_idca idca vss 15f \$ 80 um to the clock path" "" \
-        "* CLOCKS" \
+        "* CK1G" \
         [format "vck1g ck1g_source 0 pulse(0 %s 1n %gn %gn %.4fn 1n)" $vdd $edge_ns $edge_ns $width_ns] \
-        "rck1g ck1g_source ck1g 50" \
-        [expr {$quiet ? "vck250 ck250_source 0 0" : "vck250 ck250_source 0 pulse(0 $vdd 1n 50p 50p 1950p 4n)"}] \
-        "rck250 ck250_source ck250 50" \
-        [expr {$quiet ? "vckasync ckasync_source 0 0" : "vckasync ckasync_source 0 pulse(0 $vdd 3.3n 50p 50p 5.259017n 10.618034n)"}] \
-        "rckasync ckasync_source ckasync 50" "" \
-        "* DCA CODE" \
-        "* The control lines switch between the rails, where the lane's kit buffers hold them."]
+        "rck1g ck1g_source ck1g 50"]
+}
 
-    # Each control line follows the schedule of codes, switching over edge_ns at each change.
+# Each control line follows the schedule of codes, switching between the rails over edge_ns,
+# where the lane's kit buffers hold them.
+proc control_lines {schedule} {
+    global vdd edge_ns
     set words {}
     foreach step $schedule {
         lappend words [dca_bits [lindex $step 0]]
     }
-    set controls {}
+    set lines [list "" "* DCA CODE"]
     for {set bit 0} {$bit < 64} {incr bit} {
         set previous [lindex $words 0 $bit]
         set points [list "0 [expr {$previous ? $vdd : 0}]"]
@@ -95,11 +87,57 @@ proc clock_deck {title schedule tstop wave quiet} {
             }
         }
         lappend lines "vctl$bit ctl$bit 0 pwl([join $points { }])"
-        lappend controls ctl$bit
     }
+    return $lines
+}
 
+proc control_names {} {
+    set names {}
+    for {set bit 0} {$bit < 64} {incr bit} { lappend names ctl$bit }
+    return [join $names { }]
+}
+
+proc transient_lines {tstop wave columns} {
+    return [list "" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
+        "* static devices are bypassed at a 100 uV node tolerance" "option vntol=1e-4" "option klu" \
+        [format "tran 10p %.3fn" $tstop] \
+        "if length(time) < 2" "  echo \"dcc: transient did not run\"" "  quit 1" "end" \
+        "wrdata $wave $columns" "quit 0" ".endc" ".end"]
+}
+
+# CURVE DECK
+# The adjuster and the split run as in clock_path, with CK250 held low. Each tree end carries
+# its four slicer clocks and sixteen shift flops as one capacitor, 92 fF of gate charge at
+# ss_hot (95 fF at ss_cold) and 64 fF of wire. The deck runs several times faster than the
+# loaded clock path, and the final run judges the code found with the real loads.
+proc curve_deck {title schedule tstop wave} {
+    global tree_load_f
+    set lines [supply_lines $title]
+    lappend lines "" "* INPUT BUFFER, ADJUSTER AND SPLIT" \
+        "xin_ck1g ck1g vss vss vdd vdd ck1g_buf sky130_fd_sc_hd__clkbuf_2" "cw_ck1g_buf ck1g_buf vss 4f" \
+        "xdca ck1g_buf dca_out [control_names] idca vdd vss dca" "cw_dca_out dca_out vss 4f" \
+        "xsplit dca_out ph0 ph180 sample0 sample180 early0 early180 vdd vss clk_buf" \
+        "cload_ph0 ph0 vss ${tree_load_f}f" "cload_ph180 ph180 vss ${tree_load_f}f" \
+        "xsample vss sample0 sample_q vdd vss tspc_dff" "xbalance vss sample180 balance_q vdd vss tspc_dff" \
+        "xeven vss early180 even_q vdd vss tspc_dff" "xodd vss early0 odd_q vdd vss tspc_dff" \
+        "cw_sample0 sample0 vss 2f" "cw_sample180 sample180 vss 2f" "cw_early0 early0 vss 2f" "cw_early180 early180 vss 2f"
+    return [join [concat $lines [control_lines $schedule] [transient_lines $tstop $wave "v(ck1g) v(ph0) v(ph180)"]] "\n"]
+}
+
+# CLOCK PATH DECK
+# The clock path runs as in the lane, each tree loaded by four slicers (three and the dummy on
+# ph180) and their four shift flops, with CK250 and CKASYNC running. The load slicers see a
+# fixed 10 mV input against a zero threshold, both at vdd - 0.35 V, the common mode that the
+# CTLE output and the threshold DACs are held to.
+proc clock_deck {title schedule tstop wave} {
+    global vdd clock_path
+    set lines [linsert [supply_lines $title] 3 ".include \"$clock_path\""]
+    lappend lines "vck250 ck250_source 0 pulse(0 $vdd 1n 50p 50p 1950p 4n)" "rck250 ck250_source ck250 50" \
+        "vckasync ckasync_source 0 pulse(0 $vdd 3.3n 50p 50p 5.259017n 10.618034n)" \
+        "rckasync ckasync_source ckasync 50"
+    set lines [concat $lines [control_lines $schedule]]
     lappend lines "" "* CLOCK PATH" \
-        "xclock ck1g ck250 ckasync [join $controls { }] idca ph0 ph180 ld_even ld_odd dcm_q vdd vss clock_path" \
+        "xclock ck1g ck250 ckasync [control_names] idca ph0 ph180 ld_even ld_odd dcm_q vdd vss clock_path" \
         "cw_ph0 ph0 vss 40f \$ 200 um tree end to eight loads" "cw_ph180 ph180 vss 40f" \
         "cw_ld_even ld_even vss 20f" "cw_ld_odd ld_odd vss 20f" "cw_dcm_q dcm_q vss 5f" "" \
         "* SLICER INPUTS AND REFERENCES" \
@@ -122,12 +160,7 @@ proc clock_deck {title schedule tstop wave quiet} {
         }
         lappend lines "cw_clock_$slicer $phase vss 6f"
     }
-    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
-        "* static devices are bypassed at a 100 uV node tolerance" "option vntol=1e-4" "option klu" \
-        [format "tran 10p %.3fn" $tstop] \
-        "if length(time) < 2" "  echo \"dcc: transient did not run\"" "  quit 1" "end" \
-        "wrdata $wave v(ck1g) v(ph0) v(ph180)" "quit 0" ".endc" ".end"
-    return [join $lines "\n"]
+    return [join [concat $lines [transient_lines $tstop $wave "v(ck1g) v(ph0) v(ph180)"]] "\n"]
 }
 
 # Runs a deck and checks that it wrote its waveform; returns its CPU seconds.
@@ -146,7 +179,8 @@ proc run_deck {name text wave} {
 set cpu [dict create]
 
 # DUTY CURVE
-# The codes follow each other in one transient, so each starts from its neighbour's bias.
+# The codes follow each other in one transient, so each starts from its neighbour's bias. The
+# tail of each window is read, and a code that loses pulses there is left out of the table.
 set schedule {}
 set plan ""
 set start 0.0
@@ -159,13 +193,13 @@ foreach code $curve_codes {
 set curve_wave [file join $rundir curve.txt]
 set plan_path [file join $rundir curve_plan.txt]
 write_file $plan_path $plan
-dict set cpu curve [run_deck curve [clock_deck "dcc duty curve, CK1G duty $duty_in %" $schedule $start $curve_wave 1] \
+dict set cpu curve [run_deck curve [curve_deck "dcc duty curve, CK1G duty $duty_in %" $schedule $start $curve_wave] \
     $curve_wave]
 set tables [file join $rundir tables]
 file mkdir $tables
 set curve_report [python meas.dcc curve $curve_wave $plan_path --vdd $vdd --table [file join $tables duty.txt]]
 set curve [figures $curve_report]
-foreach name {curve_min_pct curve_max_pct curve_drift_pct} {
+foreach name {curve_min_pct curve_max_pct curve_drift_pct curve_low_code curve_high_code curve_lost_codes} {
     if {![dict exists $curve $name]} { fail "meas.dcc curve printed no $name" }
 }
 
@@ -189,13 +223,16 @@ if {$search(cause) == 2 || ($failed && $search(cause) == 0)} {
     fail "the duty search failed with state $search(state) and cause $search(cause) (see $log)"
 }
 set code $search(dca_code)
+set in_curve [expr {$code >= [dict get $curve curve_low_code] && $code <= [dict get $curve curve_high_code]}]
 
 # CLOCK PATH AT THE CODE FOUND
 set final_wave [file join $rundir final.txt]
-set final_stop [expr {1.0 + $final_settle_ns + $final_periods}]
+# The run ends 0.9 ns after the last whole period so that its ph180 edge arrives at every code.
+set final_after [expr {1.0 + $final_settle_ns}]
+set final_stop [expr {$final_after + $final_periods + 0.9}]
 dict set cpu final [run_deck final [clock_deck "dcc clock path at DCA code $code, CK1G duty $duty_in %" \
-    [list [list $code 0.0]] $final_stop $final_wave 0] $final_wave]
-set final_report [python meas.dcc final $final_wave --vdd $vdd --after [expr {($final_stop - $final_periods - 1.0) * 1e-9}]]
+    [list [list $code 0.0]] $final_stop $final_wave] $final_wave]
+set final_report [python meas.dcc final $final_wave --vdd $vdd --after [expr {$final_after * 1e-9}]]
 set final [figures $final_report]
 foreach name {spacing_pct duty_error_pct} {
     if {![dict exists $final $name]} { fail "meas.dcc final printed no $name" }
@@ -206,6 +243,7 @@ puts "duty_in_pct = $duty_in"
 puts "dca_code = $code"
 puts "search_cause = $search(cause)"
 puts "table_duty_pct = $search(table_duty_pct)"
+puts "code_in_curve = $in_curve"
 puts $curve_report
 puts $final_report
 dict for {name seconds} $cpu { puts [format "cpu_%s_s = %.1f" $name $seconds] }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/review_r1.tcl ?--corners LIST? ?--codes LIST? ?--netlist FILE? ?--rundir DIR?
+# Usage: tclsh benches/review_r1.tcl ?--corners LIST? ?--codes LIST? ?--steps N? ?--netlist FILE? ?--rundir DIR?
 # Corner headers come from build/corners (make corners); the leaf netlist from --netlist or SIGNOFF_NETLIST.
 
 set bench review_r1
@@ -161,9 +161,28 @@ proc check_demux {wave side clock load settle vdd} {
         latency_min $latency_min latency_max $latency_max]
 }
 
+# Mean ph0-to-ph180 rising-edge spacing after the settling time, in % of the ph0 period.
+proc mean_spacing {wave settle vdd} {
+    set times [dict get $wave time]
+    set half [expr {$vdd / 2.0}]
+    set rises0 [rising [crossings $times [dict get $wave ph0] $half] $settle]
+    set rises180 [rising [crossings $times [dict get $wave ph180] $half] $settle]
+    set total 0.0
+    set count 0
+    foreach first [lrange $rises0 0 end-1] next [lrange $rises0 1 end] {
+        set odd [first_after $rises180 $first]
+        if {$odd eq {} || $odd > $next} { continue }
+        set total [expr {$total + ($odd - $first) / ($next - $first)}]
+        incr count
+    }
+    if {$count < 10} { fail "only $count ph0 periods with a ph180 edge after the settling time" }
+    return [expr {100.0 * $total / $count}]
+}
+
 # SETTINGS
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set codes {0 32 63}
+set steps 20
 set rundir [file join $root build run review_r1]
 set netlist {}
 if {[info exists ::env(SIGNOFF_NETLIST)]} { set netlist $::env(SIGNOFF_NETLIST) }
@@ -172,12 +191,16 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- $option {
         --corners { incr index; set corners [lindex $argv $index] }
         --codes { incr index; set codes [lindex $argv $index] }
+        --steps { incr index; set steps [lindex $argv $index] }
         --netlist { incr index; set netlist [lindex $argv $index] }
         --rundir { incr index; set rundir [lindex $argv $index] }
         default { fail "unknown option $option" }
     }
 }
 if {$netlist eq {}} { fail "no leaf netlist, give --netlist or set SIGNOFF_NETLIST" }
+if {![string is integer -strict $steps] || $steps < 4 || $steps > 40} {
+    fail "the CK250 sweep needs 4 to 40 steps, not '$steps'"
+}
 set netlist [file normalize [require_file $netlist]]
 set rundir [file normalize $rundir]
 foreach code $codes {
@@ -191,8 +214,7 @@ set clock_path [require_file [file join $root spice clock_path.spice]]
 file mkdir $rundir
 
 set first_edge 1e-9
-set step 50e-12
-set steps 20
+set step [expr {1e-9 / $steps}]
 set ck250_period [expr {4e-9 + $step}]
 set settle 8e-9
 set tstop [expr {$settle + ($steps + 2) * $ck250_period}]
@@ -293,6 +315,7 @@ foreach corner $corners {
             set gap [expr {($odd_shift - $even_shift) * 1e9}]
             if {$gap < 0.25 || $gap > 0.75} { incr order_errors }
         }
+        set spacing [mean_spacing $result $settle $vdd]
         set errors [expr {[dict get $even errors] + [dict get $odd errors]}]
         set setup [expr {min([dict get $even setup], [dict get $odd setup])}]
         set hold [expr {min([dict get $even hold], [dict get $odd hold])}]
@@ -301,7 +324,8 @@ foreach corner $corners {
         if {!$pass} { set failed 1 }
         lappend rows [list $corner $code [dict get $even loads] [dict get $odd loads] \
             [expr {[dict get $even checked] + [dict get $odd checked]}] $errors $order_errors \
-            [format %.3f $setup] [format %.3f $hold] \
+            [format %.2f $spacing] [format %.3f/%.3f [dict get $even setup] [dict get $odd setup]] \
+            [format %.3f/%.3f [dict get $even hold] [dict get $odd hold]] \
             [format %.2f-%.2f [expr {min([dict get $even latency_min], [dict get $odd latency_min])}] \
                 [expr {max([dict get $even latency_max], [dict get $odd latency_max])}]] \
             [expr {$pass ? "pass" : "FAIL"}] [format %.0f $seconds]]
@@ -309,10 +333,14 @@ foreach corner $corners {
 }
 
 # TABLE
-set heading {corner code even_loads odd_loads bits bit_errors order_errors setup_ns hold_ns d_delay_ns result ngspice_s}
-puts [format "%-8s %4s %10s %9s %5s %10s %12s %8s %7s %10s %6s %9s" {*}$heading]
+# Setup and hold are given for the even and the odd load flops, each the worst over the sweep.
+set heading {corner code even_loads odd_loads bits bit_errors order_errors spacing_pct setup_ns hold_ns d_delay_ns result ngspice_s}
+puts [format "%-8s %4s %10s %9s %5s %10s %12s %11s %11s %11s %10s %6s %9s" {*}$heading]
 foreach row $rows {
-    puts [format "%-8s %4s %10s %9s %5s %10s %12s %8s %7s %10s %6s %9s" {*}$row]
+    puts [format "%-8s %4s %10s %9s %5s %10s %12s %11s %11s %11s %10s %6s %9s" {*}$row]
 }
+set total_cpu 0.0
+foreach row $rows { set total_cpu [expr {$total_cpu + [lindex $row end]}] }
+puts [format "cpu_s = %.0f" $total_cpu]
 puts "CK250 phase swept over 0 to [format %.2f [expr {($steps - 1) * $step * 1e9}]] ns in [format %.0f [expr {$step * 1e12}]] ps steps, one transient per row"
 exit $failed

@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 2040 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 N 2000 -200 1980 -200 {}
 N 1980 -200 1980 -260 {}
 N 2040 -170 2040 -60 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -200 0 0 {name=M12 L=4.0 W=50.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {2 units, 50 uA} 2280 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -200 0 0 {name=M12 L=4.0 W=50.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {4 units, 100 uA into the adjuster reference} 2280 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2260 -230 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2260 -200 0 0 {name=l25 sig_type=std_logic lab=vdd}
 N 2220 -200 2200 -200 {}

@@ -848,3 +848,128 @@ Code 32 moved by the inverter NMOS devices
   their area (0.84/0.3 um) moved the nominal centre to 54.5 % and gave shifts of -4.9 and +3.3 %
   for seeds 1 and 2, because the larger gate also slows the starved edge that drives it. This
   has not been solved in the schematic.
+
+Duty-cycle loop bench on the steering-DAC adjuster
+--------------------------------------------------
+
+The first three notes come from bench runs and quick decks of the adjuster and split on one
+netlist of cells/dca.sch. The ten ``signoff sim`` runs named below used a later resizing of the
+same schematic.
+
+Pulses lost inside the adjuster
+  At ss_hot with a 45 % input, codes 0 to 12 gave no ph0 edge at all, and the adjuster output
+  (dca_out) was already flat. Its fourth cell carried 20 % high pulses at code 0, which the
+  fixed cell swallowed, so the split and the trees were not the cause. At ss_cold with a 55 %
+  input, code 0 read 71 % and code 6 already held the output high. The bench now reads only the
+  last three and a half periods of each window, leaves out a code that loses pulses there if it
+  lies at an end of the curve, and says so in the table and in ``curve_lost_codes``. It fails
+  when a lost code lies between kept ones, when fewer than three codes are kept, or when the
+  kept duty does not rise with code. The table follows the end segments beyond the kept codes.
+
+Codes that did not settle in their window
+  With 7 ns holds and steps of about ten codes, the spacing still moved by up to 1 % a period
+  at the end of each window at ss_hot. After a step the duty dips for two periods, then settles
+  with a time constant near 1.5 ns, and an eight-code step (15 % at ss_hot) needs 16 to 18 ns to
+  come within 0.05 %. Code 0 after start-up still drooped by 0.05 % a period at 15 ns. The curve
+  now holds nine codes (0, 8, ... 56, 63), the first for 18 ns and the others for 20 ns.
+
+Curve on a lighter deck
+  The loaded clock path cost about 110 CPU s for the curve alone. The curve now runs on the
+  input buffer, adjuster and split with the retimer flops on the split taps and each tree end
+  lumped into 156 fF (92 fF of gate charge of four slicers and sixteen shift flops, measured at
+  ss_hot, and 64 fF of wire). A 30 ns run of that deck costs 11 CPU s. The final run keeps the
+  loaded clock path and 20 ns of settling, and ``table_duty_pct`` against ``spacing_pct`` shows
+  the difference between the two decks at the code found.
+
+Step size at the slow corners
+  Near 50 % the curve rises by 1.9 % a code at ss_hot and 2.2 % a code at ss_cold (50 % input),
+  so half a step already exceeds the 1 % limit of dcc_duty wherever the curve falls between
+  codes. This is a property of the adjuster and is not solved by the bench. On the resized
+  schematic the kept range at ss_cold spans only two of the nine curve codes with 45 and 52.5 %
+  inputs, so those runs fail with too few usable codes.
+
+Duty-cycle adjuster, settling with the layout wiring
+----------------------------------------------------
+
+The notes below come from the dca bench deck cut to codes 0 to 12 (72 ns) with 100 fF from pa
+and pb to vdd and 70 fF from na and nb to vss, the wiring expected from the re-planned layout,
+unless they name the bench run.
+
+Kick of a code edge held on pa
+  With the wiring the cut deck of the previous schematic read 0.072 % at ss_hot (0.070 %
+  without it) and 0.067 % at ss_cold, so the wiring is not what holds the codes back. An AC
+  probe on pa at ss_hot (code 1, with the wiring and without the MIM capacitors) gave 2.9 kohm
+  and a pole at 136 MHz. pa carries about 400 fF against the 0.33 mS of MDA at 64 uA: 102 fF of
+  MDA gate, 51 fF of MMA, 74 fF of MSP2 and MSP4, the 100 fF of wiring and the junctions of the
+  base and the legs. A rising ctl<k> lifts d<k> to about 1.23 V. MSA, with its source near
+  0.9 V and its body at vss, has a threshold near 0.7 V, so the kick drains into pa over about
+  1 ns. pa first rises by 0.2 to 0.4 mV and only then falls to its new value, and the duty
+  barely moves in the first two periods after a step. Trials at ss_hot (worst pair of last
+  periods):
+
+  * CPA, CPB, CNA and CNB removed: 0.070 %.
+  * MDA, MMA and MSP1 to MSP4 at half width, same ratios: 0.094 %, with a step near 0.5 %,
+    because the wiring and junctions do not scale with the gates.
+  * MMA and MMB at 19.2 um with MNA and MNB at 7 um (twice the NMOS diode current): 0.074 %.
+  * MDA and MDB at 38.4 um alone: the chain current halves, and the output gave fewer than two
+    pulses in the first window.
+  * Twice the unit current (MREF 50 um, 1 uA a unit, 160 to 224 uA a side) with MDA and MDB at
+    38.4 um, so pa and pb stay within 6 mV of where they were: 0.041 %, and 0.038 % without the
+    MIM capacitors. pa then settles with a time constant near 0.7 ns in place of 1.1 ns.
+  * The same with MMA and MMB doubled as well: 0.037 %, not worth the extra 100 uA.
+  * The same with MSA at 1 um: 0.053 %, because the wider switch adds to the kick.
+  * The same with MSB at 0.5 um: 0.032 %, but d0 fell to 0.06 V at ss_cold, so the units on
+    side B left saturation and code 0 moved by 3 %.
+
+  The schematic now has the doubled unit current with MDA and MDB at 38.4 um and no MIM
+  capacitors on pa, pb, na and nb. MBF is cut to 28 units and MSN5 to 12.5 um, so the fixed cell
+  keeps its 28 uA and 25 uA. With the wiring the cut deck reads 0.038 % at ss_hot, 0.019 % at
+  ss_cold and 0.015 % at tt. The two sides now draw 384 uA in place of 192 uA, about 0.35 mW
+  more at tt. At code 0 on ss_cold d0 sits at 0.25 V (0.60 V before), so MSB and the units on
+  side B have less headroom left, and that has not been checked under mismatch.
+
+Bench run with the doubled unit current and no decoupling
+  ``signoff sim signoff/jacova.toml dca --corner ss_hot,ss_cold,tt,ff_hot,ff_cold -j 2`` on the
+  schematic, without the wiring, passed the settling check at every corner.
+
+  ======== ========= ========== ======== ========== ============ ============ =======
+  Corner   Step (%)  Least (%)  Up (%)   Down (%)   Code 32 (%)  Last two (%) CPU (s)
+  ======== ========= ========== ======== ========== ============ ============ =======
+  tt       0.310     0.242      7.15     10.00      48.62        0.007        327
+  ss_hot   0.373     0.292      9.88     10.02      50.03        0.029        262
+  ss_cold  0.515     0.362      12.37    15.71      48.59        0.029        273
+  ff_hot   0.282     0.218      4.43     10.79      46.83        0.008        316
+  ff_cold  0.285     0.217      3.66     12.40      45.67        0.002        269
+  ======== ========= ========== ======== ========== ============ ============ =======
+
+  The settling is fixed, but code 32 moved down by 1.2 to 1.9 % at every corner, so the range up
+  fell to 4.43 % at ff_hot (from 4.92 %) and 3.66 % at ff_cold (from 4.73 %). The units now
+  carry twice the current density of MREF's 5 um fingers, and pa, pb, na and nb sit 4 to 6 mV
+  from their old values at tt, which probably leaves the variable cells a few percent slower
+  against the fixed cell. A wider MSN5 should move code 32 up, but its width has not been
+  re-chosen or run. The step at ss_cold stays above
+  0.5 %. Every bench run took more than 240 CPU seconds with the machine loaded (load average
+  near 6), against 210 to 262 s for the previous schematic.
+
+Adjuster layout, compact bases
+------------------------------
+
+Side tracks beside other nets
+  The first plan with compact bases (each base in two rows of unit fingers facing a drain channel,
+  ``signoff run signoff/dca.toml --only drc,lvs,pex``) still put 188 fF on pa and 183 fF on pb.
+  Magic extractions of the same script with parts of the wiring left out showed three causes. The
+  pa track ran 0.4 um from the vss track of the switch dummies over the whole array, each MSA drop
+  ran 0.18 um beside its drain line (32 fF of d<k> in all), and the CPA and CPB leads ran about
+  80 um under the chain between vdd leads (26 fF on each side). pa and pb now run over the centres
+  of their switches and take each switch through a via stack, and the capacitors were moved under
+  the end of the legs. That brought pa to 125 fF and pb to 133 fF.
+
+Side nodes above 100 fF
+  The same partial extractions split pa into about 43 fF for the base, 41 fF for the switch row
+  (200 um of track, 64 via stacks and the crossing control and drain lines), 30 fF for the diode,
+  mirror and starving gates in the chain, and the rest for the spine and CPA. Of the base share,
+  14 fF is the coupling of the 80 drain strips to their own gates and sources, which any drawing
+  of 160 units carries. A drain track in a channel with metal 2 drops cost the same 43 fF as a
+  track over each row. Tracks on metal 4 over the rows saved 7 fF on each side, and spreading the
+  chain tracks saved 3 fF. With the final schematic (wider side diodes, no MIM capacitors) pa
+  carries 117 fF and pb 121 fF, so both stay about 20 % over the target.

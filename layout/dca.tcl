@@ -1,17 +1,17 @@
 # SIZES
 # Name, kit device, total w and l in um, nf, m. MSP and MSN stand for cells 1 to 4 and MIP and
-# MIN for all five, unless a row names one. MSN5 is folded into 5 fingers (2 in the schematic)
+# MIN for all five, unless a row names one. MSN5 is folded into 4 fingers (1 in the schematic)
 # so that the n row keeps the height of MREF and the stage node drops stay short.
 set sizes {
     MU    nfet_01v8      0.5   1     1   1
     MBA   nfet_01v8      0.5   1     1   160
     MBB   nfet_01v8      0.5   1     1   160
-    MBF   nfet_01v8      0.5   1     1   56
-    MREF  nfet_01v8      100   1     20  1
+    MBF   nfet_01v8      0.5   1     1   28
+    MREF  nfet_01v8      50    1     10  1
     MSA   nfet_01v8_lvt  0.42  0.15  1   1
     MSB   pfet_01v8_lvt  1     0.35  1   1
-    MDA   pfet_01v8_lvt  19.2  1     4   1
-    MDB   pfet_01v8_lvt  19.2  1     4   1
+    MDA   pfet_01v8_lvt  38.4  1     8   1
+    MDB   pfet_01v8_lvt  38.4  1     8   1
     MDF   pfet_01v8_lvt  5.5   1     1   1
     MMA   pfet_01v8_lvt  9.6   1     2   1
     MMB   pfet_01v8_lvt  9.6   1     2   1
@@ -20,23 +20,19 @@ set sizes {
     MSP   pfet_01v8_lvt  5.5   1     1   1
     MSP5  pfet_01v8_lvt  9     1     2   1
     MSN   nfet_01v8      3     1     1   1
-    MSN5  nfet_01v8      25    1     5   1
+    MSN5  nfet_01v8      18    1     4   1
     MIP   pfet_01v8_lvt  0.84  0.35  1   1
     MIN   nfet_01v8      0.42  0.15  1   1
     MPO   pfet_01v8      2     0.15  1   1
     MNO   nfet_01v8      1.4   0.15  1   1
-    CPA   cap_mim_m3_1   4     4     1   1
-    CPB   cap_mim_m3_1   4     4     1   1
-    CNA   cap_mim_m3_1   4     4     1   1
-    CNB   cap_mim_m3_1   4     4     1   1
 }
 
 set legs 64
-set spine_nets {vss vdd ibias pa pb pf na nb}
+set spine_nets {pa vss na ibias nb pf vdd pb}  ;# pa and pb kept apart
 set track_pitch 0.8
 
 # The LVT PMOS has no model under 0.35 um, and the generator would draw it at 0.35 anyway.
-set min_length {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35 cap_mim_m3_1 2}
+set min_length {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35}
 
 foreach {name type w l nf m} $sizes {
     if {![dict exists $min_length $type]} {
@@ -113,12 +109,8 @@ proc kit_cell {name} {
     if {[info exists cell_of($key)]} {return $cell_of($key)}
     lassign $key type w l nf
     box values 0 0 0 0
-    if {[string match cap_* $type]} {
-        magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$type scratch w [expr {$w / $nf}] l $l nf $nf \
-            guard 1 viagt 100 viagb 100
-    }
+    magic::gencell sky130::sky130_fd_pr__$type scratch w [expr {$w / $nf}] l $l nf $nf \
+        guard 1 viagt 100 viagb 100
     set cell [instance list celldef scratch]
     select cell scratch
     lassign [box values] x1 y1 x2 y2  ;# internal units of 5 nm
@@ -195,13 +187,15 @@ proc gate_pads {name side} {
     list $y_pad $pads
 }
 
-# Gate contacts joined on metal 1 to a via 0.42 um left of the first strip. Both sides get a bar,
-# because a lone contact of a short gate is under the metal 1 area rule. Returns the via.
+# Gate contacts joined on metal 1 to a via 0.42 um left of the first strip. Gates under 0.5 um
+# get a bar on both sides, because a lone contact of a short gate is under the metal 1 area rule.
+# Longer gates keep only the bar on the via side, out of the way of the drain drops. Returns the via.
 proc gate_via {name side} {
     global dev
     dict with dev($name) {}
     set gate_x [expr {[lindex [strips $name] 0] - 0.42}]
     foreach s {top bottom} {
+        if {$s ne $side && $l >= 0.5} continue
         lassign [gate_pads $name $s] y_pad pads
         rect m1 [expr {$gate_x - 0.13}] [expr {$y_pad - 0.115}] [lindex $pads end] [expr {$y_pad + 0.115}]
         set y_$s $y_pad
@@ -216,9 +210,11 @@ proc gate_via {name side} {
 
 # WIRING
 # A terminal (g, or a and b for the even and odd strips) drops on metal 2 to its net's
-# metal 3 track at height track_y. The tracks are painted at the end, once every drop is known.
+# metal 3 track at height track_y. A track at the height of the device itself runs on metal 4
+# over the row, reached by a via stack on each strip. The tracks are painted at the end, once
+# every drop is known.
 proc attach {name terminal net track_y} {
-    global dev track
+    global dev track over_track
     dict with dev($name) {}
     if {$terminal eq "g"} {
         lassign [gate_via $name [expr {$track_y > $y ? "top" : "bottom"}]] x_via y_via
@@ -234,7 +230,12 @@ proc attach {name terminal net track_y} {
             via1 $x_strip $y
             vwire m2 $x_strip $y $track_y
             via2 $x_strip $track_y
-            lappend track([list $track_y $net]) $x_strip
+            if {$track_y == $y} {
+                via3 $x_strip $y
+                lappend over_track([list $y $net]) $x_strip
+            } else {
+                lappend track([list $track_y $net]) $x_strip
+            }
         }
         incr i
     }
@@ -275,12 +276,15 @@ proc well {names} {
     rect nwell $x1 $y1 $x2 $y2
 }
 
+# A "-" in the list leaves a track free.
 proc channel {bottom nets} {
     global track_pitch
     set y [expr {$bottom + 0.6}]
     set tracks {}
     foreach net $nets {
-        dict set tracks $net $y
+        if {$net ne "-"} {
+            dict set tracks $net $y
+        }
         set y [expr {$y + $track_pitch}]
     }
     list $tracks [expr {$y - $track_pitch + 0.6}]
@@ -301,9 +305,7 @@ foreach net $spine_nets {
 }
 set x0 [expr {$spine_x0 + [llength $spine_nets] * $spine_pitch + 1.5}]
 
-set caps {CPA vdd pa CPB vdd pb CNA na vss CNB nb vss}  ;# top plate first
-set lead_pitch 0.9
-set y [expr {1.0 + [llength $caps] / 3 * 2 * $lead_pitch}]  ;# room for the capacitor leads
+set y 0.0
 
 # CHAIN ROWS
 # Each slot holds a p device over an n device, and only the inverters drop into the
@@ -357,34 +359,7 @@ ring_line $n_row bottom vss
 ring_line $p_row top vdd
 well $p_row
 
-lassign [channel $p_top {sp pf pb pa vdd na nb ibias vss}] mid_tracks y
-
-# CAPACITORS
-# Leads leave each capacitor downward on metal 4 and turn left under the chain to the
-# spines, the rightmost lead lowest so that no lead crosses another.
-set cap_y [expr {($n_bottom + $p_top) / 2.0}]
-set cap_leads {}
-set x [expr {$chain_right + 2.0}]
-foreach {name top bottom} $caps {
-    set half [half_width $name]
-    set x [expr {$x + $half}]
-    place $name $x $cap_y
-    lassign [size_of $name] type w l
-    lappend cap_leads [list [expr {$x - 0.73}] $top [expr {-$l / 2.0 + 0.4}]]
-    lappend cap_leads [list [expr {$x + $w / 2.0 + 0.67}] $bottom [expr {-$l / 2.0}]]
-    set x [expr {$x + $half + 2.0}]
-}
-set caps_right $x
-set level 0
-foreach lead [lsort -real -decreasing -index 0 $cap_leads] {
-    lassign $lead x net top
-    set y_lead [expr {1.0 + $level * $lead_pitch}]
-    vwire m4 $x [expr {$cap_y + $top}] $y_lead 0.4
-    hwire m4 $y_lead $spine($net) $x 0.4
-    via3 $spine($net) $y_lead
-    via2 $spine($net) $y_lead
-    incr level
-}
+lassign [channel $p_top {sp pb - vdd - pa - na nb pf}] mid_tracks y
 
 proc z {net} {global z_tracks; dict get $z_tracks $net}
 proc x_track {net} {global x_tracks; dict get $x_tracks $net}
@@ -414,88 +389,60 @@ for {set k 1} {$k <= 5} {incr k} {
 wire MPO a vdd [mid vdd] b out $x_n g n5 $x_n
 wire MNO a vss [z vss] b out $x_n g n5 $x_n
 
-# UNIT ARRAY
-# Bases in rows under the legs, each kind placed in point-symmetric pairs so that every
-# kind shares the array centre. Dummies fill the outermost pairs and close every row.
-set unit_half_width [half_width MU]
-set unit_half_height [half_height MU]
+# BASES
+# Each base is two abutting rows of unit fingers, half its count in each, with a tied-off unit at
+# both ends of every row. The drain net runs along the centre of each row.
 foreach name {MBA MBB MBF} {
-    if {[lrange [size_of $name] 0 3] ne [lrange [size_of MU] 0 3]} {
+    lassign [size_of $name] type w l nf count
+    if {[list $type $w $l $nf] ne [lrange [size_of MU] 0 3]} {
         error "dca.tcl: $name must be the unit device"
     }
-}
-set column_pitch [grid [expr {2 * max($unit_half_width, [half_width MSA], [half_width MSB])}]]
-set counts [list A [lindex [size_of MBA] 4] B [lindex [size_of MBB] 4] F [lindex [size_of MBF] 4]]
-set base_units 0
-foreach {kind count} $counts {
     if {$count % 2} {
-        error "dca.tcl: the base counts must be even to pair about the centre"
+        error "dca.tcl: $name needs an even count to fill two rows"
     }
-    incr base_units $count
 }
-set base_rows [expr {($base_units + $legs - 1) / $legs}]
+set unit_half_width [half_width MU]
+set unit_half_height [half_height MU]
 
-set pairs {}
-for {set r 0} {$r < $base_rows} {incr r} {
-    for {set j 1} {$j <= $legs} {incr j} {
-        set mirror_r [expr {$base_rows - 1 - $r}]
-        set mirror_j [expr {$legs + 1 - $j}]
-        if {$r * $legs + $j > $mirror_r * $legs + $mirror_j} continue
-        set distance [expr {pow(($r - ($base_rows - 1) / 2.0) * 2, 2) + pow($j - ($legs + 1) / 2.0, 2)}]
-        lappend pairs [list $distance $r $j $mirror_r $mirror_j]
-    }
-}
-set left $counts
-foreach pair [lsort -real -index 0 $pairs] {
-    lassign $pair distance r j mirror_r mirror_j
-    set kind D
-    set best 0
-    foreach {k total} $counts {
-        set share [expr {double([dict get $left $k]) / $total}]
-        if {[dict get $left $k] > 0 && $share > $best} {
-            set best $share
-            set kind $k
-        }
-    }
-    if {$kind ne "D"} {
-        dict incr left $kind -2
-    }
-    set slot($r,$j) $kind
-    set slot($mirror_r,$mirror_j) $kind
+proc base_row {name fingers y_bottom} {
+    global size unit_half_width x0
+    lassign [size_of MU] type w l
+    set size($name) [list $type [expr {$w * $fingers}] $l $fingers 1]
+    set size(${name}_left) [size_of MU]
+    set size(${name}_right) [size_of MU]
+    set x [expr {$x0 + $unit_half_width}]
+    set y [expr {$y_bottom + [half_height $name]}]
+    place ${name}_left $x $y
+    set x [expr {$x + $unit_half_width + [half_width $name]}]
+    place $name $x $y
+    place ${name}_right [expr {$x + [half_width $name] + $unit_half_width}] $y
+    list ${name}_left $name ${name}_right
 }
 
-set drain_net {A pa B pb F pf}
-set base_index {A 0 B 0 F 0}
-set row_bottom $y
-for {set r 0} {$r < $base_rows} {incr r} {
-    set names {}
-    set y_row [expr {$row_bottom + $unit_half_height}]
-    for {set j 0} {$j <= $legs + 1} {incr j} {
-        set kind [expr {$j == 0 || $j == $legs + 1 ? "D" : $slot($r,$j)}]
-        if {$kind eq "D"} {
-            set name MUD_${r}_$j
-            set size($name) [size_of MU]
-        } else {
-            set name MB${kind}_[dict get $base_index $kind]
-            dict incr base_index $kind
-        }
-        place $name [expr {$x0 + $unit_half_width + $j * $column_pitch}] $y_row
-        lappend names $name
-        set role($name) $kind
+proc wire_base_row {names drain outer} {
+    global dev
+    lassign $names left name right
+    set y_vss [dict get $outer vss]
+    foreach dummy [list $left $right] {
+        wire $dummy a vss $y_vss b vss $y_vss g vss $y_vss
     }
-    ring_line $names bottom vss
-    lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {pa pb pf ibias vss}] above y
-    foreach name $names {
-        if {$role($name) eq "D"} {
-            wire $name a vss [mid vss] b vss [mid vss] g vss [mid vss]
-        } else {
-            set net [dict get $drain_net $role($name)]
-            wire $name a $net [dict get $above $net] b vss [mid vss] g ibias [mid ibias]
-        }
-    }
-    set mid_tracks $above
-    set row_bottom $y
+    wire $name a vss $y_vss b $drain [dict get $dev($name) y] g ibias [dict get $outer ibias]
 }
+
+foreach {base net} {MBF pf MBB pb MBA pa} {
+    set fingers [expr {[lindex [size_of $base] 4] / 2}]
+    lassign [channel $y {vss ibias}] below y
+    set lower [base_row ${base}_lower $fingers $y]
+    set y [expr {$y + 2 * $unit_half_height}]
+    set upper [base_row ${base}_upper $fingers $y]
+    set y [expr {$y + 2 * $unit_half_height}]
+    lassign [channel $y {ibias vss}] above y
+    wire_base_row $lower $net $below
+    wire_base_row $upper $net $above
+    ring_line $lower bottom vss
+    ring_line $upper top vss
+}
+set bases_right [expr {[dict get $dev(MBA_upper_right) x] + $unit_half_width}]
 
 # LEGS AND SWITCHES
 # Leg k sits at the centre for k = 0 and alternates outward, so every code keeps its
@@ -507,6 +454,8 @@ for {set k 0} {$k < $legs} {incr k} {
         set column($k) [expr {$legs / 2 + 1 + $k / 2}]
     }
 }
+set column_pitch [grid [expr {2 * max($unit_half_width, [half_width MSA], [half_width MSB])}]]
+lassign [channel $y {vss ibias}] leg_tracks row_bottom
 set leg_row {}
 set y_leg [expr {$row_bottom + $unit_half_height}]
 foreach j [list 0 [expr {$legs + 1}]] {
@@ -520,20 +469,23 @@ for {set k 0} {$k < $legs} {incr k} {
 }
 ring_line $leg_row bottom vss
 foreach j [list 0 [expr {$legs + 1}]] {
-    wire MUD_leg_$j a vss [mid vss] b vss [mid vss] g vss [mid vss]
+    set y_vss [dict get $leg_tracks vss]
+    wire MUD_leg_$j a vss $y_vss b vss $y_vss g vss $y_vss
 }
 for {set k 0} {$k < $legs} {incr k} {
-    wire MU$k b vss [mid vss] g ibias [mid ibias]
+    wire MU$k b vss [dict get $leg_tracks vss] g ibias [dict get $leg_tracks ibias]
 }
 
-lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {pa vss}] sa_tracks sa_bottom
+lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {vss}] sa_tracks sa_bottom
 set sa_top [expr {$sa_bottom + 2 * [half_height MSA]}]
 set sb_bottom [expr {$sa_top + 1.6}]
 set sb_top [expr {$sb_bottom + 2 * [half_height MSB]}]
-lassign [channel $sb_top {pb vdd}] sb_tracks top_edge
+lassign [channel $sb_top {vdd}] sb_tracks top_edge
 set top_edge [expr {$top_edge + 1.0}]
 
 # Switches keep their first strip over the unit's first strip, where the leg's drain line runs.
+# pa and pb run straight over the centres of their switches, because a metal 2 drop run beside
+# the drain line put 0.5 fF of d<k> on the side node.
 set drain_offset [expr {-[first_strip_offset MU]}]
 foreach name {MSA MSB} {
     if {[lindex [size_of $name] 3] != 1} {
@@ -569,8 +521,8 @@ foreach suffix {D_left D_right} {
 }
 
 for {set k 0} {$k < $legs} {incr k} {
-    wire MSA$k b pa [dict get $sa_tracks pa]
-    wire MSB$k b pb [dict get $sb_tracks pb]
+    wire MSA$k b pa [dict get $dev(MSA$k) y]
+    wire MSB$k b pb [dict get $dev(MSB$k) y]
 
     # drain line of the leg through both switches
     set x $x_drain($k)
@@ -601,6 +553,7 @@ foreach key [array names track] {
     if {[info exists spine($net)]} {
         lappend xs $spine($net)
         via2 $spine($net) $y_track
+        lappend spine_y($net) $y_track
     }
     set xs [lsort -real $xs]
     set x1 [lindex $xs 0]
@@ -616,18 +569,30 @@ foreach key [array names track] {
             [expr {[dict exists $port_index $net] ? [dict get $port_index $net] : ""}]
     }
 }
+foreach key [array names over_track] {
+    lassign $key y_track net
+    set xs [lsort -real [concat $over_track($key) $spine($net)]]
+    via2 $spine($net) $y_track
+    via3 $spine($net) $y_track
+    lappend spine_y($net) $y_track
+    hwire m4 $y_track [lindex $xs 0] [lindex $xs end] 0.4
+}
 foreach net {vss vdd} {
     foreach line $ring($net) {
         lassign $line y_ring x2
         hwire m1 $y_ring $spine($net) $x2 0.23
         via1 $spine($net) $y_ring
+        lappend spine_y($net) $y_ring
     }
 }
-set spine_top [expr {$top_edge - 0.2}]
+
+# Each spine ends at its last track, to keep pa and pb off the full height.
 foreach net $spine_nets {
     set x $spine($net)
-    vwire m2 $x 0.8 $spine_top 0.5
-    tag $net m2 [expr {$x - 0.25}] [expr {$spine_top - 0.5}] [expr {$x + 0.25}] [expr {$spine_top + 0.25}] \
+    set ys [lsort -real $spine_y($net)]
+    set y_top [lindex $ys end]
+    vwire m2 $x [lindex $ys 0] $y_top 0.5
+    tag $net m2 [expr {$x - 0.25}] [expr {$y_top - 0.25}] [expr {$x + 0.25}] [expr {$y_top + 0.25}] \
         [expr {[dict exists $port_index $net] ? [dict get $port_index $net] : ""}]
 }
 
@@ -635,5 +600,5 @@ foreach net $spine_nets {
 select top cell
 box values 0 0 0 0
 gds write dca.gds
-puts "dca: [format %.1f [expr {max($array_right, $caps_right) + 0.5}]] x [format %.1f $top_edge] um"
+puts "dca: [format %.1f [expr {max($array_right, $bases_right) + 0.5}]] x [format %.1f $top_edge] um"
 quit -noprompt

@@ -66,46 +66,140 @@ def test_swapped_phases_read_the_other_spacing(tmp_path):
 
 
 def test_curve_reads_each_window_and_interpolates(tmp_path):
-    # code 0 at 44 % until 8 ns, code 63 at 56 % after
-    wave = write_wave(tmp_path / "curve.txt", TIME, lambda rise: 0.44 if rise < 8e-9 else 0.56)
-    plan = write_plan(tmp_path / "plan.txt", [(0, 0.0, 8e-9), (63, 8e-9, 16e-9)])
-    codes, duty, drift = dcc.curve(str(wave), str(plan), 1.8)
-    assert codes == [0, 63]
-    assert duty == pytest.approx([44.0, 56.0], abs=0.02)
+    # code 0 at 44 %, code 32 at 50 % and code 63 at 56 %
+    wave = write_wave(tmp_path / "curve.txt", TIME,
+                      lambda rise: 0.44 if rise < 6e-9 else (0.50 if rise < 11e-9 else 0.56))
+    plan = write_plan(tmp_path / "plan.txt", [(0, 0.0, 6e-9), (32, 6e-9, 11e-9), (63, 11e-9, 16e-9)])
+    codes, duty, drift, lost = dcc.curve(str(wave), str(plan), 1.8)
+    assert codes == [0, 32, 63]
+    assert lost == []
+    assert duty == pytest.approx([44.0, 50.0, 56.0], abs=0.02)
     assert drift < 0.01
-    table = dcc.interpolate(codes, duty)
+    table = dcc.table(codes, duty)
     assert len(table) == 64
     assert table[0] == pytest.approx(44.0, abs=0.02)
     assert table[63] == pytest.approx(56.0, abs=0.02)
-    assert table[21] == pytest.approx(44.0 + 12.0 * 21 / 63, abs=0.02)
+    assert table[16] == pytest.approx(47.0, abs=0.02)
+
+
+def test_table_follows_the_end_segments():
+    table = dcc.table([10, 20, 30], [40.0, 45.0, 52.0])
+    assert table[0] == pytest.approx(35.0)
+    assert table[63] == pytest.approx(52.0 + 33 * 0.7)
+    assert np.all(np.diff(table) > 0)
+    assert dcc.table([10, 20, 30], [10.0, 40.0, 90.0])[63] == pytest.approx(99.0)
+
+
+def test_curve_transient_after_a_change_is_not_read(tmp_path):
+    # the first two periods of code 32 dip to 30 %, then it holds 50 %
+    def spacing(rise):
+        if rise < 6e-9:
+            return 0.44
+        return 0.30 if rise < 8e-9 else 0.50
+    wave = write_wave(tmp_path / "curve.txt", TIME, spacing)
+    plan = write_plan(tmp_path / "plan.txt", [(0, 0.0, 6e-9), (32, 6e-9, 11e-9), (63, 11e-9, 16e-9)])
+    codes, duty, drift, lost = dcc.curve(str(wave), str(plan), 1.8)
+    assert duty[1] == pytest.approx(50.0, abs=0.02)
 
 
 def test_table_file_has_every_code(tmp_path):
     path = tmp_path / "duty.txt"
-    dcc.write_table(path, dcc.interpolate([0, 32, 63], [45.0, 50.0, 55.0]), [0, 32, 63])
+    dcc.write_table(path, dcc.table([0, 32, 63], [45.0, 50.0, 55.0]), [0, 32, 63])
     rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     assert [int(row[0]) for row in rows] == list(range(64))
     assert float(rows[32][1]) == pytest.approx(50.0)
 
 
 # WORST OF THE WINDOWS, BOTH ORDERS
+THREE = [(0, 0.0, 6e-9), (32, 6e-9, 11e-9), (63, 11e-9, 16e-9)]
+
+
+def rising_base(rise):
+    return 0.45 if rise < 6e-9 else (0.50 if rise < 11e-9 else 0.55)
+
+
 @pytest.mark.parametrize("late_code", [0, 63])
 def test_drift_is_the_larger_of_the_windows(tmp_path, late_code):
-    # the window of late_code still moves by 0.03 % a period, the other is flat
+    # the window of late_code still moves by 0.03 % a period, the others are flat
     def spacing(rise):
-        drifting = (rise < 8e-9) == (late_code == 0)
-        return 0.5 + (3e-4 * (rise / PERIOD) if drifting else 0.0)
+        drifting = rise < 6e-9 if late_code == 0 else rise >= 11e-9
+        return rising_base(rise) + (3e-4 * (rise / PERIOD) if drifting else 0.0)
     wave = write_wave(tmp_path / "curve.txt", TIME, spacing)
-    plan = write_plan(tmp_path / "plan.txt", [(0, 0.0, 8e-9), (63, 8e-9, 16e-9)])
-    codes, duty, drift = dcc.curve(str(wave), str(plan), 1.8)
+    plan = write_plan(tmp_path / "plan.txt", THREE)
+    codes, duty, drift, lost = dcc.curve(str(wave), str(plan), 1.8)
     assert drift == pytest.approx(0.03, abs=0.005)
 
 
 def test_unsettled_code_fails(tmp_path):
-    wave = write_wave(tmp_path / "curve.txt", TIME, lambda rise: 0.45 + 1e-3 * (rise / PERIOD))
-    plan = write_plan(tmp_path / "plan.txt", [(0, 0.0, 8e-9), (63, 8e-9, 16e-9)])
+    wave = write_wave(tmp_path / "curve.txt", TIME, lambda rise: rising_base(rise) + 1e-3 * (rise / PERIOD))
+    plan = write_plan(tmp_path / "plan.txt", THREE)
     with pytest.raises(MeasurementError, match="not settled"):
         dcc.curve(str(wave), str(plan), 1.8)
+
+
+# CODES THAT LOSE PULSES
+FIVE = [(0, 0.0, 4.5e-9), (16, 4.5e-9, 9e-9), (32, 9e-9, 13.5e-9), (48, 13.5e-9, 18e-9), (63, 18e-9, 22.5e-9)]
+LONG = np.arange(0, 23e-9, 1e-12)
+
+
+def five_base(rise):
+    return 0.40 + 0.05 * sum(rise >= window[1] for window in FIVE[1:])
+
+
+def silence(path, start, stop):
+    """Holds ph0 and ph180 low between start and stop, as when the adjuster's output stops."""
+    lines = path.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if start <= float(fields[0]) <= stop:
+            fields[2] = fields[3] = "0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_end_code_without_pulses_is_left_out(tmp_path, end):
+    wave = write_wave(tmp_path / "curve.txt", LONG, five_base)
+    if end == "low":
+        silence(wave, 0.0, 4.5e-9)
+    else:
+        silence(wave, 18e-9, 23e-9)
+    plan = write_plan(tmp_path / "plan.txt", FIVE)
+    codes, duty, drift, lost = dcc.curve(str(wave), str(plan), 1.8)
+    assert lost == ([0] if end == "low" else [63])
+    assert codes == ([16, 32, 48, 63] if end == "low" else [0, 16, 32, 48])
+    table = dcc.table(codes, duty)
+    assert table[32] == pytest.approx(50.0, abs=0.02)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_lost_pulses_early_in_a_window_are_not_read(tmp_path):
+    wave = write_wave(tmp_path / "curve.txt", LONG, five_base)
+    silence(wave, 4.5e-9, 5.5e-9)
+    codes, duty, drift, lost = dcc.curve(str(wave), str(write_plan(tmp_path / "plan.txt", FIVE)), 1.8)
+    assert lost == []
+    assert duty[1] == pytest.approx(45.0, abs=0.02)
+
+
+def test_code_without_pulses_between_good_ones_fails(tmp_path):
+    wave = write_wave(tmp_path / "curve.txt", LONG, five_base)
+    silence(wave, 9e-9, 13.5e-9)
+    with pytest.raises(MeasurementError, match="between"):
+        dcc.curve(str(wave), str(write_plan(tmp_path / "plan.txt", FIVE)), 1.8)
+
+
+def test_too_few_codes_with_pulses_fail(tmp_path):
+    wave = write_wave(tmp_path / "curve.txt", LONG, five_base)
+    silence(wave, 9e-9, 23e-9)
+    with pytest.raises(MeasurementError, match="only 2"):
+        dcc.curve(str(wave), str(write_plan(tmp_path / "plan.txt", FIVE)), 1.8)
+
+
+def test_falling_curve_fails(tmp_path):
+    wave = write_wave(tmp_path / "curve.txt", LONG, lambda rise: 1.0 - five_base(rise))
+    with pytest.raises(MeasurementError, match="does not rise"):
+        dcc.curve(str(wave), str(write_plan(tmp_path / "plan.txt", FIVE)), 1.8)
 
 
 def test_final_unsettled_fails(tmp_path):

@@ -11,6 +11,8 @@ CODES = 64
 SETTLED_PCT = 0.05
 PERIOD_TOLERANCE = 0.05
 GROUP = 4
+TAIL_PERIODS = 3
+MIN_USABLE = 3
 COLUMNS = ("time", "v(ck1g)", "v(ph0)", "v(ph180)")
 
 
@@ -83,24 +85,75 @@ def read_plan(path):
     return windows
 
 
-def interpolate(codes, duty):
-    """Duty (%) at every code, linear between the measured codes."""
-    return np.interp(np.arange(CODES), codes, duty)
+def tail_spacings(time, ph0, ph180, level, period, start, stop, periods=TAIL_PERIODS):
+    """Spacings (%) of the whole periods in the last periods + 0.5 before stop (not before start),
+    or None when a pulse is lost there.
+
+    A pulse is lost when fewer than periods ph0 edges arrive, when two of them are not one
+    period apart, or when a ph0 edge has no ph180 edge within a period.
+    """
+    start = max(start, stop - (periods + 0.5) * period)
+    rising0 = crossings(time, ph0, level, "rising", 0.1 * level)
+    rising180 = crossings(time, ph180, level, "rising", 0.1 * level)
+    inside = rising0[(rising0 >= start) & (rising0 <= stop)]
+    if len(inside) < periods:
+        return None
+    if np.any(np.abs(np.diff(inside) / period - 1.0) > PERIOD_TOLERANCE):
+        return None
+    values = []
+    for edge in inside:
+        later = rising180[rising180 > edge]
+        if len(later) and later[0] <= stop and later[0] - edge < period:
+            values.append(100.0 * (later[0] - edge) / period)
+        elif edge + period <= stop:
+            return None
+    return values if len(values) >= 2 else None
+
+
+def usable(windows, found):
+    """Codes kept in the curve: those with pulses, which must be one run of the planned codes."""
+    kept = [index for index, value in enumerate(found) if value is not None]
+    if len(kept) < MIN_USABLE:
+        raise MeasurementError(f"only {len(kept)} curve codes keep their pulses, need {MIN_USABLE}")
+    if kept != list(range(kept[0], kept[-1] + 1)):
+        lost = [windows[index][0] for index in range(kept[0], kept[-1]) if found[index] is None]
+        raise MeasurementError(f"DCA codes {lost} lose pulses between codes that keep them")
+    return kept
+
+
+def table(codes, duty):
+    """Duty (%) at every code: linear between the measured codes, and beyond them along the end
+    segments, held within 1 to 99 %."""
+    codes = np.asarray(codes, dtype=float)
+    duty = np.asarray(duty, dtype=float)
+    every = np.arange(CODES, dtype=float)
+    values = np.interp(every, codes, duty)
+    low, high = every < codes[0], every > codes[-1]
+    values[low] = duty[0] + (every[low] - codes[0]) * (duty[1] - duty[0]) / (codes[1] - codes[0])
+    values[high] = duty[-1] + (every[high] - codes[-1]) * (duty[-1] - duty[-2]) / (codes[-1] - codes[-2])
+    return np.clip(values, 1.0, 99.0)
 
 
 def curve(wave_path, plan_path, vdd):
+    """Settled spacing of every code that keeps its pulses, and the codes that lose them."""
     wave = read_wrdata(wave_path, required=COLUMNS)
     windows = read_plan(plan_path)
     level = vdd / 2
     period = clock_period(wave.time, wave["v(ck1g)"], level)
+    found = [tail_spacings(wave.time, wave["v(ph0)"], wave["v(ph180)"], level, period, start, stop)
+             for code, start, stop in windows]
+    kept = usable(windows, found)
     codes, duty, drifts = [], [], []
-    for code, start, stop in windows:
-        values = spacings(wave.time, wave["v(ph0)"], wave["v(ph180)"], level, period, start, stop)
-        value, drift = settled(values, f"DCA code {code}")
+    for index in kept:
+        code = windows[index][0]
+        value, drift = settled(found[index], f"DCA code {code}")
         codes.append(code)
         duty.append(value)
         drifts.append(drift)
-    return codes, duty, max(drifts)
+    if np.any(np.diff(duty) <= 0):
+        raise MeasurementError(f"duty does not rise with code: {', '.join(f'{value:.2f}' for value in duty)} %")
+    lost = [window[0] for index, window in enumerate(windows) if index not in kept]
+    return codes, duty, max(drifts), lost
 
 
 def final(wave_path, vdd, after, group=GROUP):
@@ -123,10 +176,13 @@ def final(wave_path, vdd, after, group=GROUP):
             "final_drift_pct": drift, "period_ns": period * 1e9}
 
 
-def write_table(path, duty, codes):
+def write_table(path, duty, codes, lost=()):
     with open(path, "w") as handle:
         handle.write("# duty per DCA code, ph0 to ph180 rising-edge spacing at the slicer clock pins\n")
         handle.write(f"# measured at codes {' '.join(str(code) for code in codes)}, linear between them\n")
+        if lost:
+            handle.write(f"# codes {' '.join(str(code) for code in lost)} lose pulses; "
+                         "codes beyond the measured ones follow the end segments\n")
         handle.write("# code duty_pct\n")
         for code, value in enumerate(duty):
             handle.write(f"{code} {value:.5f}\n")
@@ -150,10 +206,11 @@ def main(argv=None):
         if arguments.vdd <= 0:
             raise MeasurementError(f"supply {arguments.vdd} V is not positive")
         if arguments.command == "curve":
-            codes, duty, drift = curve(arguments.wave, arguments.plan, arguments.vdd)
-            write_table(arguments.table, interpolate(codes, duty), codes)
+            codes, duty, drift, lost = curve(arguments.wave, arguments.plan, arguments.vdd)
+            write_table(arguments.table, table(codes, duty), codes, lost)
             figures = {f"duty_code{code}_pct": value for code, value in zip(codes, duty)}
-            figures.update({"curve_min_pct": min(duty), "curve_max_pct": max(duty), "curve_drift_pct": drift})
+            figures.update({"curve_min_pct": min(duty), "curve_max_pct": max(duty), "curve_drift_pct": drift,
+                            "curve_low_code": codes[0], "curve_high_code": codes[-1], "curve_lost_codes": len(lost)})
         else:
             figures = final(arguments.wave, arguments.vdd, arguments.after)
     except MeasurementError as error:
