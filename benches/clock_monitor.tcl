@@ -158,8 +158,10 @@ proc monitor_deck {path header vdd high} {
 }
 
 # RUNS
-# Each corner starts at a 50 % CK1G, and the other high times are shifted by that run's
-# offset so that the spacings land near the requested ones.
+# Each corner starts with the requested spacing nearest 50 % as its CK1G duty. Later inputs
+# step from that run by the spacing still missing over the gain of the adjuster, taken from the
+# runs so far. The gain is 1.4 at tt and 1.9 at ss_cold, so a fixed offset put a 45 % target
+# at 42.4 % (tt) and 37.0 % (ss_cold).
 file mkdir $rundir
 set rows {}
 set total_cpu 0.0
@@ -167,12 +169,14 @@ foreach corner $corners {
     if {![dict exists $supplies $corner]} { fail "no supply for corner '$corner'" }
     set vdd [dict get $supplies $corner]
     set header [require_file [file join $root build corners $corner.spice]]
-    set offset ""
+    set first {}
+    set gain 1.0
     foreach duty [lsort -real -command {apply {{a b} {expr {abs($a - 50) < abs($b - 50) ? -1 : 1}}}} $duties] {
-        if {$offset eq ""} {
+        if {$first eq {}} {
             set input $duty
         } else {
-            set input [expr {$duty - $offset}]
+            lassign $first first_input first_spacing
+            set input [expr {$first_input + ($duty - $first_spacing) / $gain}]
         }
         if {$input < 35 || $input > 65} { fail "$corner: a $duty % spacing needs a CK1G duty of $input %" }
         set name [format "%s_%s" $corner [string map {. p} $duty]]
@@ -190,7 +194,12 @@ foreach corner $corners {
             if {![dict exists $values $key]} { fail "$name gave no $key (see $log)" }
         }
         set spacing [dict get $values spacing_pct]
-        if {$offset eq ""} { set offset [expr {$spacing - $input}] }
+        if {$first eq {}} {
+            set first [list $input $spacing]
+        } elseif {abs($input - $first_input) > 0.2} {
+            set gain [expr {($spacing - $first_spacing) / ($input - $first_input)}]
+            if {$gain < 0.2 || $gain > 5} { fail [format "%s: the adjuster gain came out at %.2f" $corner $gain] }
+        }
         lappend rows [list $corner $input $spacing [dict get $values reading_pct] [dict get $values spacing_spread_pct] [dict get $values spacing_drift_pct] $cpu]
         puts [format "%s: spacing %.3f %%, reading %.3f %%, cpu %.1f s" $name $spacing [dict get $values reading_pct] $cpu]
     }

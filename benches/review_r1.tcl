@@ -217,7 +217,10 @@ set first_edge 1e-9
 set step [expr {1e-9 / $steps}]
 set ck250_period [expr {4e-9 + $step}]
 set settle 8e-9
-set tstop [expr {$settle + ($steps + 2) * $ck250_period}]
+# The record runs one CK250 period past the sweep. The first load after the settling time can
+# have fewer than four shift edges behind it and the last is not checked, and with one period
+# less the ss_cold code 0 row counted 9 of its 10 loads.
+set tstop [expr {$settle + ($steps + 3) * $ck250_period}]
 
 proc generator {phase side} {
     set lines {}

@@ -881,12 +881,16 @@ Curve on a lighter deck
   loaded clock path and 20 ns of settling, and ``table_duty_pct`` against ``spacing_pct`` shows
   the difference between the two decks at the code found.
 
-Step size at the slow corners
-  Near 50 % the curve rises by 1.9 % a code at ss_hot and 2.2 % a code at ss_cold (50 % input),
-  so half a step already exceeds the 1 % limit of dcc_duty wherever the curve falls between
-  codes. This is a property of the adjuster and is not solved by the bench. On the resized
-  schematic the kept range at ss_cold spans only two of the nine curve codes with 45 and 52.5 %
-  inputs, so those runs fail with too few usable codes.
+Adjuster reference of 50 uA in the lane
+  Near 50 % the curve rose by 1.9 % a code at ss_hot and 2.2 % a code at ss_cold (50 % input),
+  against 0.35 to 0.55 % in the dca bench, and pulses were lost at the ends. The dca bench feeds
+  100 uA into ibias, while the lane, the characterisation and this bench take it from the bias
+  block, whose idca leg was two 25 uA units. A code 32 deck at ss_hot read 80.6 % at dca_out with
+  the bias block and 52.0 % with 100 uA, and the operating point gave 48.7 uA into ibias. Every
+  current of the adjuster follows ibias, and its gain goes as the inverse square of the current,
+  so half the reference gave about four times the step. The idca leg of ``cells/bias.sch`` is now
+  four units (97.5 uA at ss_hot), as the adjuster was sized for. The pulses lost above came from
+  the same cause.
 
 Duty-cycle adjuster, settling with the layout wiring
 ----------------------------------------------------

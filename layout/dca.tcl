@@ -1,11 +1,10 @@
 # SIZES
 # Name, kit device, total w and l in um, nf, m. MSP and MSN stand for cells 1 to 4 and MIP and
-# MIN for all five, unless a row names one. MSN5 is folded into 4 fingers (1 in the schematic)
-# so that the n row keeps the height of MREF and the stage node drops stay short.
+# MIN for all five, unless a row names one. MSN5 is drawn on 8 fingers, as in the schematic.
 set sizes {
     MU    nfet_01v8      0.5   1     1   1
-    MBA   nfet_01v8      0.5   1     1   160
-    MBB   nfet_01v8      0.5   1     1   160
+    MBA   nfet_01v8      0.5   1     1   128
+    MBB   nfet_01v8      0.5   1     1   128
     MBF   nfet_01v8      0.5   1     1   28
     MREF  nfet_01v8      50    1     10  1
     MSA   nfet_01v8_lvt  0.42  0.15  1   1
@@ -17,14 +16,14 @@ set sizes {
     MMB   pfet_01v8_lvt  9.6   1     2   1
     MNA   nfet_01v8      3.5   1     1   1
     MNB   nfet_01v8      3.5   1     1   1
-    MSP   pfet_01v8_lvt  5.5   1     1   1
-    MSP5  pfet_01v8_lvt  9     1     2   1
-    MSN   nfet_01v8      3     1     1   1
-    MSN5  nfet_01v8      18    1     4   1
-    MIP   pfet_01v8_lvt  0.84  0.35  1   1
-    MIN   nfet_01v8      0.42  0.15  1   1
-    MPO   pfet_01v8      2     0.15  1   1
-    MNO   nfet_01v8      1.4   0.15  1   1
+    MSP   pfet_01v8_lvt  22    1     4   1
+    MSP5  pfet_01v8_lvt  36    1     4   1
+    MSN   nfet_01v8      12    1     4   1
+    MSN5  nfet_01v8      72    1     8   1
+    MIP   pfet_01v8_lvt  1.68  0.35  1   1
+    MIN   nfet_01v8      0.84  0.15  1   1
+    MPO   pfet_01v8      4     0.15  1   1
+    MNO   nfet_01v8      2.8   0.15  1   1
 }
 
 set legs 64

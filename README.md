@@ -14,9 +14,12 @@ duty-cycle code, each slicer's offset trim, the PAM4 levels and the three thresh
  35 ps      at 1 GHz    per leg       short switch      +--> rx_slicer x3 on ph180 (up, mid, lo)      --> demux4 x3 --> q_o_*
                                                                                                             (ld_odd)
  CK1G --> input buffer --> dca (4 starved cells + fixed cell + end inverter) --> clk_buf split --> ph0, ph180 trees
- CK250 --> input buffer --> one retimer on ph0 --> ld_even (retimed on ph180) --> ld_odd (retimed on ph0)
- CKASYNC --> DCM sampler (slicer comparing ph0 with ph180) --> dcm_q
- IREF 100 uA --> bias --> CTLE tails, seven DACs, dca legs
+                           ^ starving gates pa, pb, na, nb
+            ctl[63:0] --> steering DAC of 64 unit legs (side A: c legs, side B: 64 - c legs)
+ CK250 --> input buffer --> one retimer on sample0 --> ld_even (retimed on early180) --> ld_odd (retimed on early0)
+ ph0, ph180 at the tree ends --> dcm_latch (set by ph0 rising, reset by ph180 rising)
+ CKASYNC --> DCM sampler (slicer comparing the latch outputs) --> dcm_q
+ IREF 100 uA --> bias --> CTLE tails, seven DACs, 100 uA adjuster reference
 ```
 
 ## Training
@@ -171,11 +174,14 @@ to 2.3, with these differences:
 - A 6-bit code with a six-step binary search that always measures the final code c and c+1 and
   keeps the nearer, instead of 16-bit words per cell and five steps. This ends within half a step
   of 50 %.
-- Legs mirrored from the reference current instead of switch-sized legs, so the step follows
-  capacitance and supply over corners rather than transistor speed.
+- A steering current DAC of 64 unit legs (0.5/1 um, mirrored from the reference) sets one
+  starving device per edge, instead of switch-sized legs in every cell. Each code moves one unit
+  from the falling-edge side to the rising-edge side, so the steps are matched by the units and
+  the total current stays constant.
 - 1 GHz instead of 12.8 GHz.
-- The duty-cycle monitor compares ph0 with ph180 at the far end of the trees instead of sampling
-  one clock after the adjuster, so it also sees the split and the trees.
+- The duty-cycle monitor samples an SR latch that ph0's rising edge sets and ph180's rising edge
+  resets at the far end of the trees, instead of sampling one clock after the adjuster, so it
+  reads the rising-edge spacing that the slicers use, split and trees included.
 
 ## Repository
 
