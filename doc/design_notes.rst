@@ -977,3 +977,67 @@ Side nodes above 100 fF
   track over each row. Tracks on metal 4 over the rows saved 7 fF on each side, and spreading the
   chain tracks saved 3 fF. With the final schematic (wider side diodes, no MIM capacitors) pa
   carries 117 fF and pb 121 fF, so both stay about 20 % over the target.
+
+Duty-cycle adjuster on its extracted wiring
+-------------------------------------------
+
+Chain that stopped on the extracted netlist
+  The first lane run with the drawn adjuster (``signoff sim signoff/jacova.toml lane --corner
+  ss_cold``, commit f585f47) stopped because ph0 never crossed mid-supply, and the dcc bench kept
+  no curve code at ss_cold. A code 32 deck at ss_hot (bias block, clkbuf_2 input, split with
+  lumped tree loads) gave 53.5 % at dca_out on the schematic and a flat output on the extracted
+  netlist: n1 swung 0.02 to 1.46 V, n2 0.80 to 1.66 V and n3 only up to 0.27 V. Removing the
+  extracted capacitors of the chain nodes alone (about 5 fF of wiring on each stage node and 3 fF
+  on each starved rail) brought the full swing back, and the device lists of the two netlists
+  agree device for device. The starved edges had been sized against the gate load alone, which
+  the wiring doubles, so a 500 ps pulse no longer crossed four starved stages.
+  The starving devices are now four times wider (MSP 22/1, MSN 12/1, MSP5 36/1, MSN5 72/1), the
+  inverters twice (MIP 1.68/0.35, MIN 0.84/0.15, MPO 4, MNO 2.8) and each base 128 units instead
+  of 160, which restores the gain lost to the higher starving current. Quick decks of the
+  extracted netlist with those widths and a 50 % input read 40.9, 53.3 and 66.6 % at codes 0, 32
+  and 63 at ss_hot, 32.1, 51.2 and 70.8 % at ss_cold, 40.7, 49.1 and 57.4 % at ff_cold, and
+  40.4 and 50.6 % at codes 0 and 32 at tt. A 55 % input at ss_hot code 63 still passed 77.2 %. The range up at
+  ff_cold is then about 7 %, and the mean step at ss_cold about 0.6 %, so the spread of the gain
+  over process still sets which of dca_step and dca_range_up can be met.
+
+Monitor deck and load clocks at the end codes
+---------------------------------------------
+
+Pauses the monitor deck missed
+  The first complete ``clock_monitor.tcl`` decks stopped in two ways. At ss_cold with a 55 %
+  target ngspice failed with "measure find(AT) out of interval", because the pause sat at the
+  read instant, which is passed on with six digits and can land just before it. At tt the 55 %
+  deck passed over a pause set with ``stop when time =`` and ran on to the end of its transient.
+  We did not trace why that stop was missed. The deck now pauses with ``stop when time ge`` 20 ps
+  after the read instant, which fires at the first step from that time on, and the six decks at
+  tt and ss_cold then took every pause. The bisection was also cut from 12 to 10 steps a flip
+  (0.04 % resolution), so a deck samples 57 cycles in place of 67.
+
+Sweep targets set by a fixed offset
+  The deck set the 45 and 55 % points by shifting the CK1G duty by the offset of the 50 % run,
+  but the adjuster moves the spacing by about 1.4 times the input step at tt and 1.9 times at
+  ss_cold. The 45 % target came out at 42.4 % (tt) and 37.0 % (ss_cold). At 37.0 % the monitor
+  read 0.148 % high. The later inputs are now stepped by the missing spacing over the gain of the
+  runs so far. The 45 % points were rerun with a 45 % CK1G (45.30 % at tt, 45.42 % at ss_cold),
+  and the whole deck has not been rerun with the new targets.
+
+Monitor reading high at ss_cold below 50 %
+  At ss_cold the reading sits above the spacing by 0.036 % (54.5 %), 0.037 % (55.4 %), 0.108 %
+  (45.4 %) and 0.148 % (37.0 %), so the 45 % point misses the 0.1 % limit. At tt every point from
+  42.4 to 56.1 % agrees within 0.060 %. The spacing itself moves by 0.10 % from cycle to cycle
+  over the ten cycles it is averaged on. The cause has not been found, and the miss stands.
+
+Load-flop setup at the end codes
+  ``review_r1.tcl`` with the new split still failed at code 63 with a 50 % CK1G: setup 0.278 ns
+  at tt (spacing 60.6 %) and 0.206 ns at ss_cold (67.5 %) on the final adjuster. The odd load is
+  retimed on ph0 while the odd shift register moves with ph180, and the even load the other way
+  round, so every percent of spacing above 50 takes 10 ps from the odd setup and every percent
+  below takes 10 ps from the even setup (measured from codes 0 and 63 at ss_cold and ff_cold).
+  Setup reaches 0.3 ns on both sides only between about 36 and 58 % spacing at ss_cold. Moving
+  the retimer taps moves that window without widening it, because setup and hold of one side
+  share the 1 ns shift period, so no tap covers the 14 to 28 % that the codes span with a 50 %
+  input, and the taps are kept. Once DCC has ended the spacing is held at 50 +-1 %, where the
+  worst setup is about 0.37 ns. During the search it passes through the end-code spacings, but
+  the demux words are not used before DCC ends. The ss_cold code 0 row also failed with
+  9 of its 10 loads counted, which was the record length, and the record is now one CK250 period
+  longer.

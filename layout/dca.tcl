@@ -3,8 +3,8 @@
 # MIN for all five, unless a row names one. MSN5 is drawn on 8 fingers, as in the schematic.
 set sizes {
     MU    nfet_01v8      0.5   1     1   1
-    MBA   nfet_01v8      0.5   1     1   128
-    MBB   nfet_01v8      0.5   1     1   128
+    MBA   nfet_01v8      0.5   1     1   144
+    MBB   nfet_01v8      0.5   1     1   144
     MBF   nfet_01v8      0.5   1     1   28
     MREF  nfet_01v8      50    1     10  1
     MSA   nfet_01v8_lvt  0.42  0.15  1   1
@@ -12,10 +12,10 @@ set sizes {
     MDA   pfet_01v8_lvt  38.4  1     8   1
     MDB   pfet_01v8_lvt  38.4  1     8   1
     MDF   pfet_01v8_lvt  5.5   1     1   1
-    MMA   pfet_01v8_lvt  9.6   1     2   1
-    MMB   pfet_01v8_lvt  9.6   1     2   1
-    MNA   nfet_01v8      3.5   1     1   1
-    MNB   nfet_01v8      3.5   1     1   1
+    MMA   pfet_01v8_lvt  19.2  1     4   1
+    MMB   pfet_01v8_lvt  19.2  1     4   1
+    MNA   nfet_01v8      7     1     2   1
+    MNB   nfet_01v8      7     1     2   1
     MSP   pfet_01v8_lvt  22    1     4   1
     MSP5  pfet_01v8_lvt  36    1     4   1
     MSN   nfet_01v8      12    1     4   1

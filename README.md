@@ -143,11 +143,13 @@ make test     # everything CI runs: the build, pytest and signoff run
 ```
 
 `make lane` runs the lane bench directly on the corner's model header and exits non-zero on a bit
-error, a failed simulation or a missing figure of its own. `make logic`, `make reset-test` and
+error, a failed simulation or a missing figure of its own. `make layout` draws the adjuster with
+`layout/dca.tcl` into `build/layout/dca.gds`, `make dca` runs its bench at one corner and
+`make dcc CORNER=ss_cold DUTY_IN=45` the closed duty-cycle loop. `make logic`, `make reset-test` and
 `make rtl-lint` build, run and lint the logic. `make char CORNER=...` writes one corner's
 characterisation record and `make model-tables` the logic's tables from them. The longer review
 runs are `make review-r1`, `make review-rterm`, `make review-ctle`, `make review-dac-mc` (L2,
-about 6 CPU minutes) and `make review-crossed` (every block bench at six crossed corners, about
+about 6 CPU minutes), `make review-l1` (the monitor's reading against the rising-edge spacing) and `make review-crossed` (every block bench at six crossed corners, about
 65 CPU minutes), whose results are kept in `doc/design_review.rst`. `.ci/run` installs the Python
 packages (scikit-rf, scipy, matplotlib, pytest) and Debian's tcl, checks for the EDA tools, and
 then runs `make test`.
@@ -155,12 +157,14 @@ then runs `make test`.
 ## Sign-off
 
 The project needs the `signoff` command, which judges every locked row of
-`signoff/jacova.limits.toml` through `signoff/jacova.toml`. Only a last line of SIGNOFF PASS is
+`signoff/jacova.limits.toml` through `signoff/jacova.toml`, and the drawn adjuster through
+`signoff/dca.toml` (kind analog: DRC, LVS, extraction and its own row on the extracted chain).
+In both, every bench simulates the adjuster's extracted netlist. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the slice
 is not signed off while any row stands there.
 
-Other tools: ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh 8.6, GNU make and Python 3.11
-with NumPy. The kit is sky130A under `$PDK_ROOT`.
+Other tools: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator 5, Icarus Verilog, tclsh 8.6,
+GNU make and Python 3.11 with NumPy. The kit is sky130A under `$PDK_ROOT`.
 
 ## Differences from the published correction
 
@@ -188,6 +192,7 @@ to 2.3, with these differences:
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
+| layout/ | the adjuster's Magic Tcl layout script and its PNG renderer |
 | spice/ | hand-written levels: rx_slicer, demux4, clock_path, rx_lane |
 | rtl/ | the logic, one SystemVerilog module a file, top `jacova_logic` |
 | tb/ | the Verilator bench on the model's tables, its table generator, the Icarus reset test |
