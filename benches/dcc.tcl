@@ -9,8 +9,8 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # SETTINGS
 set curve_codes {0 8 16 24 32 40 48 56 63}
-set first_ns 15.0            ;# bias start-up, then code 0
-set hold_ns 10.0             ;# an eight-code step settles to 0.05 % within about 8 ns
+set first_ns 18.0            ;# bias start-up, then code 0
+set hold_ns 20.0             ;# an eight-code step needs more than 10 ns to settle to 0.05 %
 set change_ns 0.7            ;# code change ahead of the next CK1G rising edge
 set final_settle_ns 20.0
 set final_periods 8          ;# two CK250 periods

@@ -1041,3 +1041,12 @@ Load-flop setup at the end codes
   the demux words are not used before DCC ends. The ss_cold code 0 row also failed with
   9 of its 10 loads counted, which was the record length, and the record is now one CK250 period
   longer.
+
+Slower codes after the wider starving devices
+  With the starving devices four times wider, the dca bench on the extracted chain
+  (``signoff run signoff/dca.toml``, commit 971db42) failed its settling rule at code 1 by
+  0.096 % at tt and 0.177 % at ss_hot, and at ss_cold lost the output pulses at code 61, where
+  the low time had become too short. The gates of MSN1 to MSN4 now load na and nb with about
+  three times the charge, while MNA and MNB still ran at a quarter of the side current. MMA and
+  MMB are now 19.2/1 and MNA and MNB 7/1, which doubles the current and the transconductance of
+  the NMOS diodes, and each base is 144 units, which lowers the gain at ss_cold.
