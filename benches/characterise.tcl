@@ -9,7 +9,7 @@ set char_record 24e-9
 set char_trip_codes {0 43 85 128 171 213 255}
 set char_trip_steps 10
 set char_trip_gain 1.08
-set char_dca_first 12.0
+set char_dca_first 30.0
 set char_dca_hold 5.0
 set char_dca_change 0.7
 set char_vernier_cycles 6

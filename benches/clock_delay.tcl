@@ -63,16 +63,7 @@ lappend lines "" "* CLOCK PATH" \
     "* SLICER INPUTS" \
     "vinp inp 0 [expr {$cm + 0.02}]" "vinn inn 0 [expr {$cm - 0.02}]" "vref ref 0 $cm" "" \
     "* TREE LOADS"
-# Four slicers and four demux4 on each phase, as in the lane with its phi180 dummy.
-foreach phase {ph0 ph180} load {ld_even ld_odd} {
-    for {set slice 0} {$slice < 4} {incr slice} {
-        set name ${phase}_$slice
-        lappend lines "xs_$name inp inn ref ref $phase s_$name sb_$name vdd vss slicer" \
-            "cw_s_$name s_$name vss 4f" \
-            "xd_$name s_$name $phase $load q0_$name q1_$name q2_$name q3_$name vdd vss demux4"
-        for {set bit 0} {$bit < 4} {incr bit} { lappend lines "cq${bit}_$name q${bit}_$name vss 5f" }
-    }
-}
+lappend lines {*}[tree_loads]
 set wave [file join $rundir clock_delay.txt]
 set v10 [expr {0.1 * $vdd}]
 set v50 [expr {0.5 * $vdd}]

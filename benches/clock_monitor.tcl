@@ -66,16 +66,7 @@ proc monitor_deck {path header vdd high} {
         "cw_ld_even ld_even vss 20f" "cw_ld_odd ld_odd vss 20f" "cw_dcm_q dcm_q vss 5f" "" \
         "* TREE LOADS" \
         "vinp inp 0 [expr {$cm + 0.02}]" "vinn inn 0 [expr {$cm - 0.02}]" "vref ref 0 $cm"
-    # Four slicers and four demux4 on each phase, as in the lane with its phi180 dummy.
-    foreach phase {ph0 ph180} load {ld_even ld_odd} {
-        for {set slice 0} {$slice < 4} {incr slice} {
-            set name ${phase}_$slice
-            lappend lines "xs_$name inp inn ref ref $phase s_$name sb_$name vdd vss slicer" \
-                "cw_s_$name s_$name vss 4f" \
-                "xd_$name s_$name $phase $load q0_$name q1_$name q2_$name q3_$name vdd vss demux4"
-            for {set bit 0} {$bit < 4} {incr bit} { lappend lines "cq${bit}_$name q${bit}_$name vss 5f" }
-        }
-    }
+    lappend lines {*}[tree_loads]
 
     # CONTROL
     # Each sample places one CKASYNC pulse at a phase of the 1 ns period in the first cycle that

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set first_window_ns 12.0     ;# code 0 from the operating point to its switching average
+set first_window_ns 30.0     ;# bias start-up, then code 0 to its switching average
 set sweep_window_ns 5.0      ;# one code step
 set jump_window_ns 10.0      ;# a jump of half the range
 set edge_ns 0.05

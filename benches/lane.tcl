@@ -218,6 +218,7 @@ set report [python meas.lane_report --wave $prbs_wave --sent [file join $rundir 
     --decision-delay-even=[dict get $delays even] \
     --decision-delay-odd=[dict get $delays odd] --instants $instants]
 append report "\n" [python meas.clock_x --wave $prbs_wave --vdd $vdd]
+append report "\n" [python meas.wiring --netlist $netlist --subckt dca]
 set lane [figures $report]
 
 # MODEL AGAINST TRANSISTORS

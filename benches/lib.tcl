@@ -129,3 +129,19 @@ proc figure {text name} {
     }
     return $value
 }
+
+# Deck lines of the clock trees' loads: four slicers on inp, inn and ref and four demux4 on each
+# phase, as in the lane with its phi180 dummy.
+proc tree_loads {} {
+    set lines {}
+    foreach phase {ph0 ph180} load {ld_even ld_odd} {
+        for {set slice 0} {$slice < 4} {incr slice} {
+            set name ${phase}_$slice
+            lappend lines "xs_$name inp inn ref ref $phase s_$name sb_$name vdd vss slicer" \
+                "cw_s_$name s_$name vss 4f" \
+                "xd_$name s_$name $phase $load q0_$name q1_$name q2_$name q3_$name vdd vss demux4"
+            for {set bit 0} {$bit < 4} {incr bit} { lappend lines "cq${bit}_$name q${bit}_$name vss 5f" }
+        }
+    }
+    return $lines
+}

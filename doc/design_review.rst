@@ -115,6 +115,35 @@ them. A run that has not been made yet is said so.
        bias PMOS are 50/4 um units graded by count (``cells/thr_dac.sch``, ``cells/bias.sch``).
      - ``make review-dac-mc`` (results below) and the logic bench's R3 case with the measured
        sigma.
+   * - L1
+     - The split sent ph0 through a transmission gate and ph180 through an inverter, so ph180
+       rose 23 to 50 ps after ph0 fell, and the monitor read ph0's high time rather than the
+       rising-edge spacing that the slicers use (48.9 % at tt where the spacing was 51.3 %).
+     - high
+     - The split is two equal inverting paths, cross-coupled at three stages
+       (``cells/clk_buf.sch``). ``cells/dcm_latch.sch`` is set by ph0 rising and reset by ph180
+       rising at the tree ends, and the asynchronous StrongARM samples its two outputs.
+     - ``benches/clock_delay.tcl`` prints the split skew at five corners, ``make review-l1``
+       prints the spacing beside the monitor's reading, and the dcc bench judges duty as that
+       spacing. Results below.
+   * - L3
+     - The adjuster's legs were minimum-length mirrors of sub-micron width, so the steps fell at
+       random under mismatch and the range moved with the always-on leg.
+     - high
+     - A steering current DAC of 64 unit legs (0.5/1 um, 1 uA each) moves one unit a code from
+       the falling-edge side to the rising-edge side, and one starving device per edge takes its
+       gate from that side's diode (``cells/dca.sch``). The chain is drawn in
+       ``layout/dca.tcl``, and every bench simulates its extracted netlist.
+     - dca_step, dca_range_up and dca_range_down at every corner on the extracted chain, the
+       own row dca_step_mismatch on three fixed-seed samples at tt, and the step row of
+       ``signoff/dca.toml``. Results below.
+   * - L5
+     - The dca bench read each code 1.5 ns after it changed, before it had settled.
+     - medium
+     - Each code is held 5 ns (12 ns for the first), and the bench fails when the last two
+       periods of any window differ by more than 0.05 %. The dcc bench holds its curve codes
+       20 ns and settles the code found 20 ns.
+     - The dca bench's own check (``settle_max_pct``) and the dcc bench's (``curve_drift_pct``).
    * - L4
      - The eye and the launch were taken at ph0's mid-supply crossing, while the slicer decides
        about 30 ps later, where the equalised pulse has already fallen from its peak.
@@ -204,6 +233,50 @@ R1, load clocks
   although no bit was wrong. The failures stand in
   signoff/pending. Clocking the odd retimer from sample0, two stages ahead of ph0, is the fix to
   try next.
+
+R1 at the end codes after the split redesign
+  ``tclsh benches/review_r1.tcl --steps 10`` (CK250 phase in 100 ps steps), schematic, with the
+  adjuster of commit f585f47, which is not the final sizing. Setup and hold are given for the
+  even and odd sides. No bit or order error occurred in any row.
+
+  ======== ===== ============ ============ ============ ========
+  corner   code  spacing %    setup ns     hold ns      result
+  ======== ===== ============ ============ ============ ========
+  tt       63    60.57        0.526/0.278  0.410/0.659  FAIL
+  ss_cold  0     41.55        0.351/0.465  0.567/0.454  pass
+  ss_cold  63    67.53        0.611/0.206  0.309/0.713  FAIL
+  ff_cold  0     43.48        0.379/0.476  0.574/0.478  pass
+  ======== ===== ============ ============ ============ ========
+
+  The load-flop setup moves by about 10 ps per percent of spacing, in opposite directions on the
+  two sides, and stays above 0.3 ns from about 36 to 58 % spacing at ss_cold, 38 to 58 % at tt
+  and 36 to 61 % at ff_cold. Moving the retimer taps shifts that window but cannot widen it, so
+  the taps are kept. Once the duty loop has ended the spacing is held at 50 +- 1 %, where the
+  worst setup is about 0.37 ns, and the demultiplexer words are not used during the search.
+  Code 32, ss_hot, ff_hot and tt code 0 were not run in this sweep, and it has not been rerun on
+  the final adjuster.
+
+L1, split skew and monitor
+  ``tclsh benches/clock_delay.tcl`` at code 32 gives ph180 rising 1.9, -4.0, 7.5, -4.3 and 5.2 ps
+  after ph0 falls at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 10 ps, with the slowest
+  edge 37.6 to 58.2 ps (schematic, adjuster of commit a6428ae). ``make review-l1`` runs the
+  clock path with the lane's loads at three CK1G duties and finds the two flip points of the
+  monitor by bisecting the CKASYNC instant to 0.04 %. Adjuster of commit a6428ae, schematic:
+
+  ======== ========= ============ ============ ==========
+  corner   CK1G %    spacing %    reading %    diff %
+  ======== ========= ============ ============ ==========
+  tt       45.00     45.297       45.266       -0.031
+  tt       50.00     52.113       52.056       -0.057
+  tt       52.89     56.084       56.024       -0.060
+  ss_cold  45.00     45.420       45.528       +0.108
+  ss_cold  50.00     54.524       54.560       +0.036
+  ss_cold  50.48     55.428       55.465       +0.037
+  ======== ========= ============ ============ ==========
+
+  The reading agrees within 0.1 % except at ss_cold with a 45 % input, 0.008 % over, whose cause
+  was not found. The spacing itself moves by about 0.1 % from cycle to cycle over the ten cycles
+  averaged. The miss stands in signoff/pending. The deck took 3442 CPU seconds.
 
 R2 and C2, clock path and x
   The lane bench measures x at the retimer's clock pin on every run (code 32). The unwrapped
