@@ -10,7 +10,7 @@ set char_trip_codes {0 43 85 128 171 213 255}
 set char_trip_steps 10
 set char_trip_gain 1.08
 set char_dca_first 30.0
-set char_dca_hold 5.0
+set char_dca_hold 10.0
 set char_dca_change 0.7
 set char_vernier_cycles 6
 set char_clock_step 10p
