@@ -1050,3 +1050,14 @@ Slower codes after the wider starving devices
   three times the charge, while MNA and MNB still ran at a quarter of the side current. MMA and
   MMB are now 19.2/1 and MNA and MNB 7/1, which doubles the current and the transconductance of
   the NMOS diodes, and each base is 144 units, which lowers the gain at ss_cold.
+
+Codes that still settle too slowly on the extracted chain
+  ``signoff sim signoff/dca.toml dca`` at the five corners (commit 99fbec3, first code 30 ns,
+  then 5 ns a code) stopped on the settling rule at tt (code 1, 0.067 %), ss_hot (code 1,
+  0.127 %), ss_cold (code 8, 0.051 %) and ff_hot (code 2, 0.051 %). ff_cold settled (0.033 %) and
+  gave a largest step of 0.269 %, 5.99 % up and 8.87 % down, in 944 CPU seconds. The same codes
+  in the characterisation's clock-path deck still moved by up to 0.151 % between their last two
+  periods after 5 ns at ss_hot. The characterisation now holds each code 10 ns, which the lane
+  needs. The dca bench keeps 5 ns, because 10 ns would take it to about half an hour of CPU a
+  corner on the extracted chain, so the dca rows stay pending. Faster side diodes with less gate
+  load on pa, pb, na and nb, or fewer extracted devices in the bases, are the next things to try.

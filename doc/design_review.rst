@@ -140,9 +140,10 @@ them. A run that has not been made yet is said so.
    * - L5
      - The dca bench read each code 1.5 ns after it changed, before it had settled.
      - medium
-     - Each code is held 5 ns (12 ns for the first), and the bench fails when the last two
-       periods of any window differ by more than 0.05 %. The dcc bench holds its curve codes
-       20 ns and settles the code found 20 ns.
+     - Each code is held 5 ns (30 ns for the first), and the bench fails when the last two
+       periods of any window differ by more than 0.05 %. The characterisation holds each code
+       10 ns under the same rule, and the dcc bench holds its curve codes 20 ns and settles the
+       code found 20 ns.
      - The dca bench's own check (``settle_max_pct``) and the dcc bench's (``curve_drift_pct``).
    * - L4
      - The eye and the launch were taken at ph0's mid-supply crossing, while the slicer decides
@@ -293,21 +294,30 @@ R2 and C2, clock path and x
   ff_cold  0.729                           0.119          0.610
   ======== =============================== ============== ================
 
-R5, adjuster range and step
-  ``tclsh benches/dca.tcl`` at each corner, schematic, 50 % input.
+R5, L3 and L5, adjuster range, step and settling
+  The first lane's adjuster (switched legs of graded width in every cell) gave, in
+  ``tclsh benches/dca.tcl`` at each corner on the schematic with a 50 % input and one pulse a code:
 
-  ======== =========== =========== ============ ============== =============== ===============
-  corner   step max %  step min %  range up %   range down %   delay c0 (ns)   delay c63 (ns)
-  ======== =========== =========== ============ ============== =============== ===============
-  tt       0.458       0.113       9.76         9.90           0.498           0.401
-  ss_hot   0.324       0.056       7.57         6.17           0.480           0.413
-  ss_cold  0.793       0.062       15.44        15.35          0.663           0.508
-  ff_hot   0.672       0.136       7.51         13.26          0.438           0.340
-  ff_cold  2.240       0.184       17.27        25.99          0.624           0.411
-  ======== =========== =========== ============ ============== =============== ===============
+  ======== =========== =========== ============ ==============
+  corner   step max %  step min %  range up %   range down %
+  ======== =========== =========== ============ ==============
+  tt       0.458       0.113       9.76         9.90
+  ss_hot   0.324       0.056       7.57         6.17
+  ss_cold  0.793       0.062       15.44        15.35
+  ff_hot   0.672       0.136       7.51         13.26
+  ff_cold  2.240       0.184       17.27        25.99
+  ======== =========== =========== ============ ==============
 
-  Mirrored legs hold the range over corners, but the step still follows the threshold voltage at
-  cold (design notes), so dca_step is missed at three corners and stands in signoff/pending.
+  The redesigned adjuster is a steering DAC with one starving device per edge, drawn in
+  ``layout/dca.tcl``. On the extracted chain, ``signoff sim signoff/dca.toml dca`` (commit
+  99fbec3, 5 ns a code after a 30 ns first window) settled only at ff_cold, with a largest step
+  of 0.269 %, a smallest of 0.216 %, 5.99 % up and 8.87 % down, in 944 CPU seconds. At tt, ss_hot,
+  ss_cold and ff_hot the bench stopped on its settling rule, with the last two periods of a low
+  code 0.067, 0.127, 0.051 and 0.051 % apart. The rows stand in signoff/pending. The attempts
+  and their schematic figures are in the design notes. The gain of the starved cells at the slow
+  corners is about twice that at ff, so a range of 6 % at ff_cold comes with a step near 0.6 %
+  at ss_cold, and the wider starving devices that the extracted wiring needs load the side
+  diodes, which is what slows the code steps.
 
 R8, threshold DAC
   ``tclsh benches/slicer_char.tcl`` at each corner on the matched DACs of L2: LSB 2.79 to

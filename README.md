@@ -105,10 +105,10 @@ use the codes that the logic found on each corner's model.
 | model_eye | at least 50 mV | 112.7 | 109.5 | 100.9 | 117.6 | 114.8 | model | model |
 | model_training | 0 loops | 0 | 0 | 0 | 0 | 0 | model | model and RTL |
 | ser (stretch) | at most -9 | -112 | -67 | -57 | -162 | -148 | model | model estimate |
-| dcc_duty | at most 1 % | | not built | not built | | | dcc | |
-| dca_step | at most 0.5 % | 0.46 | 0.32 | **0.79** | **0.67** | **2.24** | dca | schematic |
-| dca_range_up | at least 6 % | 9.76 | 7.57 | 15.44 | 7.51 | 17.27 | dca | schematic |
-| dca_range_down | at least 6 % | 9.90 | 6.17 | 15.35 | 13.26 | 25.99 | dca | schematic |
+| dcc_duty | at most 1 % | | see note | 0.40 (45 %), 0.12 (55 %) | | | dcc | extracted, earlier sizing |
+| dca_step | at most 0.5 % | not settled | not settled | not settled | not settled | 0.269 | dca | extracted |
+| dca_range_up | at least 6 % | not settled | not settled | not settled | not settled | **5.99** | dca | extracted |
+| dca_range_down | at least 6 % | not settled | not settled | not settled | not settled | 8.87 | dca | extracted |
 | offset_trimmed | at most 12 mV | not built | | | | | offset | |
 | logic_bench | 0 failures | 0 of 19 cases | | | | | logic | RTL |
 | logic_cases | at least 5 | 19 | | | | | logic | RTL |
@@ -120,6 +120,13 @@ The ser row is an estimate from the model, assuming 2 mV rms Gaussian input-refe
 rms random jitter and independent symbols. The transistor lane compares 254 bits a corner, which
 proves no low error rate. The model's long run checked 10^6 symbols a corner with the same noise
 and jitter and found no bit error.
+
+The dca rows come from `signoff sim signoff/dca.toml dca` on the extracted adjuster at commit
+99fbec3, where "not settled" means that the bench stopped on its rule that the last two periods
+of every code agree within 0.05 %. The dcc figures come from `signoff sim signoff/jacova.toml dcc`
+at ss_cold on the extracted adjuster of commit 971db42, before its NMOS diodes were widened. The
+adjuster's layout (`make layout`, `doc/dca_layout.png`) passes DRC in the kit's KLayout deck and
+Magic's full rules and matches its schematic in LVS (`signoff run signoff/dca.toml`).
 
 | Corner | DCA code | Outer/inner DAC codes | Launch (ns) | Model margins at 1e-12, left/right (ps) | Lane eye heights (mV) | Level means (mV) | Supply (mW) | CPU model / lane (s) |
 |---|---|---|---|---|---|---|---|---|
