@@ -201,10 +201,9 @@ proc char_trip_deck {rundir header netlist vdd cm} {
 # One transient steps the code from 0 to 63. The adjuster's bias decoupling settles with a
 # time constant of a few nanoseconds, and an operating point per code would restart it from
 # its DC value, so the codes follow each other and each starts from its neighbour's state.
-# Each code is held 10 ns and changes 0.3 ns before the CK1G source rises. The switched legs
-# kick the bias by up to 5 ps of high time at ss_cold, which takes two pulses to fade, so the
-# rising-edge spacing of ph0 and ph180 is read from the last of the four pulses that pass the
-# chain before the next change.
+# Each code is held 10 ns and changes 0.3 ns before the CK1G source rises. A code step kicks
+# the side diodes, which settle with a time constant near 1.5 ns on the extracted chain, so the
+# rising-edge spacing of ph0 and ph180 is read from the last pulses before the next change.
 proc char_dca_deck {rundir header netlist vdd} {
     set first $::char_dca_first
     set hold $::char_dca_hold
