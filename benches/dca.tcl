@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set first_window_ns 30.0     ;# bias start-up, then code 0 to its switching average
-set sweep_window_ns 5.0      ;# one code step
+set sweep_window_ns 8.0      ;# one code step
 set jump_window_ns 10.0      ;# a jump of half the range
 set edge_ns 0.05
 set lead_ns 0.5              ;# code change to the next clock edge
@@ -62,7 +62,9 @@ set stop_ns $start
 # CLOCK
 # A rising edge every nanosecond at lead_ns past the whole ns, with the high time of the
 # window that the edge falls in. With a 0.5 ns lead the last whole output pulse of a window
-# leaves just before the next code, so it reads the code 3.5 ns after it was set.
+# leaves just before the next code, so it reads the code 6.5 ns after it was set. A code step
+# kicks the side diodes, and at ss_hot code 1 still moves 0.036 % from its sixth to its seventh
+# period.
 set points [list "0 0"]
 set window_index 0
 for {set period 0} {$period < $stop_ns} {incr period} {
