@@ -312,10 +312,12 @@ proc char_clock_deck {rundir header netlist vdd code cm} {
     }
 
     # Control: the run stops once both trees have settled into phase, the steps are placed
-    # from the edges seen so far, and the run resumes.
+    # from the edges seen so far, and the run resumes. At ss_hot the first phi0 edge leaves
+    # 100 ps late and the second 18 ps late while the adjuster starts up, so the steps are
+    # placed from the third.
     set half [expr {$vdd / 2.0}]
     set wave [file join $rundir clock_$code.txt]
-    set pause 3.2e-9
+    set pause 5.2e-9
     set stop [expr {$pause + (2 + $cycles + 1) * 1e-9}]
     lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
         "* static devices are bypassed at a 100 uV node tolerance" "option vntol=1e-4" \

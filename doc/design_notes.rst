@@ -1061,3 +1061,31 @@ Codes that still settle too slowly on the extracted chain
   needs. The dca bench keeps 5 ns, because 10 ns would take it to about half an hour of CPU a
   corner on the extracted chain, so the dca rows stay pending. Faster side diodes with less gate
   load on pa, pb, na and nb, or fewer extracted devices in the bases, are the next things to try.
+
+Adjuster bases on wide fingers
+------------------------------
+
+The bases MBA and MBB are now 64.44/1 um on 12 fingers of 5.37 um and MBF 12.24/1 um on 2
+fingers, each in one row with a dummy finger at both ends. The extracted adjuster holds 325
+transistors in place of 621, and 1034 fF of wiring in place of 1273 fF (pa 102 fF, pb 106 fF,
+ibias 209 fF). The tt settling deck of the extracted chain (codes 0, 1 and 2) took 40 CPU s
+against 82 s for the previous netlist on the same machine load.
+
+Base sized on the schematic form
+  The first sizing matched the 144 units at tt within 0.1 % in an operating-point deck of the
+  schematic lines (W = 62.28 um, nf = 12). The tt settling deck on the extracted netlist then read
+  40.76 % at code 0 against 41.73 %, and a step of 0.387 % against 0.339 %. In its default mode
+  ngspice bins a device of nf fingers on its whole W, while Magic writes every finger as a device
+  of its own, and the 12 fingers of 5.19 um gave 4 % less current than W = 62.28 um on 12 fingers.
+  The units are single fingers in both netlists and do not see this. The bases are now sized on
+  the extracted form (MREF as ten 5 um devices), where they match the old bases within 0.1 % at
+  tt. The schematic form reads 3.7 % (MBA, MBB) and 1.6 % (MBF) high at tt, about as MREF's own
+  nf = 10 reads high there. With these sizes the deck reads 41.70 %, 42.04 % and 42.37 % at codes
+  0, 1 and 2, against 41.73 %, 42.07 % and 42.40 %.
+
+Base current no longer follows the units over corners
+  In the extracted form the new bases carry 0.83 to 1.25 times the old current at the other
+  corners (ss_cold 1.25, ss_hot 1.12, ff_cold 0.88, ff_hot 0.83), because the 0.5 um units move
+  with process much more than MREF's 5 um fingers do. The units still set the step, so the swing
+  against the base falls at the slow corners and rises at the fast ones, and the chain's standing
+  current moves with it. The dca, dcc and lane benches have not been rerun at those corners.

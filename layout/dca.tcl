@@ -3,9 +3,9 @@
 # MIN for all five, unless a row names one. MSN5 is drawn on 8 fingers, as in the schematic.
 set sizes {
     MU    nfet_01v8      0.5   1     1   1
-    MBA   nfet_01v8      0.5   1     1   144
-    MBB   nfet_01v8      0.5   1     1   144
-    MBF   nfet_01v8      0.5   1     1   28
+    MBA   nfet_01v8      64.44 1     12  1
+    MBB   nfet_01v8      64.44 1     12  1
+    MBF   nfet_01v8      12.24 1     2   1
     MREF  nfet_01v8      50    1     10  1
     MSA   nfet_01v8_lvt  0.42  0.15  1   1
     MSB   pfet_01v8_lvt  1     0.35  1   1
@@ -40,8 +40,8 @@ foreach {name type w l nf m} $sizes {
     if {$l < [dict get $min_length $type]} {
         error "dca.tcl: $name has l = $l, under the [dict get $min_length $type] um of $type"
     }
-    if {$m != 1 && $name ni {MBA MBB MBF}} {
-        error "dca.tcl: $name has m = $m, but only the bases are drawn as repeated units"
+    if {$m != 1} {
+        error "dca.tcl: $name has m = $m, but every device is drawn once on its fingers"
     }
     # A whole width such as 9 on 2 fingers must not divide as integers.
     set size($name) [list $type [expr {double($w)}] [expr {double($l)}] $nf $m]
@@ -389,59 +389,44 @@ wire MPO a vdd [mid vdd] b out $x_n g n5 $x_n
 wire MNO a vss [z vss] b out $x_n g n5 $x_n
 
 # BASES
-# Each base is two abutting rows of unit fingers, half its count in each, with a tied-off unit at
-# both ends of every row. The drain net runs along the centre of each row.
+# Each base is one row of wide fingers between two tied-off dummies of its own finger. The
+# drain net runs on metal 4 along the centre of the row, and the gate and sources drop to a
+# channel below it.
 foreach name {MBA MBB MBF} {
-    lassign [size_of $name] type w l nf count
-    if {[list $type $w $l $nf] ne [lrange [size_of MU] 0 3]} {
-        error "dca.tcl: $name must be the unit device"
-    }
-    if {$count % 2} {
-        error "dca.tcl: $name needs an even count to fill two rows"
+    lassign [size_of $name] type w l nf
+    if {$nf < 2 || $nf % 2} {
+        error "dca.tcl: $name needs an even finger count, so that both ends of its row are sources"
     }
 }
-set unit_half_width [half_width MU]
-set unit_half_height [half_height MU]
 
-proc base_row {name fingers y_bottom} {
-    global size unit_half_width x0
-    lassign [size_of MU] type w l
-    set size($name) [list $type [expr {$w * $fingers}] $l $fingers 1]
-    set size(${name}_left) [size_of MU]
-    set size(${name}_right) [size_of MU]
-    set x [expr {$x0 + $unit_half_width}]
-    set y [expr {$y_bottom + [half_height $name]}]
+proc base_row {name y_bottom} {
+    global size x0
+    lassign [size_of $name] type w l nf
+    set dummy [list $type [expr {$w / $nf}] $l 1 1]
+    set size(${name}_left) $dummy
+    set size(${name}_right) $dummy
+    set y [expr {$y_bottom + max([half_height $name], [half_height ${name}_left])}]
+    set x [expr {$x0 + [half_width ${name}_left]}]
     place ${name}_left $x $y
-    set x [expr {$x + $unit_half_width + [half_width $name]}]
+    set x [expr {$x + [half_width ${name}_left] + [half_width $name]}]
     place $name $x $y
-    place ${name}_right [expr {$x + [half_width $name] + $unit_half_width}] $y
+    place ${name}_right [expr {$x + [half_width $name] + [half_width ${name}_right]}] $y
     list ${name}_left $name ${name}_right
 }
 
-proc wire_base_row {names drain outer} {
-    global dev
-    lassign $names left name right
-    set y_vss [dict get $outer vss]
+set bases_right 0
+foreach {base net} {MBF pf MBB pb MBA pa} {
+    lassign [channel $y {vss ibias}] below y
+    lassign [base_row $base $y] left base right
+    set y_vss [dict get $below vss]
     foreach dummy [list $left $right] {
         wire $dummy a vss $y_vss b vss $y_vss g vss $y_vss
     }
-    wire $name a vss $y_vss b $drain [dict get $dev($name) y] g ibias [dict get $outer ibias]
+    wire $base a vss $y_vss b $net [dict get $dev($base) y] g ibias [dict get $below ibias]
+    ring_line [list $left $base $right] bottom vss
+    set y [expr {[dict get $dev($base) y] + [dict get $dev($base) hh]}]
+    set bases_right [expr {max($bases_right, [dict get $dev($right) x] + [dict get $dev($right) hw])}]
 }
-
-foreach {base net} {MBF pf MBB pb MBA pa} {
-    set fingers [expr {[lindex [size_of $base] 4] / 2}]
-    lassign [channel $y {vss ibias}] below y
-    set lower [base_row ${base}_lower $fingers $y]
-    set y [expr {$y + 2 * $unit_half_height}]
-    set upper [base_row ${base}_upper $fingers $y]
-    set y [expr {$y + 2 * $unit_half_height}]
-    lassign [channel $y {ibias vss}] above y
-    wire_base_row $lower $net $below
-    wire_base_row $upper $net $above
-    ring_line $lower bottom vss
-    ring_line $upper top vss
-}
-set bases_right [expr {[dict get $dev(MBA_upper_right) x] + $unit_half_width}]
 
 # LEGS AND SWITCHES
 # Leg k sits at the centre for k = 0 and alternates outward, so every code keeps its
@@ -453,6 +438,8 @@ for {set k 0} {$k < $legs} {incr k} {
         set column($k) [expr {$legs / 2 + 1 + $k / 2}]
     }
 }
+set unit_half_width [half_width MU]
+set unit_half_height [half_height MU]
 set column_pitch [grid [expr {2 * max($unit_half_width, [half_width MSA], [half_width MSB])}]]
 lassign [channel $y {vss ibias}] leg_tracks row_bottom
 set leg_row {}
