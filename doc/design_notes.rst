@@ -1089,3 +1089,16 @@ Base current no longer follows the units over corners
   with process much more than MREF's 5 um fingers do. The units still set the step, so the swing
   against the base falls at the slow corners and rises at the fast ones, and the chain's standing
   current moves with it. The dca, dcc and lane benches have not been rerun at those corners.
+
+Clock characterisation at ss_hot
+--------------------------------
+
+The model and lane benches stopped at ss_hot in CI (commit 5e4a255) with "the steps do not
+bracket the decision instant". The clock-path deck pauses, reads the last rising edges of phi0
+and phi180, and places the slicer input steps 2 ns later from them. It paused at 3.2 ns, when
+each tree had sent its first edge only. On the extracted adjuster at ss_hot that first phi0 edge
+leaves 100 ps later than the settled ones (1.393 ns after CK1G against 1.295 ns) and the first
+phi180 edge 42 ps early, so every step fell outside the decision instant. The second edges are
+still 18 and 10 ps off, the third within 4 ps. The deck now pauses at 5.2 ns, and the same deck
+at ss_hot gives decision instants of 39.9 ps (even) and 33.6 ps (odd) after the clock crossing,
+each bracketed within 4 ps (``benches/characterise.tcl --only clock``, 102 CPU s).
