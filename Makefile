@@ -36,7 +36,7 @@ doc/channel_loss.png: model/channel.py $(wildcard model/channel.toml)
 
 # NETLIST FOR RUNS OUTSIDE SIGNOFF
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-KIT_CELLS := buf_1 clkbuf_2 clkbuf_4 clkinv_2 clkinv_8 xor2_1 or2_1 dlygate4sd1_1
+KIT_CELLS := buf_1 clkbuf_2 clkbuf_4 clkinv_2 clkinv_8 clkdlybuf4s25_1 xor2_1 or2_1 dlygate4sd1_1
 
 build/cells/all.spice: $(NETLISTS)
 	cat $(NETLISTS) > $@

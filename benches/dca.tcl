@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set first_window_ns 30.0     ;# bias start-up, then code 0 to its switching average
 set sweep_window_ns 8.0      ;# one code step
-set jump_window_ns 10.0      ;# a jump of half the range
+set jump_window_ns 16.0      ;# a jump of half the range
 set edge_ns 0.05
 set lead_ns 0.5              ;# code change to the next clock edge
 
@@ -30,6 +30,7 @@ if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_file $header]]} {
 # Codes step in order with a 50 % input, then codes 63, 32 and 0 with a 45 % input and 0, 32
 # and 63 with a 55 % input, so no window jumps more than half the range. The figures read the
 # last two clock periods of each window, and the measurement fails when they disagree.
+# At ss_hot a jump of 32 codes up still moves 0.09 % a period after 10 ns.
 set windows [list [list 0 50 $first_window_ns]]
 for {set code 1} {$code < 64} {incr code} {
     lappend windows [list $code 50 $sweep_window_ns]

@@ -7,11 +7,18 @@
 
 * INPUT BUFFERS
 xin_ck1g ck1g vss vss vdd vdd ck1g_buf sky130_fd_sc_hd__clkbuf_2 $ drives the adjuster input stage
-xin_ck250 ck250 vss vss vdd vdd ck250_buf sky130_fd_sc_hd__clkbuf_2 $ same cell as CK1G, so the two inputs track
+xin_ck250 ck250 vss vss vdd vdd ck250_in sky130_fd_sc_hd__clkbuf_2 $ same cell as CK1G, so the two inputs track
 xin_ckasync ckasync vss vss vdd vdd ckasync_buf sky130_fd_sc_hd__clkbuf_4 $ sharp edge at the sampler tail
 cw_ck1g_buf ck1g_buf vss 4f $ 20 um to the adjuster
 cw_ckasync_buf ckasync_buf vss 10f $ 50 um to the monitor
+cw_ck250_in ck250_in vss 2f $ 10 um to the delay buffer
 cw_ck250_buf ck250_buf vss 20f $ 100 um to the retimer
+
+* CK250 DELAY
+* The split and the monitor latch put sample0 0.65 to 1.0 ns after CK1G over the corners, so
+* CK250 is held back by a kit delay buffer to land near the middle of sample0's window at every
+* corner. The buffer drives the 100 um run to the retimer, which slows it further.
+xdly_ck250 ck250_in vss vss vdd vdd ck250_buf sky130_fd_sc_hd__clkdlybuf4s25_1 $ 0.26 ns at ff_cold to 0.46 ns at ss_cold
 
 * DUTY-CYCLE ADJUSTER
 xdca ck1g_buf dca_out
