@@ -30,8 +30,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* 100 uV node tolerance lets the static kit buffers bypass most evaluations, about a
-* quarter of the run time, and moves the duty by under 0.02 %
+* 100 uV node tolerance lets static devices bypass most evaluations and moves the duty by
+* under 0.02 %
 option vntol=1e-4
 tran 10p @TSTOP@
 if length(time) < 2
