@@ -1102,3 +1102,66 @@ phi180 edge 42 ps early, so every step fell outside the decision instant. The se
 still 18 and 10 ps off, the third within 4 ps. The deck now pauses at 5.2 ns, and the same deck
 at ss_hot gives decision instants of 39.9 ps (even) and 33.6 ps (odd) after the clock crossing,
 each bracketed within 4 ps (``benches/characterise.tcl --only clock``, 102 CPU s).
+
+Adjuster codes held 8 ns
+------------------------
+
+A short deck of codes 0, 1 and 2 on the extracted adjuster (12 ns a code) showed how a code
+settles. A code step first kicks pa up by 0.8 mV through the switches' gate overlap, while the
+settled move is 1.2 mV down, and the duty then settles with a time constant of about 1.3 ns at tt
+and 2 ns at ss_hot. With 5 ns holds the bench reads the fourth and fifth periods, which still
+differ by 0.067 % at tt and 0.127 % at ss_hot. From the sixth to the seventh period they differ by
+0.027 % (tt), 0.036 % (ss_hot), 0.015 % (ss_cold), 0.010 % (ff_hot) and 0.003 % (ff_cold). The
+dca bench now holds each code 8 ns.
+
+With the wide-finger bases and 8 ns holds (``signoff sim signoff/dca.toml dca``, commit 51c4d8e)
+four corners settled (settle_max 0.006 to 0.034 %), and ss_hot stopped on its jump from code 0
+to code 32 with a 55 % input, whose last two periods after 10 ns read 64.410 and 64.531 %. A
+jump of 32 codes up moves pa and na by tens of millivolts, and after a slow start its remaining
+error falls by a factor of about 0.45 a period. The jump windows are now 16 ns. The rerun at ss_hot
+settled (0.010 %).
+
+  ======== ======== ======== ========== ============ =========
+  corner   step     step min range up   range down   CPU (s)
+  ======== ======== ======== ========== ============ =========
+  tt       0.379    0.283    11.33      8.30         502
+  ss_hot   0.371    0.281    13.39      **5.88**     503
+  ss_cold  0.353    0.254    11.37      6.46         483
+  ff_hot   0.456    0.310    10.36      11.70        503
+  ff_cold  0.396    0.300    9.31       11.40        530
+  ======== ======== ======== ========== ============ =========
+
+Three fixed-seed mismatch samples at tt gave a largest step of 0.380 to 0.457 %
+(``signoff sim signoff/dca.toml dca --corner tt --samples 3``).
+
+The control lines were driven by 64 kit buffers. In the settling deck a 1 kOhm source with a
+50 ps edge in their place moved the duty by 0.01 % and took 29 CPU s against 53 s, so the bench
+now drives them that way.
+
+Input duty gain of the starved chain
+------------------------------------
+
+At ss_hot the dcc bench with a 55 % input ended at code 0 with 6.57 % of error (commit 51c4d8e),
+because code 0 still gives 55.1 % at the adjuster output (dca bench). The chain amplifies the
+input's duty error: from a 45 % to a 55 % input the output at code 32 moves by 15.5 % at tt,
+21.8 % at ss_hot, 17.5 % at ss_cold, 15.5 % at ff_hot and 12.6 % at ff_cold. The starved edges are
+slow against the 450 ps high time of a 45 % input. A deck at code 32 gave 10-90 % rise times of
+300 to 330 ps at tt and 350 to 380 ps at ss_hot on n1 to n4, against falls of 145 to 260 ps, and
+at ss_hot n3 peaks at 1.657 V of 1.71 V. A pulse whose edge has not finished when the next edge
+arrives is shortened further, so each cell widens the duty error. The curve also sits high at the
+slow corners: code 32 with a 50 % input gives 53.6 % at ss_hot, 52.0 % at ss_cold, 51.3 % at tt,
+49.2 % at ff_hot and 49.0 % at ff_cold.
+
+Two changes were tried on the extracted netlist with its widths edited, in a quick map of codes
+0, 16, 32, 48 and 63 with 45, 50 and 55 % inputs (10 ns a point):
+
+- The P starving devices of all five cells 1.6 times wider. The rising edges speed up, the curve
+  centres at ss_hot (50.2 % at code 32) and the gain falls to 1.7, but the range halves (45.6 to
+  54.8 % over the codes) because the rising edges carry most of the delay change.
+- The bases at 0.6 of their width. The range grows to 28.7 % at code 0 and past 65 % at code 48,
+  but the curve turns hyperbolic and a 45 % input falls to 7.8 % at code 0.
+
+Neither meets the range and the 55 % input together. The next design needs faster starved edges
+on both sides with a larger steered fraction, or fewer starved cells each with more swing, so
+that the gain from input to output duty stays near 1. The rows dca_range_down at ss_hot and
+dcc_duty stay pending.
