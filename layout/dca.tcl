@@ -17,7 +17,7 @@ set sizes {
     MNA   nfet_01v8      7     1     2   1
     MNB   nfet_01v8      7     1     2   1
     MSP   pfet_01v8_lvt  22    1     4   1
-    MSP5  pfet_01v8_lvt  36    1     4   1
+    MSP5  pfet_01v8_lvt  57.6  1     8   1
     MSN   nfet_01v8      12    1     4   1
     MSN5  nfet_01v8      72    1     8   1
     MIP   pfet_01v8_lvt  1.68  0.35  1   1
