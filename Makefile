@@ -177,6 +177,13 @@ build/layout/dca.gds: layout/dca.tcl
 doc/dca_layout.png: build/layout/dca.gds layout/dca_png.py
 	$(PYTHON_EXE) layout/dca_png.py $< $@
 
+# Duty per code from the five corners of the last `signoff run signoff/dca.toml`
+DCA_CURVES := $(CORNERS:%=build/signoff/dca/spec/dca/%/duty_curve.txt)
+
+doc/dca_duty.png: benches/meas/dca_plot.py $(DCA_CURVES)
+	$(PYTHON) -m meas.dca_plot $(foreach corner,$(CORNERS),$(corner)=build/signoff/dca/spec/dca/$(corner)/duty_curve.txt) \
+	    --title "extracted adjuster, 50 % input (signoff run signoff/dca.toml)" --out $@
+
 # CI
 test: all pytest pending signoff
 

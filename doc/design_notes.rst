@@ -1158,10 +1158,31 @@ Two changes were tried on the extracted netlist with its widths edited, in a qui
 - The P starving devices of all five cells 1.6 times wider. The rising edges speed up, the curve
   centres at ss_hot (50.2 % at code 32) and the gain falls to 1.7, but the range halves (45.6 to
   54.8 % over the codes) because the rising edges carry most of the delay change.
-- The bases at 0.6 of their width. The range grows to 28.7 % at code 0 and past 65 % at code 48,
-  but the curve turns hyperbolic and a 45 % input falls to 7.8 % at code 0.
+- Half the base fingers, with every starving device 1.5 times wider. The steered fraction and the
+  range grow (28.7 % at code 0 to 64.8 % at code 48 with a 50 % input), but the curve turns
+  hyperbolic and a 45 % input falls to 7.8 % at code 0.
+- Half the base fingers alone. At ss_hot the starved nodes no longer swing fully (n4 between
+  0.3 and 1.6 V) and the output pulses break up.
 
-Neither meets the range and the 55 % input together. The next design needs faster starved edges
-on both sides with a larger steered fraction, or fewer starved cells each with more swing, so
-that the gain from input to output duty stays near 1. The rows dca_range_down at ss_hot and
-dcc_duty stay pending.
+None of them meets the range and the 55 % input together. The next design needs faster starved
+edges on both sides with a larger steered fraction, or fewer starved cells each with more swing,
+so that the gain from input to output duty stays near 1.
+
+The range down at ss_hot (5.88 % against 6 %) needed only the centre moved. The fixed cell's P
+starving device, 1.3, 1.6 and 2.0 times wider in the same quick map, moved code 32 at ss_hot from
+53.6 % to 52.7, 52.1 and 51.6 % and at ff_cold from 49.0 % to 48.4, 48.2 and 47.9 %. It is now
+57.6/1 um on 8 fingers (1.6 times), and the dca bench on the extracted chain (commit 855009d)
+gives the three adjuster rows at every corner:
+
+  ======== ======== ========== ============ =========
+  corner   step     range up   range down   CPU (s)
+  ======== ======== ========== ============ =========
+  tt       0.346    9.12       8.86         325
+  ss_hot   0.337    10.56      7.05         304
+  ss_cold  0.312    8.88       7.49         323
+  ff_hot   0.410    8.17       12.04        306
+  ff_cold  0.359    7.63       11.56        326
+  ======== ======== ========== ============ =========
+
+The CPU times are those of five benches and three mismatch samples run at once beside a CI run.
+A 55 % input at ss_hot still gives 53.6 % at code 0 in the quick map, so dcc_duty stays pending.
