@@ -1186,3 +1186,16 @@ gives the three adjuster rows at every corner:
 
 The CPU times are those of five benches and three mismatch samples run at once beside a CI run.
 A 55 % input at ss_hot still gives 53.6 % at code 0 in the quick map, so dcc_duty stays pending.
+
+Where the chain's duty gain comes from
+  The same quick map at ss_hot on the chain with the wider fixed cell (codes 0, 32 and 63 with
+  45, 50 and 55 % inputs, widths edited in the extracted netlist) gives the gain from input to
+  output duty at code 32 as 2.04. The inverter PMOS of all five cells twice as wide raises it to
+  3.4, because each cell then loads the one before it more. The inverter NMOS twice as wide leaves
+  it at 2.06 and moves the curve up by 8 %. Every starving device 1.5 times wider lowers it to
+  1.5 but shrinks the span to 46.8 to 53.5 %. To bring a 55 % input to 50 % at the slicers at
+  ss_hot, with the 1.4 % that the split and trees add there, the curve for a 50 % input must span
+  about 38.5 to 58.7 % at ss_hot. Its centre also sits 3.5 % higher at ss_hot than at ff_cold, so
+  a span that covers both would put the step at ff_hot near 0.56 %. The centre's drift over the
+  corners likely comes from the chain mixing LVT PMOS and standard NMOS, whose strengths move
+  apart over the corners; one flavour on both sides is the next thing to try.
