@@ -135,15 +135,15 @@ them. A run that has not been made yet is said so.
        gate from that side's diode (``cells/dca.sch``). The chain is drawn in
        ``layout/dca.tcl``, and every bench simulates its extracted netlist.
      - dca_step, dca_range_up and dca_range_down at every corner on the extracted chain, the
-       own row dca_step_mismatch on three fixed-seed samples at tt, and the step row of
-       ``signoff/dca.toml``. Results below.
+       own row step_mismatch of ``signoff/dca.toml`` on three fixed-seed samples at tt, and
+       that configuration's step row. Results below.
    * - L5
      - The dca bench read each code 1.5 ns after it changed, before it had settled.
      - medium
-     - Each code is held 5 ns (30 ns for the first), and the bench fails when the last two
-       periods of any window differ by more than 0.05 %. The characterisation holds each code
-       10 ns under the same rule, and the dcc bench holds its curve codes 20 ns and settles the
-       code found 20 ns.
+     - Each code is held 8 ns (30 ns for the first, 16 ns for the jumps of half the range with
+       45 and 55 % inputs), and the bench fails when the last two periods of any window differ by
+       more than 0.05 %. The characterisation holds each code 10 ns under the same rule, and the
+       dcc bench holds its curve codes 20 ns and settles the code found 20 ns.
      - The dca bench's own check (``settle_max_pct``) and the dcc bench's (``curve_drift_pct``).
    * - L4
      - The eye and the launch were taken at ph0's mid-supply crossing, while the slicer decides
