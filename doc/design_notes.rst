@@ -1199,3 +1199,15 @@ Where the chain's duty gain comes from
   a span that covers both would put the step at ff_hot near 0.56 %. The centre's drift over the
   corners likely comes from the chain mixing LVT PMOS and standard NMOS, whose strengths move
   apart over the corners; one flavour on both sides is the next thing to try.
+
+CK250 retiming position after the split redesign
+------------------------------------------------
+
+The lane bench at ss_cold (commit 51c4d8e) missed the own row clock_x with x = 0.967 ns against
+0.85 ns. The symmetric split and the monitor latch had moved sample0, which retimes CK250, later
+by up to 0.39 ns, and ``benches/clock_delay.tcl`` at code 32 gave x of 0.80, 1.00, 0.95, 0.71
+and 0.65 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold. A kit delay buffer
+(sky130_fd_sc_hd__clkdlybuf4s25_1) now follows CK250's input buffer and drives the 100 um run to
+the retimer. A delay cell scales with the corner as the clock path does, so it narrows the spread
+too: x is 0.55, 0.69, 0.58, 0.49 and 0.43 ns at the trained codes (whole CI run of commit
+f957954). The buffer placed at the retimer with only 10 um after it gave 0.1 ns less delay.

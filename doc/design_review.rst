@@ -258,40 +258,45 @@ R1 at the end codes after the split redesign
   the final adjuster.
 
 L1, split skew and monitor
-  ``tclsh benches/clock_delay.tcl`` at code 32 gives ph180 rising 1.9, -4.0, 7.5, -4.3 and 5.2 ps
-  after ph0 falls at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 10 ps, with the slowest
-  edge 37.6 to 58.2 ps (schematic, adjuster of commit a6428ae). ``make review-l1`` runs the
-  clock path with the lane's loads at three CK1G duties and finds the two flip points of the
-  monitor by bisecting the CKASYNC instant to 0.04 %. Adjuster of commit a6428ae, schematic:
+  ``tclsh benches/clock_delay.tcl`` at code 32 gives ph180 rising 1.6, -4.7, 7.2, -4.9 and 4.9 ps
+  after ph0 falls at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 10 ps (extracted adjuster
+  of commit 51c4d8e, clock path of fe82b85). ``make review-l1`` runs the clock path with the
+  lane's loads at three CK1G duties and finds the two flip points of the monitor by bisecting the
+  CKASYNC instant to 0.04 %. It was rerun with the extracted adjuster of commit 7fcdd06
+  (``benches/clock_monitor.tcl --netlist`` on the leaf netlist with the extracted dca):
 
   ======== ========= ============ ============ ==========
   corner   CK1G %    spacing %    reading %    diff %
   ======== ========= ============ ============ ==========
-  tt       45.00     45.297       45.266       -0.031
-  tt       50.00     52.113       52.056       -0.057
-  tt       52.89     56.084       56.024       -0.060
-  ss_cold  45.00     45.420       45.528       +0.108
-  ss_cold  50.00     54.524       54.560       +0.036
-  ss_cold  50.48     55.428       55.465       +0.037
+  tt       45.52     45.133       45.111       -0.022
+  tt       50.00     52.009       51.965       -0.044
+  tt       52.99     56.690       56.643       -0.047
+  ss_cold  46.35     45.252       45.360       +0.108
+  ss_cold  50.00     51.773       51.830       +0.058
+  ss_cold  53.23     57.766       57.774       +0.008
   ======== ========= ============ ============ ==========
 
-  The reading agrees within 0.1 % except at ss_cold with a 45 % input, 0.008 % over, whose cause
-  was not found. The spacing itself moves by about 0.1 % from cycle to cycle over the ten cycles
-  averaged. The miss stands in signoff/pending. The deck took 3442 CPU seconds.
+  The reading agrees within 0.1 % except at ss_cold with the lowest input, 0.008 % over, as on
+  the schematic adjuster of commit a6428ae (also 0.108 % there). The error falls as the spacing
+  grows at ss_cold, which points at the latch or the sampler rather than at the adjuster, and its
+  cause was not found. The spacing itself moves by 0.09 to 0.15 % from cycle to cycle over the
+  ten cycles averaged. The miss stands in signoff/pending. The deck took 3256 CPU seconds.
 
 R2 and C2, clock path and x
-  The lane bench measures x at the retimer's clock pin on every run (code 32). The unwrapped
-  difference stays inside 0.15 to 0.85 ns with n = 0 at every corner, and the project's own row
-  clock_x holds it there.
+  The lane bench measures x at the retimer's clock pin on every run, at the trained code. The
+  split and the monitor latch of L1 moved the retimer clock 0.03 to 0.39 ns later than before, so
+  x reached 1.0 ns at ss_hot, and CK250 now passes a kit delay buffer (clkdlybuf4s25) after its
+  input buffer. The unwrapped difference stays inside 0.15 to 0.85 ns with n = 0 at every corner
+  (whole CI run of commit f957954), and the project's own row clock_x holds it there.
 
   ======== =============================== ============== ================
   corner   CK1G to retimer clock (ns)      CK250 (ns)     x unwrapped (ns)
   ======== =============================== ============== ================
-  tt       0.714                           0.135          0.579
-  ss_hot   0.793                           0.172          0.622
-  ss_cold  0.935                           0.192          0.743
-  ff_hot   0.613                           0.123          0.490
-  ff_cold  0.729                           0.119          0.610
+  tt       0.932                           0.385          0.547
+  ss_hot   1.182                           0.488          0.694
+  ss_cold  1.136                           0.555          0.581
+  ff_hot   0.829                           0.339          0.490
+  ff_cold  0.758                           0.328          0.429
   ======== =============================== ============== ================
 
 R5, L3 and L5, adjuster range, step and settling
@@ -309,15 +314,27 @@ R5, L3 and L5, adjuster range, step and settling
   ======== =========== =========== ============ ==============
 
   The redesigned adjuster is a steering DAC with one starving device per edge, drawn in
-  ``layout/dca.tcl``. On the extracted chain, ``signoff sim signoff/dca.toml dca`` (commit
-  99fbec3, 5 ns a code after a 30 ns first window) settled only at ff_cold, with a largest step
-  of 0.269 %, a smallest of 0.216 %, 5.99 % up and 8.87 % down, in 944 CPU seconds. At tt, ss_hot,
-  ss_cold and ff_hot the bench stopped on its settling rule, with the last two periods of a low
-  code 0.067, 0.127, 0.051 and 0.051 % apart. The rows stand in signoff/pending. The attempts
-  and their schematic figures are in the design notes. The gain of the starved cells at the slow
-  corners is about twice that at ff, so a range of 6 % at ff_cold comes with a step near 0.6 %
-  at ss_cold, and the wider starving devices that the extracted wiring needs load the side
-  diodes, which is what slows the code steps.
+  ``layout/dca.tcl``. Its bases are a few wide fingers, and the fixed cell's P starving device is
+  sized to centre the curve at the slow corners. The whole CI run of commit f957954 gives, on the
+  extracted chain with 8 ns a code:
+
+  ======== =========== =========== ============ ============== ============ =======
+  corner   step max %  step min %  range up %   range down %   settle %     CPU s
+  ======== =========== =========== ============ ============== ============ =======
+  tt       0.346       0.260       9.12         8.86           0.004        273
+  ss_hot   0.337       0.257       10.56        7.05           0.008        284
+  ss_cold  0.312       0.233       8.88         7.49           0.005        290
+  ff_hot   0.410       0.284       8.17         12.04          0.009        268
+  ff_cold  0.359       0.278       7.63         11.56          0.002        310
+  ======== =========== =========== ============ ============== ============ =======
+
+  Three fixed-seed mismatch samples at tt give a largest step of 0.380, 0.391 and 0.483 %
+  (own row step_mismatch). The gain of the slow corners is no longer about twice that of ff,
+  because the bases now follow the reference rather than the narrow units. The CPU times were
+  taken with the other benches of the run sharing the cores, against a budget of 240 s; the same
+  bench alone took 231 s at ss_hot. The loop row dcc_duty misses at ss_hot with a 55 % input
+  (4.55 %), where the chain doubles the input's duty error, and the attempts on it are in the
+  design notes.
 
 R8, threshold DAC
   ``tclsh benches/slicer_char.tcl`` at each corner on the matched DACs of L2: LSB 2.79 to
