@@ -135,8 +135,8 @@ path takes 4.4 to 6.2 mW of it (`benches/clock_delay.tcl` at code 32), against a
 
 The extracted adjuster carries 1025 fF of wiring, which the lane prints beside its eye. Its layout
 (`make layout`, `doc/dca_layout.png`) passes DRC in the kit's KLayout deck and Magic's full rules
-and matches its schematic in LVS. Its duty per code at the five corners is plotted in
-`doc/dca_duty.png` (`make doc/dca_duty.png` after `signoff run signoff/dca.toml`).
+and matches its schematic in LVS. Its duty per code at the five corners, from the same CI run, is
+plotted in `doc/dca_duty.png` (`make doc/dca_duty.png` after `signoff run signoff/dca.toml`).
 
 | Corner | DCA code | Outer/inner DAC codes | Launch (ns) | Model margins at 1e-12, left/right (ps) | Lane eye heights (mV) | Level means (mV) | Supply (mW) | CPU model / lane (s) |
 |---|---|---|---|---|---|---|---|---|
