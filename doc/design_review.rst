@@ -236,26 +236,32 @@ R1, load clocks
   try next.
 
 R1 at the end codes after the split redesign
-  ``tclsh benches/review_r1.tcl --steps 10`` (CK250 phase in 100 ps steps), schematic, with the
-  adjuster of commit f585f47, which is not the final sizing. Setup and hold are given for the
-  even and odd sides. No bit or order error occurred in any row.
+  ``tclsh benches/review_r1.tcl --codes "0 63"`` (CK250 phase in 50 ps steps), on the leaf
+  netlist with the extracted adjuster of commit 7fcdd06 in place of its schematic, before the
+  fixed cell was widened. Setup and hold are given for the even and odd sides. No bit or order
+  error occurred in any row. The sweep took 5517 CPU seconds.
 
   ======== ===== ============ ============ ============ ========
   corner   code  spacing %    setup ns     hold ns      result
   ======== ===== ============ ============ ============ ========
-  tt       63    60.57        0.526/0.278  0.410/0.659  FAIL
-  ss_cold  0     41.55        0.351/0.465  0.567/0.454  pass
-  ss_cold  63    67.53        0.611/0.206  0.309/0.713  FAIL
-  ff_cold  0     43.48        0.379/0.476  0.574/0.478  pass
+  tt       0     42.41        0.344/0.461  0.593/0.477  pass
+  tt       63    61.86        0.539/0.266  0.398/0.671  FAIL
+  ss_hot   0     45.27        0.363/0.416  0.550/0.498  pass
+  ss_hot   63    64.40        0.554/0.225  0.360/0.689  FAIL
+  ss_cold  0     43.29        0.367/0.449  0.551/0.470  pass
+  ss_cold  63    61.19        0.546/0.270  0.373/0.649  FAIL
+  ff_hot   0     41.48        0.341/0.485  0.606/0.463  pass
+  ff_hot   63    63.54        0.562/0.265  0.386/0.684  FAIL
+  ff_cold  0     40.35        0.347/0.509  0.606/0.445  pass
+  ff_cold  63    61.01        0.554/0.302  0.399/0.652  pass
   ======== ===== ============ ============ ============ ========
 
   The load-flop setup moves by about 10 ps per percent of spacing, in opposite directions on the
-  two sides, and stays above 0.3 ns from about 36 to 58 % spacing at ss_cold, 38 to 58 % at tt
-  and 36 to 61 % at ff_cold. Moving the retimer taps shifts that window but cannot widen it, so
-  the taps are kept. Once the duty loop has ended the spacing is held at 50 +- 1 %, where the
-  worst setup is about 0.37 ns, and the demultiplexer words are not used during the search.
-  Code 32, ss_hot, ff_hot and tt code 0 were not run in this sweep, and it has not been rerun on
-  the final adjuster.
+  two sides, so the odd side falls under 0.3 ns above about 58 % spacing and the even side would
+  below about 36 %. Moving the retimer taps shifts that window but cannot widen it, so the taps
+  are kept. Once the duty loop has ended the spacing is held at 50 +- 1 %, where the worst setup
+  is about 0.37 ns, and the demultiplexer words are not used during the search, so the codes the
+  loop leaves in use stay clear of the misses. The misses at code 63 stand in signoff/pending.
 
 L1, split skew and monitor
   ``tclsh benches/clock_delay.tcl`` at code 32 gives ph180 rising 1.6, -4.7, 7.2, -4.9 and 4.9 ps
