@@ -257,7 +257,7 @@ R1 at the end codes after the split redesign
   ======== ===== ============ ============ ============ ========
 
   The load-flop setup moves by about 10 ps per percent of spacing, in opposite directions on the
-  two sides, so the odd side falls under 0.3 ns above about 58 % spacing and the even side would
+  two sides, so the odd side falls under 0.3 ns above about 58 % spacing and the even side
   below about 36 %. Moving the retimer taps shifts that window but cannot widen it, so the taps
   are kept. Once the duty loop has ended the spacing is held at 50 +- 1 %, where the worst setup
   is about 0.37 ns, and the demultiplexer words are not used during the search, so the codes the
