@@ -86,8 +86,9 @@ The figures below come from one whole `.ci/run` on a clean clone of commit f9579
 adjuster as its extracted layout and every other block as a transistor schematic, simulated in
 ngspice with the kit's models, estimated wire loads and junction areas, or from the NumPy model
 built from them at the same corner. That run ended in SIGNOFF PASS for `signoff/dca.toml` and
-SIGNOFF OPEN for `signoff/jacova.toml`, and took @CITIME@. The lane and model figures use the codes
-that the logic found on each corner's model.
+SIGNOFF OPEN for `signoff/jacova.toml` and caught all four faults. It took 74 minutes on eight
+cores (331 CPU minutes) while a review sweep shared the cores, against an aim of 30 minutes. The
+lane and model figures use the codes that the logic found on each corner's model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
