@@ -103,7 +103,7 @@ them. A run that has not been made yet is said so.
      - high
      - The rule applies to the unwrapped delay difference, which must stay inside n + 0.15 to
        n + 0.85 ns with one n at every corner and code. CK250 passes through a buffer matched to
-       CK1G's input buffer.
+       CK1G's input buffer and then a kit delay buffer that centres x.
      - ``benches/clock_delay.tcl`` prints x wrapped and unwrapped. The lane prints x at its corner.
    * - L2
      - Each threshold DAC mirrored IREF through its own small devices, so the seven LSBs differed
