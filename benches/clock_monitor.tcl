@@ -34,13 +34,13 @@ foreach level {demux4 clock_path} {
 set limit_pct 0.1
 
 # The monitor is sampled from 20 ns on, after the trees and the adjuster bias have settled.
-# Each flip point is bracketed from the latch crossing and bisected 10 times, down to 0.4 ps
-# (0.04 %). Note that ngspice passes the sampling instant to the source with six digits, which
-# rounds it to 0.1 ps.
+# Each flip point is bracketed from the latch crossing and bisected 12 times, down to 0.1 ps
+# (0.01 %). Note that ngspice passes the sampling instant to the source with six digits, which
+# rounds it to 0.1 ps, so more steps gain nothing.
 set settle 20e-9
 set bracket_early 350e-12
 set bracket_late 50e-12
-set steps 10
+set steps 12
 set read_after 1.2e-9
 
 # Writes the deck of one corner and one CK1G high time.

@@ -1211,3 +1211,15 @@ and 0.65 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold. A kit delay buffer
 the retimer. A delay cell scales with the corner as the clock path does, so it narrows the spread
 too: x is 0.55, 0.69, 0.58, 0.49 and 0.43 ns at the trained codes (whole CI run of commit
 f957954). The buffer placed at the retimer with only 10 um after it gave 0.1 ns less delay.
+
+Monitor reading at ss_cold
+--------------------------
+
+``make review-l1`` on the extracted adjuster (commit 7fcdd06) read the monitor 0.108 % above the
+rising-edge spacing at ss_cold with a 46.35 % CK1G, as it had on the schematic adjuster. Each flip
+point was bisected 10 times, to 0.39 ps, so the reading alone could be 0.039 % off, and each
+bisection step samples a later cycle while the spacing moves by about 0.11 % from cycle to cycle.
+The bench now bisects 12 times, to 0.1 ps, where ngspice's six-digit sampling instant stops it,
+and the same point reads 0.098 % over. The other five points stay within 0.041 %. The margin at
+ss_cold is thin, and the remaining error grows as the spacing falls, which points at the latch's
+set and reset paths rather than at the adjuster.

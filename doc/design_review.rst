@@ -268,25 +268,28 @@ L1, split skew and monitor
   after ph0 falls at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 10 ps (extracted adjuster
   of commit 51c4d8e, clock path of fe82b85). ``make review-l1`` runs the clock path with the
   lane's loads at three CK1G duties and finds the two flip points of the monitor by bisecting the
-  CKASYNC instant to 0.04 %. It was rerun with the extracted adjuster of commit 7fcdd06
-  (``benches/clock_monitor.tcl --netlist`` on the leaf netlist with the extracted dca):
+  CKASYNC instant 12 times, to 0.01 %. It was run with the extracted adjuster of commit 7fcdd06
+  (``benches/clock_monitor.tcl --netlist`` on the leaf netlist with the extracted dca, one
+  process a corner):
 
-  ======== ========= ============ ============ ==========
-  corner   CK1G %    spacing %    reading %    diff %
-  ======== ========= ============ ============ ==========
-  tt       45.52     45.133       45.111       -0.022
-  tt       50.00     52.009       51.965       -0.044
-  tt       52.99     56.690       56.643       -0.047
-  ss_cold  46.35     45.252       45.360       +0.108
-  ss_cold  50.00     51.773       51.830       +0.058
-  ss_cold  53.23     57.766       57.774       +0.008
-  ======== ========= ============ ============ ==========
+  ======== ========= ============ ============ ========== ===========
+  corner   CK1G %    spacing %    reading %    diff %     spread %
+  ======== ========= ============ ============ ========== ===========
+  tt       45.54     45.148       45.132       -0.016     0.115
+  tt       50.00     51.990       51.955       -0.035     0.146
+  tt       53.01     56.703       56.665       -0.037     0.152
+  ss_cold  46.35     45.252       45.350       +0.098     0.111
+  ss_cold  50.00     51.760       51.801       +0.041     0.094
+  ss_cold  53.24     57.768       57.762       -0.006     0.128
+  ======== ========= ============ ============ ========== ===========
 
-  The reading agrees within 0.1 % except at ss_cold with the lowest input, 0.008 % over, as on
-  the schematic adjuster of commit a6428ae (also 0.108 % there). The error falls as the spacing
-  grows at ss_cold, which points at the latch or the sampler rather than at the adjuster, and its
-  cause was not found. The spacing itself moves by 0.09 to 0.15 % from cycle to cycle over the
-  ten cycles averaged. The miss stands in signoff/pending. The deck took 3256 CPU seconds.
+  The reading agrees within 0.1 % at every point, with only 0.002 % to spare at ss_cold with the
+  lowest input. With 10 bisection steps (0.04 %) the same point read 0.108 % over, on this
+  adjuster and on the schematic adjuster of commit a6428ae. The error grows as the spacing falls
+  at ss_cold, which points at the latch or the sampler rather than at the adjuster. The spacing
+  itself moves by the spread shown from cycle to cycle over the ten cycles averaged, and each
+  bisection step samples a later cycle, so a single reading carries part of that spread. The
+  sweep took 1614 (tt) and 1559 (ss_cold) CPU seconds.
 
 R2 and C2, clock path and x
   The lane bench measures x at the retimer's clock pin on every run, at the trained code. The
