@@ -178,10 +178,10 @@ doc/dca_layout.png: build/layout/dca.gds layout/dca_png.py
 	$(PYTHON_EXE) layout/dca_png.py $< $@
 
 # Duty per code from the five corners of the last `signoff run signoff/dca.toml`
-DCA_CURVES := $(CORNERS:%=build/signoff/dca/spec/dca/%/duty_curve.txt)
+dca_curve = build/signoff/dca/spec/dca/$(1)/duty_curve.txt
 
-doc/dca_duty.png: benches/meas/dca_plot.py $(DCA_CURVES)
-	$(PYTHON) -m meas.dca_plot $(foreach corner,$(CORNERS),$(corner)=build/signoff/dca/spec/dca/$(corner)/duty_curve.txt) \
+doc/dca_duty.png: benches/meas/dca_plot.py $(foreach corner,$(CORNERS),$(call dca_curve,$(corner)))
+	$(PYTHON) -m meas.dca_plot $(foreach corner,$(CORNERS),$(corner)=$(call dca_curve,$(corner))) \
 	    --title "extracted adjuster, 50 % input (signoff run signoff/dca.toml)" --out $@
 
 # CI

@@ -17,10 +17,8 @@ set work [file normalize [require_env SIGNOFF_DIR]]
 file mkdir $work
 
 set cells [read_file $netlist]
-foreach subckt {dca} {
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$subckt\\s" $cells]} {
-        fail "$netlist holds no .subckt $subckt"
-    }
+if {![regexp -nocase -line {^\s*\.subckt\s+dca\s} $cells]} {
+    fail "$netlist holds no .subckt dca"
 }
 if {![regexp -line {^\s*\.param\s+vdd\s*=} [read_file $header]]} {
     fail "$header sets no vdd parameter"

@@ -15,7 +15,7 @@ cw_ck250_in ck250_in vss 2f $ 10 um to the delay buffer
 cw_ck250_buf ck250_buf vss 20f $ 100 um to the retimer
 
 * CK250 DELAY
-* The split and the monitor latch put sample0 0.65 to 1.0 ns after CK1G over the corners, so
+* The split and the monitor latch put sample0 0.76 to 1.18 ns after CK1G over the corners, so
 * CK250 is held back by a kit delay buffer to land near the middle of sample0's window at every
 * corner. The buffer drives the 100 um run to the retimer, which slows it further.
 xdly_ck250 ck250_in vss vss vdd vdd ck250_buf sky130_fd_sc_hd__clkdlybuf4s25_1 $ 0.26 ns at ff_cold to 0.46 ns at ss_cold
