@@ -341,7 +341,7 @@ R5, L3 and L5, adjuster range, step and settling
   (own row step_mismatch). The gain of the slow corners is no longer about twice that of ff,
   because the bases now follow the reference rather than the narrow units. The CPU times were
   taken with the other benches of the run sharing the cores, against a budget of 240 s; the same
-  bench alone took 231 s at ss_hot. The loop row dcc_duty misses at ss_hot with a 55 % input
+  bench alone took 231 s at ss_hot and 257 s at tt. The loop row dcc_duty misses at ss_hot with a 55 % input
   (4.55 %), where the chain doubles the input's duty error, and the attempts on it are in the
   design notes.
 
