@@ -120,9 +120,10 @@ proc lane_deck {title transmitter tstop wave} {
         lappend lines "let $vector = v($vector)"
         lappend outputs $vector
     }
-    lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" \
-        "let ck250_buf = v(xlane.xclock.ck250_buf)" "let retimer_clock = v(xlane.xclock.sample0)"
-    lappend outputs ck1g ck250 ck250_buf retimer_clock
+    lappend lines "let ck1g = v(ck1g)" "let ck250 = v(ck250)" "let ck125 = v(ck125)" \
+        "let ck250_buf = v(xlane.xclock.ck250_buf)" "let retimer_clock = v(xlane.xclock.sample0)" \
+        "let padp = v(padp)" "let padn = v(padn)"
+    lappend outputs ck1g ck250 ck125 ck250_buf retimer_clock padp padn
     lappend lines "wrdata $wave ctle_p ctle_n ph0 ph180 ld_even ld_odd [join $outputs { }] ivdd" \
         "quit" ".endc" ".end"
     return [join $lines "\n"]
@@ -142,6 +143,21 @@ proc train {tables} {
         fail "training wrote no codes.txt (see $log)"
     }
     return $seconds
+}
+
+# Runs python3 -m MODULE ARGS with the measurement package on the path and returns its exit
+# status, its output and the CPU seconds of the process and its children.
+proc timed_python {args} {
+    set script {env PYTHONPATH="$1" python3 -m "${@:2}"; status=$?; times; echo "exit $status"}
+    if {[catch {exec bash -c $script bash [file join $::root benches] {*}$args 2>@ stderr} output]} {
+        fail "python3 -m [lindex $args 0] did not run: $output"
+    }
+    set lines [split [string trim $output] "\n"]
+    if {![regexp {^exit (\d+)$} [lindex $lines end] -> status]} {
+        fail "python3 -m [lindex $args 0] gave no exit status"
+    }
+    set seconds [children_cpu [lindex $lines end-1] "python3 -m [lindex $args 0]"]
+    return [list $status [join [lrange $lines 0 end-3] "\n"] $seconds]
 }
 
 proc read_codes {path} {
@@ -219,6 +235,20 @@ set report [python meas.lane_report --wave $prbs_wave --sent [file join $rundir 
     --decision-delay-odd=[dict get $delays odd] --instants $instants]
 append report "\n" [python meas.clock_x --wave $prbs_wave --vdd $vdd]
 append report "\n" [python meas.wiring --netlist $netlist --subckt dca]
+
+# LATENCY
+# A failed measurement leaves latency_ns out, so that row fails while the lane's other rows stand.
+lassign [timed_python meas.latency --wave $prbs_wave --sent [file join $rundir sent.json] \
+    --instants $instants --vdd $vdd --out [file join $rundir latency] \
+    --testbench [file join $root tb latency_tb.sv] --rtl [file join $root rtl capture.sv]] \
+    latency_status latency_report seconds
+dict set cpu latency $seconds
+if {$latency_status == 0} {
+    append report "\n" $latency_report
+} else {
+    puts stderr "$bench: no latency, meas.latency exited $latency_status"
+}
+
 set lane [figures $report]
 
 # MODEL AGAINST TRANSISTORS
@@ -245,4 +275,7 @@ if {$plot ne ""} {
 }
 if {$check && (![dict exists $lane bit_errors] || [dict get $lane bit_errors] != 0)} {
     fail "bit errors in the lane"
+}
+if {$check && ![dict exists $lane latency_ns]} {
+    fail "the lane's latency was not measured"
 }
