@@ -184,8 +184,61 @@ doc/dca_duty.png: benches/meas/dca_plot.py $(foreach corner,$(CORNERS),$(call dc
 	$(PYTHON) -m meas.dca_plot $(foreach corner,$(CORNERS),$(corner)=$(call dca_curve,$(corner))) \
 	    --title "extracted adjuster, 50 % input (signoff run signoff/dca.toml)" --out $@
 
+# SLICER OFFSET WITH MISMATCH
+# The offset rows' 20 samples at -40, 27 and 125 C, two runs at a time, with the mean and sigma
+# of every slicer's offset before trim at each temperature
+.PHONY: offset-sweep
+offset-sweep: netlist channel logic
+	signoff sim signoff/jacova.toml offset --corner tt --samples 20 --at temp=-40,27,125 -j 2 --out build/offset/sweep
+	$(PYTHON) -m meas.offset sweep build/offset/sweep/spec/offset/*
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW
+# The flow bench as signoff runs it, in build/run/flow; a fresh routed run takes most of an hour
+FLOW_GDS := build/run/flow/orfs/results/sky130hd/jacova_logic/base/6_final.gds
+
+.PHONY: flow
+flow:
+	tclsh benches/flow.tcl
+
+$(FLOW_GDS):
+	tclsh benches/flow.tcl
+
+# Routed block from the last flow run, drawn by KLayout (metal 1 to metal 5)
+doc/flow_routed.png: $(FLOW_GDS) flow/routed_png.py
+	$(PYTHON_EXE) flow/routed_png.py $< $@
+
+# PLOTS FROM THE LAST SIGNOFF RUN OF THE LANE (make signoff first)
+LANE_RUNS := build/signoff/jacova/spec/lane
+
+doc/training_trace.png: tb/plot_trace.py $(LANE_RUNS)/tt/tables/trace.txt
+	$(PYTHON) tb/plot_trace.py $(LANE_RUNS)/tt/tables/trace.txt --out $@ \
+	    --title "Training on the tt model (lane bench, signoff run)"
+
+doc/model_bathtub_%.png: $(LANE_RUNS)/%/bathtub.png
+	cp $< $@
+
+# The eye is taken at each phase's decision instant, which the model gives from the run's record.
+doc/eye_%.png: benches/meas/eye_plot.py $(LANE_RUNS)/%/lane.txt $(LANE_RUNS)/%/char.json
+	delays=$$($(PYTHON) -m model delays --char $(LANE_RUNS)/$*/char.json) && \
+	even=$$(echo "$$delays" | sed -n 's/^decision_delay_even_ps = //p') && \
+	odd=$$(echo "$$delays" | sed -n 's/^decision_delay_odd_ps = //p') && \
+	test -n "$$even" -a -n "$$odd" && \
+	$(PYTHON) -m meas.eye_plot --wave $(LANE_RUNS)/$*/lane.txt --sent $(LANE_RUNS)/$*/sent.json --vdd $(VDD_$*) \
+	    --decision-delay-even=$${even}e-12 --decision-delay-odd=$${odd}e-12 \
+	    --title "Transistor lane, $*, PRBS7 PAM4, trained codes" --out $@
+
+# Each bench run's CPU seconds as the bench printed them
+.PHONY: bench-cpu
+bench-cpu:
+	@echo "CPU seconds of each bench run:"
+	@for log in build/signoff/*/spec/*/*/command.log; do \
+	    run=$${log#build/signoff/}; run=$${run%/command.log}; \
+	    cpu=$$(sed -n 's/^cpu_s = //p' $$log | tail -1); \
+	    printf '  %-60s %s\n' "$$run" "$${cpu:-none printed}"; \
+	done
+
 # CI
-test: all pytest pending signoff
+test: all pytest pending signoff bench-cpu
 
 pytest: netlist channel
 	$(PYTHON) -m pytest -q tests

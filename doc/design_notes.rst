@@ -1223,3 +1223,146 @@ The bench now bisects 12 times, to 0.1 ps, where ngspice's six-digit sampling in
 and the same point reads 0.098 % over. The other five points stay within 0.041 %. The margin at
 ss_cold is thin, and the remaining error grows as the spacing falls, which points at the latch's
 set and reset paths rather than at the adjuster.
+
+Duty-cycle loop at ss_hot with a 55 % input
+-------------------------------------------
+
+Row dcc_duty holds at nine of its ten points and misses at ss_hot with a 55 % input. Three
+attempts are recorded, each on the extracted adjuster:
+
+1. Steering-DAC adjuster with the first fixed cell (dcc bench, commit 51c4d8e). The loop ends at
+   code 0 with 6.57 % of error, because code 0 still gives 55.1 % at the adjuster output.
+2. The fixed cell's P starving device 1.6 times wider, which centres the curve at the slow
+   corners (whole CI run of commit f957954). The loop ends at code 0 with 4.549 % of error, the
+   best figure so far. The other nine points are within 0.301 %.
+3. Quick maps of the chain with widths edited in the extracted netlist (notes "Input duty gain of
+   the starved chain" and "Where the chain's duty gain comes from"): wider P starving devices in
+   every cell, half the base fingers with wider starving devices, half the base fingers alone,
+   wider inverter PMOS or NMOS, and every starving device 1.5 times wider. The lowest input gain,
+   1.5, came with a span of only 46.8 to 53.5 %, and none brings a 55 % input within 1 % of
+   50 % at ss_hot while keeping the range rows.
+
+The analysis in the second note shows why. The chain's gain from input to output duty is about 2
+at ss_hot, so the curve for a 50 % input must span about 38.5 to 58.7 % there, and its centre
+sits 3.5 % higher at ss_hot than at ff_cold, so the same span puts the step at ff_hot near
+0.56 %, over the 0.5 % of dca_step. With four starved cells, dcc_duty and dca_step cannot both
+be met at every corner. A chain with faster starved edges on both sides, or fewer starved cells
+with more swing each, and one threshold flavour on both sides, is the way forward.
+
+Offset bench
+------------
+
+Whole demultiplexers as slicer loads
+  The first deck hung a full demux4 on every slicer, as the lane does. ngspice took 27 s to read
+  it and 8.6 s a bisection step, 225 CPU s for the trip points alone at tt. Each slicer now drives
+  the first shift register of its demux4, which is the whole load its output sees, and the rest
+  of the demux4 is left out. The deck reads in about 7 s.
+
+Ramp read before it arrived
+  The first residual run ramped the far end over 16 ns and stopped, and no slicer flipped: the
+  channel delays the ramp by 9.47 ns. The bench now reads td from the channel netlist, starts
+  the clocks a nanosecond before the ramp reaches the CTLE and runs past its end.
+
+Control vectors named like nodes
+  A vector code_e_up in the control script was shadowed by the node code_e_up in every transient,
+  so the bisection printed a whole waveform where it meant one code. The control vectors now have
+  names that no node has (trial_*, ramp_span).
+
+Trip points from single decisions against the residual ramp
+  Each bisection step starts from an operating point and takes one decision a phase, because a
+  code step takes the DAC's 7 ns output filter several time constants to settle. On the nominal
+  tt deck the bisection puts every trip at code 128.5, but the ramp at the trim codes reads
+  +4.09 mV at code 129 (half a code would be about +1.5 mV), +1.63 mV for e_err and +0.33 mV for
+  the phi180 slicers at code 128. So a slicer that has decided 0 on every earlier cycle trips 1.3
+  to 3 mV higher than one deciding from reset. The trimmed figure is the ramp's, so it carries
+  this. The rows have 8 mV of room, so the bisection keeps its single decision.
+
+CPU time over the plan
+  A run takes 48.7 and 55.2 CPU s (signoff sim, tt, 27 C, samples 1 and 2) against 30 s: about
+  7 s to read the deck, 15 s for the eight trip steps, 6 s for the four gain steps, 4 s for the
+  model and the logic's TRIM and 13 s for the ramp. Every operating point needs gmin stepping
+  (about 300 iterations, 0.55 s). Newton alone did not converge within 1000 iterations, and node
+  sets on the slicer latches did not help. Static devices are bypassed at vntol = 1e-4, which
+  halved the transient cost.
+
+Sweep at -40 C stopped after ten runs
+  Of the first ten samples at -40 C (make offset-sweep, stopped there for time), five ran. Two
+  failed in a bisection step with "Timestep too small" at the initial time point on the pad's
+  pw2nd ESD diode (samples 2 and 3), and in sample 7 e_err did not flip below +15.6 mV on the
+  ramp at its trim code 129, although its bisection offset was only 4.2 mV. The first needs a
+  retry of the step without device bypass, or the pad's _esd diodes. The second is either a
+  large history effect in the slicer at -40 C or a bench fault, and is not yet explained.
+
+ngspice crashes in the gain bisection
+  The -40 C failures of the first sweep were not the circuit. Samples 2, 3 and 7 passed when the
+  same headers were run again in other folders (build/offset2/r1_*), and two of three failed
+  again with a longer folder path. ngspice 45 corrupts its heap in some runs of this deck: the
+  run dies with a segmentation fault, "corrupted size vs. prev_size" or "free(): invalid size",
+  or a transient fails at its initial time point. Valgrind on a cut-down deck (sample 7, -40 C)
+  reports an invalid 8-byte read just before a 20-byte block at the start of the first gain
+  step, the first transient with the short off. Every crash seen came in the gain bisection or
+  later, and a given deck in a given folder fails the same way each time, so a retry in a fresh
+  process did not help (samples 3, 7, 8 and 10 of the second sweep failed twice). Passing the
+  loaded plan values through strings let samples 8 and 10 pass but not 3 and 7, so it was
+  dropped. The cause is not found. The bench now names the crash and fails, and the rows stay
+  pending on it.
+
+Sample 7 at -40 C
+  The e_err slicer that did not flip below +15.6 mV was the same corruption. The first time step
+  after an identical operating point already differed from the rerun by about 1e-11 V, and the
+  rerun of that run reads e_err at -0.73 mV at code 129. Three ramp-only reruns at the trim
+  codes agreed bit for bit.
+
+Slicer memory
+  A ramp up and back down at the trim codes (sample 7, -40 C) shows that the rising trip lies
+  about 2 mV above the falling one on six slicers (e_up -0.7 and -2.8 mV, e_lo +1.7 and -0.3 mV,
+  o_lo +3.0 and +1.0 mV), so the slicer keeps a memory of its last decision. This is the 1.3 to
+  3 mV that the first round saw between the bisection and the one-way ramp. The DAC's refp - refn
+  drifts only a few microvolts a decision, so the memory is inside the slicer. We have not
+  isolated it. The latch's held state loading the StrongARM outputs through the set and reset
+  transistors is the likely path. The bench now ramps up and back, takes the midpoint as the
+  offset and prints hysteresis_mv, which was 2.0 to 2.2 mV on the nine -40 C runs that finished.
+
+Longer time steps on the ramp
+  With the transient's largest step raised from 10 ps to 50 ps, the slicers toggled at random on
+  the ramp, so the 10 ps limit stays. It costs about 5 CPU s for the 9.5 ns of channel delay
+  before the ramp arrives. Of the 4.7 s spent on TRIM, 4.0 s is Verilator running DCC's
+  12.5 ms ahead of TRIM's 1.3 us. A bench build with fewer DCC samples would save that.
+
+Crash moved by splitting the run
+  On a copy of sample 3's deck at -40 C the crash followed the plot handling around the `load`
+  of the hand-written plan.raw and codes.raw and the `destroy all` after them, and which line
+  avoided it changed with the heap layout. The run is now two ngspice processes with no `load`,
+  no `shell` and no `destroy all`. The first (trip.sp) takes the trip points, the zero and probe
+  operating points and the gain bisection, and it plans the gain bisection's far-end level and
+  start codes in the control language from DAC lines summed during the trip bisection. The steps
+  file records that plan, and meas.offset checks it against its own to 1 uV. The bench then
+  builds the model tables and runs TRIM, and the second process (ramp.sp) runs the ramp at the
+  trim codes, written into the deck as numbers. Only the nodes that are read are saved. The
+  -40 C samples 3, 6 and 7 that crashed before now complete (build/offset3/m40_s*). Their trip,
+  zero and probe records match the crashed runs digit for digit, and their plans match the
+  plan.raw those runs wrote. Samples 1, 2, 4, 5, 9, 11 and 12, which passed before, give the
+  same untrimmed figures, and their trimmed figures move by at most 1.23 mV (ramp step 2.5 mV).
+
+Crash not gone
+  The whole sweep with the split run (build/offset3/sweep, 125, 27 and -40 C, 20 samples each)
+  completed 57 of 60 runs. Three still failed in trip.sp, in the gain bisection: a segmentation
+  fault at 27 C sample 19 and -40 C sample 13, and "Timestep too small" at the initial time
+  point on the pad's pw2nd diode at -40 C sample 18. The idle case lost sample 3 the same way.
+  The same trip.sp of 27 C sample 19, run from another folder, completed with KLU, without KLU
+  and without device bypass. A deck run twice from two folders also gives ramp results that
+  differ by up to one ramp step, which points to a read of memory that ngspice 45 has not set.
+  The deck's paths alone move the failure. The bench fails loudly on every such run. A gain
+  bisection in a process of its own is the next step to try.
+
+Rerun of a deck that ngspice kills
+  Sample 19's trip.sp also completed when run again by hand in the very folder where it had
+  crashed under signoff, so the failure depends on the process's surroundings as well as on
+  the deck. The bench now runs a deck that dies (a signal, a heap message or "Timestep too
+  small") once more from a copy one folder down, after clearing the steps file it appends to,
+  and fails when the second run dies too. It prints the count as ngspice_reruns. In the whole
+  sweep of 60 runs (``signoff sim signoff/jacova.toml offset --samples 20 --at
+  temp=125,27,-40``, commit 6b5e5e0 with the offset bench) the same three decks died first
+  (-40 C samples 13 and 18, 27 C sample 19), each completed on its rerun, and every run met
+  the row (trimmed offset 1.79 to 5.54 mV). The idle case lost sample 3 the same way and gave
+  8.12 mV on its rerun.

@@ -195,10 +195,7 @@ module jacova_tb;
         string field [4];
         bit    given [SLICERS][256];
         bit    offset_given [SLICERS];
-        bit    symbol_given [SAMPLES];
-        logic [6:0] history;
-        logic [1:0] pair;
-        int    code, slicer, symbol, level;
+        int    code, slicer;
 
         read_duty();
         read_lines("dac.txt", 3, rows);
@@ -223,7 +220,19 @@ module jacova_tb;
             offset_mv[slicer] = field[1].atoreal();
         end
 
-        // Levels must follow the PRBS7 PAM4 stream from the all-ones seed.
+        // Levels must follow the PRBS7 PAM4 stream from the all-ones seed. TRIM alone sees no data.
+        if (flow != "trim") read_samples();
+        read_params();
+    endtask
+
+    task automatic read_samples();
+        string rows [$];
+        string field [4];
+        bit    symbol_given [SAMPLES];
+        logic [6:0] history;
+        logic [1:0] pair;
+        int    symbol, level;
+
         read_lines("samples.txt", 3, rows);
         if (rows.size() != SAMPLES) bad_input($sformatf("samples.txt has %0d records, need 254", rows.size()));
         foreach (rows[i]) begin
@@ -246,6 +255,11 @@ module jacova_tb;
             if (sample_level[k] != level)
                 bad_input($sformatf("samples.txt: symbol %0d has level %0d, the PRBS7 stream has %0d", k, sample_level[k], level));
         end
+    endtask
+
+    task automatic read_params();
+        string rows [$];
+        string field [4];
 
         read_lines("params.txt", 2, rows);
         foreach (rows[i]) begin
@@ -550,11 +564,29 @@ module jacova_tb;
     endtask
 
     // RESULTS
+    task automatic write_codes(input int dca, input logic [7:0] cause);
+        logic [7:0] value;
+        string path = {tables, "/codes.txt"};
+        int codes_file = $fopen(path, "w");
+        if (codes_file == 0) bad_input({"cannot write ", path});
+        for (int s = 0; s < SLICERS; s++) $fdisplay(codes_file, "thr_%s_code %0d", slicer_name[s], thr_code[s]);
+        $fdisplay(codes_file, "dca_code %0d", dca);
+        $fdisplay(codes_file, "state %0d", state);
+        $fdisplay(codes_file, "cause %0d", cause);
+        for (int s = 0; s < SLICERS; s++) begin
+            read_register(TRIM_CODE + 5'(s), value);
+            $fdisplay(codes_file, "trim_%s %0d", slicer_name[s], value);
+        end
+        for (int level = 0; level < 4; level++) begin
+            read_register(LEVEL_CODE + 5'(level), value);
+            $fdisplay(codes_file, "level_%0d %0d", level, value);
+        end
+        $fclose(codes_file);
+    endtask
+
     task automatic finish_case();
         logic [7:0] value, cause;
-        int codes_file;
         int dca = dca_code_of(dca_ctl);
-        string path = {tables, "/codes.txt"};
 
         read_register(STATUS, value);
         state = int'(value[2:0]);
@@ -587,21 +619,7 @@ module jacova_tb;
             if (value != thr_code[s]) miss($sformatf("THR register of %s reads %0d, output is %0d", slicer_name[s], value, thr_code[s]));
         end
 
-        codes_file = $fopen(path, "w");
-        if (codes_file == 0) bad_input({"cannot write ", path});
-        for (int s = 0; s < SLICERS; s++) $fdisplay(codes_file, "thr_%s_code %0d", slicer_name[s], thr_code[s]);
-        $fdisplay(codes_file, "dca_code %0d", dca);
-        $fdisplay(codes_file, "state %0d", state);
-        $fdisplay(codes_file, "cause %0d", cause);
-        for (int s = 0; s < SLICERS; s++) begin
-            read_register(TRIM_CODE + 5'(s), value);
-            $fdisplay(codes_file, "trim_%s %0d", slicer_name[s], value);
-        end
-        for (int level = 0; level < 4; level++) begin
-            read_register(LEVEL_CODE + 5'(level), value);
-            $fdisplay(codes_file, "level_%0d %0d", level, value);
-        end
-        $fclose(codes_file);
+        write_codes(dca, cause);
         $fclose(trace_file);
 
         $display("state = %0d", state);
@@ -651,6 +669,37 @@ module jacova_tb;
         exit(misses == "" ? 0 : 1);
     endtask
 
+    // TRIM ALONE
+    // The sequencer runs DCC and TRIM and is left waiting for "data on" with the trim codes.
+    task automatic finish_trim();
+        logic [7:0] value, cause;
+        int dca = dca_code_of(dca_ctl);
+
+        read_register(STATUS, value);
+        state = int'(value[2:0]);
+        read_register(CAUSE, cause);
+        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+        if (expect_cause == 0 && state != WAIT_DATA)
+            miss($sformatf("ended in state %0d with cause %0d, not WAIT_DATA", state, cause));
+        if (expect_cause != 0 && (state != ERROR || int'(cause) != expect_cause))
+            miss($sformatf("ended in state %0d with cause %0d, expected ERROR with cause %0d", state, cause, expect_cause));
+        if (state == WAIT_DATA && short_on) miss("short_on is high in WAIT_DATA");
+        write_codes(dca, cause);
+        $fclose(trace_file);
+
+        $display("state = %0d", state);
+        $display("cause = %0d", cause);
+        for (int s = 0; s < SLICERS; s++) begin
+            read_register(TRIM_CODE + 5'(s), value);
+            $display("trim_%s = %0d", slicer_name[s], value);
+        end
+        $display("time_us = %.1f", $realtime / 1000.0);
+        if (misses == "") $display("case %s: PASS", case_name);
+        else $display("case %s: MISS (%s)", case_name, misses);
+        $fflush;
+        exit(misses == "" ? 0 : 1);
+    endtask
+
     // MAIN
     initial begin
         real limit_ms;
@@ -661,7 +710,7 @@ module jacova_tb;
         void'($value$plusargs("expect_dca=%d", expect_dca));
         void'($value$plusargs("seed=%d", seed));
         if ($value$plusargs("limit_ms=%f", limit_ms)) limit_ns = limit_ms * 1.0e6;
-        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim", "dcc"})) bad_input({"unknown +flow=", flow});
+        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim", "dcc", "trim"})) bad_input({"unknown +flow=", flow});
         random_state = seed;
         if (flow == "dcc") read_duty();
         else read_tables();
@@ -673,6 +722,14 @@ module jacova_tb;
         if (flow == "dcc") begin
             wait_state(WAIT_IDLE);
             finish_duty_loop();
+        end
+        if (flow == "trim") begin
+            wait_state(WAIT_IDLE);
+            if (state == WAIT_IDLE) begin
+                write_register(CONTROL, TX_IDLE);
+                wait_state(WAIT_DATA);
+            end
+            finish_trim();
         end
         train(flow != "no_idle", flow != "no_data", flow == "reset_trim");
         if (state == RUN) check_stream();

@@ -1,0 +1,306 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set slicers {e_up e_mid e_lo e_err o_up o_mid o_lo}
+set probe_level 0.1          ;# far-end open-circuit level that gives the CTLE's gain, V
+set gain_codes 16            ;# the gain bisection aims this many codes above the trip code
+set gain_reach 7             ;# codes the gain bisection can move from its start
+set ramp_half_mv 15.0        ;# residual ramp either side of the zero-input level, at the slicer input
+set ramp_start_ns 0.5
+set ramp_ns 12.0             ;# each way, 2.5 mV a decision on each phase
+
+set bench offset
+source [file join $root benches lib.tcl]
+
+# ENVIRONMENT
+set header [file normalize [require_file [require_env SIGNOFF_HEADER]]]
+set netlist [file normalize [require_file [require_env SIGNOFF_NETLIST]]]
+set work [file normalize [require_env SIGNOFF_DIR]]
+set vdd [require_env SIGNOFF_VDD]
+if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.0} {
+    fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
+}
+
+# The far end idles at this differential level into a matched load while the trim runs.
+set idle_mv 0.0
+if {[info exists env(SIGNOFF_IDLE_MV)] && $env(SIGNOFF_IDLE_MV) ne ""} {
+    set idle_mv $env(SIGNOFF_IDLE_MV)
+    if {![string is double -strict $idle_mv] || abs($idle_mv) > 100.0} {
+        fail "SIGNOFF_IDLE_MV '$idle_mv' is not a level of -100 to 100 mV"
+    }
+}
+set idle_level [expr {2.0 * $idle_mv / 1000.0}]
+
+set cells [read_file $netlist]
+foreach cell {rx_pad rx_term ctle bias slicer thr_dac tspc_dff sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
+        fail "$netlist holds no .subckt $cell"
+    }
+}
+set rx_slicer [require_file [file join $root spice rx_slicer.spice]]
+set channel [require_file [file join $root build channel channel.spice]]
+if {![regexp {td=([0-9.eE+-]+)} [read_file $channel] -> channel_delay] || ![string is double -strict $channel_delay]} {
+    fail "$channel gives no line delay td"
+}
+set logic [file join $root build logic jacova_tb]
+if {![file executable $logic]} {
+    fail "missing $logic (make logic)"
+}
+file mkdir $work
+set steps [file join $work steps.txt]
+set tables [file join $work tables]
+set wave [file join $work residual.txt]
+foreach path [list $steps $tables $wave [file join $work trip_figures.txt] [file join $work codes.txt]] {
+    file delete -force $path
+}
+set env(PYTHONPATH) [file join $root benches]
+
+# DECKS
+# Both decks share offset.sp. Every value the bench found goes into a deck as a literal, so no
+# ngspice process loads a file or waits on another program.
+proc write_deck {name codes span phi0_ns control} {
+    set lines {}
+    foreach slicer $::slicers code $codes {
+        lappend lines "vcode_$slicer code_$slicer 0 dc $code"
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set weight [expr {1 << $bit}]
+            lappend lines "bd_${slicer}_$bit dac_${slicer}_$bit 0 v = $::vdd*(floor((v(code_$slicer)+0.5)/$weight) - 2*floor((v(code_$slicer)+0.5)/[expr {2 * $weight}]))"
+        }
+    }
+    set map [list @HEADER@ $::header @NETLIST@ $::netlist @RX_SLICER@ $::rx_slicer @CHANNEL@ $::channel \
+        @RAMP@ [format "0 -1 %.3fn -1 %.3fn 1 %.3fn -1" $::ramp_start_ns [expr {$::ramp_start_ns + $::ramp_ns}] \
+            [expr {$::ramp_start_ns + 2 * $::ramp_ns}]] \
+        @SPAN@ [format %.9g $span] @PHI0@ [format %.3fn $phi0_ns] @PHI180@ [format %.3fn [expr {$phi0_ns + 0.5}]] \
+        @CODES@ [join $lines "\n"] @CONTROL@ [join $control "\n"]]
+    set text [string map $map [read_file [require_file [file join $::root benches offset.sp]]]]
+    if {[regexp {@[A-Z0-9_]+@} $text placeholder]} {
+        fail "offset.sp: $placeholder left unfilled"
+    }
+    set deck [file join $::work $name.sp]
+    write_file $deck $text
+    return $deck
+}
+
+proc control_head {saved} {
+    return [list ".control" "option numdgt=9" "option klu" \
+        "* static devices are bypassed at a 100 uV node tolerance" "option vntol=1e-4" "save [join $saved { }]"]
+}
+
+# One bisection of the seven codes from the vectors start_SLICER, a decision a step. Each step
+# starts from the operating point at its codes, because a code step takes the DAC's output
+# filter several 7 ns time constants, and clocks each phase once, phi180 after phi0 as in the
+# lane. Every step appends `tag step ctle codes... dacs... decisions...` to the steps file,
+# with the CTLE output and each DAC's refp - refn at the operating point. The trip run also
+# sums each DAC's line and keeps the idle CTLE output for the gain plan.
+proc bisection_lines {tag first_step decisions {fit 0}} {
+    set half [expr {$::vdd / 2.0}]
+    set lines {}
+    foreach slicer $::slicers { lappend lines "let trial_$slicer = start_$slicer" }
+    lappend lines "let step = $first_step" "let n = 0" "while n < $decisions"
+    foreach slicer $::slicers { lappend lines "  alter @vcode_$slicer\[dc\] = trial_$slicer" }
+    lappend lines "  tran 10p 1.32n" "  let ctle = v(ctle_p)\[0\] - v(ctle_n)\[0\]" "  set ctle_value = \"\$&ctle\""
+    set codes {}
+    set dacs {}
+    set decisions_out {}
+    foreach slicer $::slicers {
+        set at [expr {[string index $slicer 0] eq "e" ? "1.1n" : "1.3n"}]
+        lappend lines "  let dac_$slicer = v(xs_$slicer.refp)\[0\] - v(xs_$slicer.refn)\[0\]" \
+            "  set dac_value_$slicer = \"\$&dac_$slicer\"" \
+            "  meas tran q_$slicer find v(s_$slicer) at=$at" "  set q_$slicer = \"\$&q_$slicer\""
+        lappend codes "\$&trial_$slicer"
+        lappend dacs "\$&dac_$slicer"
+        lappend decisions_out "\$&q_$slicer"
+    }
+    lappend lines "  echo $tag \$&n \$&ctle [join $codes { }] [join $dacs { }] [join $decisions_out { }] >> $::steps" \
+        "  setplot const"
+    if {$fit} {
+        lappend lines "  if n = 0" "    let idle_ctle = \$ctle_value" "  end"
+        foreach slicer $::slicers {
+            lappend lines "  let x = trial_$slicer - 128" "  let y = \$dac_value_$slicer" \
+                "  let sum_x_$slicer = sum_x_$slicer + x" "  let sum_y_$slicer = sum_y_$slicer + y" \
+                "  let sum_xx_$slicer = sum_xx_$slicer + x*x" "  let sum_xy_$slicer = sum_xy_$slicer + x*y"
+        }
+    }
+    lappend lines "  if n < [expr {$decisions - 1}]"
+    foreach slicer $::slicers {
+        lappend lines "    if \$q_$slicer > $half" "      let trial_$slicer = trial_$slicer + step" "    else" \
+            "      let trial_$slicer = trial_$slicer - step" "    end"
+    }
+    lappend lines "  end" "  let step = step/2" "  let n = n + 1" "end"
+    return $lines
+}
+
+proc level_lines {tag} {
+    return [list "op" "let ctle = v(ctle_p) - v(ctle_n)" "set ctle_value = \"\$&ctle\"" \
+        "echo $tag \$&ctle >> $::steps" "setplot const" "let ${tag}_ctle = \$ctle_value"]
+}
+
+# Far-end level and start codes that place each slicer's trip about gain_codes codes up, from
+# the DAC lines' mean slope and the CTLE gain. meas.offset repeats this and checks it.
+proc plan_lines {} {
+    set half [expr {$::vdd / 2.0}]
+    set count 8
+    set lines {}
+    set slopes {}
+    foreach slicer $::slicers {
+        lappend lines "let slope_$slicer = ($count*sum_xy_$slicer - sum_x_$slicer*sum_y_$slicer)/($count*sum_xx_$slicer - sum_x_$slicer*sum_x_$slicer)" \
+            "if \$q_$slicer > $half" "  let start_$slicer = trial_$slicer + $::gain_codes" "else" \
+            "  let start_$slicer = trial_$slicer - 1 + $::gain_codes" "end" \
+            "if start_$slicer < [expr {$::gain_reach + 1}]" "  let start_$slicer = [expr {$::gain_reach + 1}]" "end" \
+            "if start_$slicer > [expr {255 - $::gain_reach}]" "  let start_$slicer = [expr {255 - $::gain_reach}]" "end"
+        lappend slopes slope_$slicer
+    }
+    set starts [lmap slicer $::slicers { string cat "\$&start_$slicer" }]
+    lappend lines "let slope = ([join $slopes { + }])/[llength $::slicers]" \
+        "let gain_level = (idle_ctle + $::gain_codes*slope - zero_ctle)*$::probe_level/(probe_ctle - zero_ctle)" \
+        "echo plan \$&gain_level [join $starts { }] >> $::steps"
+    return $lines
+}
+
+proc quit_lines {} {
+    return [list "quit 0" ".endc"]
+}
+
+# Runs a command with its output in log and returns whether it failed and the CPU seconds of it
+# and its children, from bash's times.
+proc timed {log args} {
+    set script {log=$1; shift; cd "$(dirname "$log")" && "$@" > "$log" 2>&1; status=$?; times; exit $status}
+    set failed [catch {exec bash -c $script bash $log {*}$args} message]
+    set times [lsearch -all -inline -regexp [split $message "\n"] {^\d+m[0-9.]+s\s+\d+m[0-9.]+s$}]
+    return [list $failed [children_cpu [join $times "\n"] [lindex $args 0]] $message]
+}
+
+# A deck that ngspice ends abnormally fails the bench with the crash named, because a corrupt
+# heap can also show as a failed time point.
+proc ngspice_problem {failed text message} {
+    if {$failed} {
+        set problem "ngspice exited abnormally"
+        foreach line [split "$text\n$message" "\n"] {
+            if {[regexp {corrupted|free\(\)|Segmentation|Aborted|double free} $line]} { set problem [string trim $line] }
+        }
+        return $problem
+    }
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation(s) aborted}} {
+        if {[string first $pattern $text] >= 0} {
+            return "ngspice reported '$pattern'"
+        }
+    }
+    return ""
+}
+
+# ngspice 45 corrupts its heap on about one run in twenty of these decks, and where it strikes
+# moves with the heap's layout. A deck that dies is run once more from a copy one folder down,
+# whose longer paths shift that layout, after the files it appends to are cleared. A second
+# failure fails the bench. Every rerun is counted in ngspice_reruns.
+set reruns 0
+
+proc simulate {deck {appended {}}} {
+    set log [file rootname $deck].log
+    write_file [file join [file dirname $deck] .spiceinit] "set num_threads=1\n"
+    lassign [timed $log ngspice -b $deck] failed cpu message
+    set problem [ngspice_problem $failed [read_file $log] $message]
+    if {$problem eq ""} {
+        return $cpu
+    }
+    puts stderr "offset: $problem on $deck after [format %.1f $cpu] CPU s (see $log), run again"
+    incr ::reruns
+    foreach path $appended { file delete -force $path }
+    set folder [file join [file dirname $deck] rerun]
+    file mkdir $folder
+    set copy [file join $folder [file tail $deck]]
+    file copy -force $deck $copy
+    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    set log [file rootname $copy].log
+    lassign [timed $log ngspice -b $copy] failed more message
+    set cpu [expr {$cpu + $more}]
+    set problem [ngspice_problem $failed [read_file $log] $message]
+    if {$problem ne ""} {
+        fail "$problem on $copy after [format %.1f $cpu] CPU s in two runs (see $log)"
+    }
+    return $cpu
+}
+
+proc last_line {path} {
+    return [lindex [split [string trim [read_file $path]] "\n"] end]
+}
+
+# TRIP POINTS AND SLICER GAIN
+set saved {v(ctle_p) v(ctle_n)}
+foreach slicer $slicers { lappend saved v(s_$slicer) v(xs_$slicer.refp) v(xs_$slicer.refn) }
+set control [control_head $saved]
+lappend control "" "* TRIP POINTS" "alter @vshort\[dc\] = $vdd" "alter @vlevel\[dc\] = $idle_level"
+foreach slicer $slicers {
+    lappend control "let start_$slicer = 128" "let sum_x_$slicer = 0" "let sum_y_$slicer = 0" \
+        "let sum_xx_$slicer = 0" "let sum_xy_$slicer = 0"
+}
+lappend control {*}[bisection_lines trip 64 8 1] "" \
+    "* CTLE GAIN" "alter @vshort\[dc\] = 0" "alter @vlevel\[dc\] = 0" {*}[level_lines zero] \
+    "alter @vlevel\[dc\] = $probe_level" {*}[level_lines probe] "" \
+    "* SLICER GAIN" \
+    "* The far end is set to move each slicer's trip about gain_codes codes up, and a short" \
+    "* bisection finds it, so each slicer's gain from refp - refn to its input is measured." \
+    {*}[plan_lines] "alter @vlevel\[dc\] = gain_level" {*}[bisection_lines gain 4 4] {*}[quit_lines]
+set trip_deck [write_deck trip [lrepeat [llength $slicers] 128] 0.0 0.1 $control]
+set cpu [simulate $trip_deck [list $steps]]
+require_file $steps
+
+# TRIM ON THE MODEL
+# Model tables from the trip points, the logic's TRIM on them, and the codes it found.
+set trip_figures [file join $work trip_figures.txt]
+lassign [timed $trip_figures python3 -m meas.offset tables $steps --tables $tables --vdd $vdd \
+    --probe-level $probe_level] failed step_cpu
+set cpu [expr {$cpu + $step_cpu}]
+if {$failed} {
+    fail "the model tables: [last_line $trip_figures]"
+}
+set logic_log [file join $work logic.log]
+lassign [timed $logic_log $logic +tables=$tables +case=offset_trim +flow=trim +seed=1] failed step_cpu
+set cpu [expr {$cpu + $step_cpu}]
+if {$failed} {
+    fail "the TRIM run on the model failed: [last_line $logic_log]"
+}
+set codes_log [file join $work codes.txt]
+lassign [timed $codes_log python3 -m meas.offset codes [file join $tables codes.txt] --steps $steps \
+    --half-mv $ramp_half_mv --probe-level $probe_level] failed step_cpu
+set cpu [expr {$cpu + $step_cpu}]
+if {$failed} {
+    fail "the trim codes: [last_line $codes_log]"
+}
+set found [figures [read_file $codes_log]]
+set trim_codes {}
+foreach slicer $slicers {
+    if {![dict exists $found trim_$slicer]} {
+        fail "no trim code for $slicer in $codes_log"
+    }
+    lappend trim_codes [dict get $found trim_$slicer]
+}
+if {![dict exists $found ramp_span_mv]} {
+    fail "no ramp span in $codes_log"
+}
+set span [expr {[dict get $found ramp_span_mv] / 1000.0}]
+
+# RESIDUAL
+# The codes found are held, the short is off and the far end ramps slowly up through zero and
+# back, so each slicer flips once each way. The slicer keeps some memory of its last decision,
+# so its offset is the midpoint of the two trips. The ramp reaches the CTLE a channel delay
+# after it leaves, so the clocks start a nanosecond before that, and the run does not pay for
+# decisions of an input that has not moved yet.
+set clock_start_ns [expr {$ramp_start_ns + 1e9 * $channel_delay - 1.0}]
+set turn_ns [expr {$ramp_start_ns + 1e9 * $channel_delay + $ramp_ns}]
+set stop_ns [expr {$turn_ns + $ramp_ns + 1.5}]
+set columns {v(ph0) v(ph180) v(ctle_p) v(ctle_n)}
+foreach slicer $slicers { lappend columns v(s_$slicer) }
+set control [control_head $columns]
+lappend control "" "* RESIDUAL" "set wr_singlescale" "set wr_vecnames" [format "tran 10p %.3fn" $stop_ns] \
+    "wrdata $wave [join $columns { }]" {*}[quit_lines]
+set ramp_deck [write_deck ramp $trim_codes $span $clock_start_ns $control]
+set cpu [expr {$cpu + [simulate $ramp_deck]}]
+require_file $wave
+
+# FIGURES
+puts [string trim [read_file $trip_figures]]
+puts [python meas.offset residual $wave --steps $steps --codes [file join $tables codes.txt] --vdd $vdd \
+    --from-ns $clock_start_ns --turn-ns $turn_ns --to-ns $stop_ns]
+puts [format "idle_far_end_mv = %.1f" $idle_mv]
+puts "ngspice_reruns = $reruns"
+puts [format "cpu_s = %.1f" $cpu]
