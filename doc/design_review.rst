@@ -63,13 +63,19 @@ them. A run that has not been made yet is said so.
      - The NMOS short switch could not turn on at a 1.2 V common mode.
      - medium
      - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
-     - ``make review-rterm`` at five corners (figures below). The offset-bench case with the far
-       end idling at +20 mV waits for the offset bench.
+     - ``make review-rterm`` at five corners (figures below), and the own row
+       offset_trimmed_idle: the offset bench with the far end idling at +20 mV differential during
+       the trim, three samples at 27 C, 6.90, 8.09 and 8.12 mV after trim against 12 mV
+       (``signoff sim signoff/jacova.toml offset --at idle_mv=20``, commit 6b5e5e0 with the offset
+       bench). The short passes 3 to 10 mV of the idle level to the CTLE output.
    * - R7
      - The offset bench alone would have cost about 12 CPU hours.
      - medium
      - Bisection trip points, TRIM on the model, one confirming transient.
-     - Not built yet. The lane's CPU time is printed by every run (``cpu_s``).
+     - The offset bench (``benches/offset.tcl``): each run takes 48 to 125 CPU s against the
+       plan's 30 s, so the 60 runs of the offset rows take about 75 CPU minutes (own row
+       offset-cpu in signoff/pending). Every bench prints its CPU time (``cpu_s``), and
+       ``make test`` lists them after the signoff runs.
    * - R8
      - A 7-bit DAC could not reach the outer level plus the error slicer's offset.
      - medium
@@ -199,6 +205,27 @@ CTLE and bias (R8, R10)
   (tt), 0.220 (ss_hot), 0.233 (ss_cold), 0.099 (ff_hot) and 0.136 (ff_cold) of h0, so the 22 %
   budget of R10 is missed at ss_cold by 1.3 points. The threshold DAC's input-referred LSB at the
   mid code is 2.99, 3.39, 3.00, 2.93 and 2.56 mV at the same corners.
+
+R6 and R7, slicer offset with mismatch
+  The offset bench at tt, 20 fixed-seed mismatch samples at each temperature
+  (``signoff sim signoff/jacova.toml offset --samples 20 --at temp=125,27,-40``, commit 6b5e5e0
+  with the offset bench, schematic). Each run bisects the seven DAC codes with the short on, one
+  decision a step, runs the logic's TRIM in Verilator on a model of those trip points, and
+  measures what is left on a far-end ramp up and back at the codes found. Sigma is taken over
+  the seven slicers of every sample.
+
+  ====== ====== ============== ============== =============== ============== ===========
+  temp   runs   sigma before   worst before   worst after     hysteresis     CPU (s)
+  ====== ====== ============== ============== =============== ============== ===========
+  -40 C  20     13.4 mV        41.3 mV        4.43 mV         2.2 mV         54 to 125
+  27 C   20     14.7 mV        46.0 mV        4.42 mV         4.2 mV         60 to 97
+  125 C  20     15.3 mV        43.1 mV        5.54 mV         4.4 mV         48 to 86
+  ====== ====== ============== ============== =============== ============== ===========
+
+  Every run meets 12 mV after trim. The spread before trim is over the slicer's 10 mV budget at
+  every temperature, and the trim absorbs it with codes inside 15 codes of the mid code. Three
+  runs were killed by ngspice 45 on their first try and completed on a rerun (design notes,
+  "Rerun of a deck that ngspice kills").
 
 R1, load clocks
   ``tclsh benches/review_r1.tcl`` (``make review-r1`` runs all 15 rows), schematic,

@@ -6,7 +6,8 @@ module capture (
     input  logic            rst125_n,
     input  logic [6:0][3:0] q,          // demux4 outputs in slicer order, q3 the oldest
     output logic [31:0]     word,
-    output logic [6:0][7:0] decisions   // per slicer, the oldest decision at bit 7
+    output logic [31:0]     next_word,      // taken on CK125
+    output logic [6:0][7:0] next_decisions  // per slicer, the oldest at bit 7, taken on CK125
 );
 
     // Gray pair of one symbol from the thermometer of its three data slicers
@@ -47,14 +48,20 @@ module capture (
         end
     end
 
+    // DECISIONS FOR THE SEARCHES
+    // Each search counts them on CK125 into its own registers.
+    for (genvar s = 0; s < 7; s++) begin : slicer
+        assign next_decisions[s] = {held_decisions[s], captured[s]};
+    end
+
+    assign next_word = {held_half, half};
+
     // WORD REGISTER ON CK125
     always_ff @(posedge ck125 or negedge rst125_n) begin
         if (!rst125_n) begin
-            word      <= '0;
-            decisions <= '0;
+            word <= '0;
         end else begin
-            word <= {held_half, half};
-            for (int s = 0; s < 7; s++) decisions[s] <= {held_decisions[s], captured[s]};
+            word <= next_word;
         end
     end
 

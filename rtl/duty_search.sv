@@ -24,17 +24,17 @@ module duty_search #(
     logic [5:0]         kept;
     logic [5:0]         step_up;
     logic [5:0]         low_code;
-    logic [WIDTH - 1:0] low_count;
-    int                 low_distance;
-    int                 high_distance;
+    logic [WIDTH - 1:0] low_distance;
+    logic [WIDTH - 1:0] high_distance;
     logic               high_nearer;
-    int                 kept_distance;
+    logic               high_off;
+    logic               low_off;
 
     // |count - N/2|
-    function automatic int distance(input logic [WIDTH - 1:0] ones);
+    function automatic logic [WIDTH - 1:0] distance(input logic [WIDTH - 1:0] ones);
         int deviation;
         deviation = int'(ones) - SAMPLES / 2;
-        return deviation < 0 ? -deviation : deviation;
+        return WIDTH'(deviation < 0 ? -deviation : deviation);
     endfunction
 
     sync2 request_sync (
@@ -50,10 +50,12 @@ module duty_search #(
     // SEARCH STEP AND FINAL CHOICE
     assign kept          = count < WIDTH'(SAMPLES / 2) ? code : code & ~trial_bit;
     assign step_up       = code == 6'd63 ? code : code + 6'd1;
-    assign low_distance  = distance(low_count);
     assign high_distance = distance(count);
     assign high_nearer   = high_distance < low_distance;
-    assign kept_distance = high_nearer ? high_distance : low_distance;
+
+    // Off target when 200 |count - N/2| > N, that is |count - N/2| > N/200 in whole samples
+    assign high_off      = high_distance > WIDTH'(SAMPLES / 200);
+    assign low_off       = low_distance > WIDTH'(SAMPLES / 200);
 
     // HANDSHAKE
     // Estimates are acknowledged in every phase to keep the counter from stalling on a stale count.
@@ -67,13 +69,13 @@ module duty_search #(
     // The first estimate after the search starts is dropped, because it may span an older code.
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
-            phase      <= IDLE;
-            code       <= 6'd32;
-            trial_bit  <= 6'b100000;
-            low_code   <= 6'd32;
-            low_count  <= '0;
-            done       <= 1'b0;
-            off_target <= 1'b0;
+            phase        <= IDLE;
+            code         <= 6'd32;
+            trial_bit    <= 6'b100000;
+            low_code     <= 6'd32;
+            low_distance <= WIDTH'(SAMPLES / 2);
+            done         <= 1'b0;
+            off_target   <= 1'b0;
         end else if (!run) begin
             phase <= IDLE;
             done  <= 1'b0;
@@ -99,16 +101,16 @@ module duty_search #(
                 end
                 CHECK_LOW: begin
                     if (arrived) begin
-                        low_code  <= code;
-                        low_count <= count;
-                        code      <= step_up;
-                        phase     <= CHECK_HIGH;
+                        low_code     <= code;
+                        low_distance <= high_distance;
+                        code         <= step_up;
+                        phase        <= CHECK_HIGH;
                     end
                 end
                 CHECK_HIGH: begin
                     if (arrived) begin
                         if (!high_nearer) code <= low_code;
-                        off_target <= 200 * kept_distance > SAMPLES;
+                        off_target <= high_nearer ? high_off : low_off;
                         done       <= 1'b1;
                         phase      <= FINISHED;
                     end

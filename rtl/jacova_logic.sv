@@ -64,7 +64,8 @@ module jacova_logic #(
     logic                     rst125_n;
     logic                     rst_async_n;
 
-    logic [6:0][7:0]          decisions;
+    logic [6:0][7:0]          next_decisions;
+    logic [31:0]              next_word;
     logic [15:0]              errors;
 
     logic                     start;
@@ -92,6 +93,7 @@ module jacova_logic #(
     logic                     trim_rail;
     logic [7:0]               level_code;
     logic [3:0][7:0]          levels;
+    logic [2:0][8:0]          pair_sums;
     logic                     refining;
     logic                     levels_done;
     logic                     levels_ordered;
@@ -105,13 +107,14 @@ module jacova_logic #(
 
     // CAPTURE AND WORD
     capture capture (
-        .ck250     (ck250),
-        .ck125     (ck125),
-        .rst250_n  (rst250_n),
-        .rst125_n  (rst125_n),
-        .q         ({q_o_lo, q_o_mid, q_o_up, q_e_err, q_e_lo, q_e_mid, q_e_up}),
-        .word      (word),
-        .decisions (decisions)
+        .ck250          (ck250),
+        .ck125          (ck125),
+        .rst250_n       (rst250_n),
+        .rst125_n       (rst125_n),
+        .q              ({q_o_lo, q_o_mid, q_o_up, q_e_err, q_e_lo, q_e_mid, q_e_up}),
+        .word           (word),
+        .next_word      (next_word),
+        .next_decisions (next_decisions)
     );
 
     // PRBS7 CHECK
@@ -119,6 +122,7 @@ module jacova_logic #(
         .ck125        (ck125),
         .rst_n        (rst125_n),
         .word         (word),
+        .next_word    (next_word),
         .hold         (checker_hold),
         .clear_errors (clear_errors),
         .locked       (prbs_locked),
@@ -189,13 +193,13 @@ module jacova_logic #(
         .SETTLE_CYCLES (SETTLE_CYCLES),
         .DECISIONS     (TRIM_DECISIONS)
     ) offset_trim (
-        .ck125     (ck125),
-        .rst_n     (rst125_n),
-        .run       (state == TRIM),
-        .decisions (decisions),
-        .code      (trim),
-        .done      (trim_done),
-        .rail      (trim_rail)
+        .ck125          (ck125),
+        .rst_n          (rst125_n),
+        .run            (state == TRIM),
+        .next_decisions (next_decisions),
+        .code           (trim),
+        .done           (trim_done),
+        .rail           (trim_rail)
     );
 
     level_search #(
@@ -203,15 +207,16 @@ module jacova_logic #(
         .COUNT_CYCLES  (LEVEL_CYCLES),
         .SAMPLES       (LEVEL_SAMPLES)
     ) level_search (
-        .ck125     (ck125),
-        .rst_n     (rst125_n),
-        .run       (state == LEVELS),
-        .decisions (decisions[3:0]),
-        .code      (level_code),
-        .levels    (levels),
-        .refining  (refining),
-        .done      (levels_done),
-        .ordered   (levels_ordered)
+        .ck125          (ck125),
+        .rst_n          (rst125_n),
+        .run            (state == LEVELS),
+        .next_decisions (next_decisions[3:0]),
+        .code           (level_code),
+        .levels         (levels),
+        .pair_sums      (pair_sums),
+        .refining       (refining),
+        .done           (levels_done),
+        .ordered        (levels_ordered)
     );
 
     thresholds thresholds (
@@ -225,7 +230,7 @@ module jacova_logic #(
         .stopped      (state == ERROR),
         .trim         (trim),
         .level_code   (level_code),
-        .levels       (levels),
+        .pair_sums    (pair_sums),
         .code         (loop_code)
     );
 

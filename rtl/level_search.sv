@@ -7,25 +7,27 @@ module level_search #(
     input  logic            ck125,
     input  logic            rst_n,
     input  logic            run,
-    input  logic [3:0][7:0] decisions,  // e_up, e_mid, e_lo, e_err
+    input  logic [3:0][7:0] next_decisions,     // of the next cycle: e_up, e_mid, e_lo, e_err
     output logic [7:0]      code,       // error slicer code
     output logic [3:0][7:0] levels,     // L0 (-3) to L3 (+3)
+    output logic [2:0][8:0] pair_sums,  // L0 + L1, L1 + L2, L2 + L3
     output logic            refining,   // second pass, data slicers at the RUN codes
     output logic            done,
     output logic            ordered
 );
 
-    localparam int WIDTH = $clog2(8 * COUNT_CYCLES + 1);
+    localparam int WIDTH      = $clog2(8 * COUNT_CYCLES + 1);
+    localparam int NEED_WIDTH = $clog2(SAMPLES + 8 * COUNT_CYCLES + 1) + 1;
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT, FINISHED} phase_t;
     typedef enum logic [1:0] {SEARCH, CHECK_LOW, CHECK_HIGH} stage_t;
 
-    // |2 above - taken|
-    function automatic logic [WIDTH - 1:0] distance(input logic [WIDTH - 1:0] above_counted,
-                                                    input logic [WIDTH - 1:0] taken_counted);
-        int deviation;
-        deviation = 2 * int'(above_counted) - int'(taken_counted);
-        return WIDTH'(deviation < 0 ? -deviation : deviation);
+    // Ones in a nibble
+    function automatic logic [2:0] ones(input logic [3:0] bits);
+        logic [1:0] pair_a, pair_b;
+        pair_a = {1'b0, bits[0]} + {1'b0, bits[1]};
+        pair_b = {1'b0, bits[2]} + {1'b0, bits[3]};
+        return {1'b0, pair_a} + {1'b0, pair_b};
     endfunction
 
     // (a + b)/2, an odd sum rounded to the even neighbour
@@ -35,43 +37,76 @@ module level_search #(
         return sum[8:1] + {7'd0, sum[0] & sum[1]};
     endfunction
 
-    phase_t             phase;
-    stage_t             stage;
-    logic [1:0]         level;
-    logic               upper;          // searching the upper edge of the half point
-    logic [7:0]         lower_edge;
-    logic [7:0]         trial_bit;
-    logic [7:0]         cycles;
-    logic [WIDTH - 1:0] taken;
-    logic [WIDTH - 1:0] above;
-    logic [WIDTH - 1:0] next_taken;
-    logic [WIDTH - 1:0] next_above;
-    logic               keep;
-    logic [7:0]         kept;
-    logic [7:0]         step_up;
-    logic [7:0]         low_code;
-    logic [WIDTH - 1:0] low_distance;
-    logic [7:0]         chosen;
-    logic [7:0]         median;
-    logic               in_order;
+    phase_t                         phase;
+    stage_t                         stage;
+    logic [1:0]                     level;
+    logic                           upper;          // searching the upper edge of the half point
+    logic [7:0]                     lower_edge;
+    logic [7:0]                     trial_bit;
+    logic [7:0]                     cycles;
+    logic [7:0]                     matched;        // next cycle's decisions of the level
+    logic [2:0]                     older_taken;    // in this cycle's decisions 7:4 and 3:0
+    logic [2:0]                     newer_taken;
+    logic [2:0]                     older_above;
+    logic [2:0]                     newer_above;
+    logic [3:0]                     step_taken;
+    logic signed [WIDTH + 2:0]      step;           // 2 above - taken of this cycle's decisions
+    logic signed [NEED_WIDTH - 1:0] needed;         // samples still missing from SAMPLES
+    logic signed [WIDTH + 2:0]      deficit;        // taken - 2 above so far
+    logic signed [WIDTH + 2:0]      low_deficit;    // deficit of c, with this step's decisions
+    logic signed [WIDTH + 2:0]      low_distance;
+    logic signed [WIDTH + 2:0]      above_limit;
+    logic signed [WIDTH + 2:0]      below_limit;
+    logic                           enough;
+    logic                           keep;
+    logic [7:0]                     kept;
+    logic [7:0]                     step_up;
+    logic [7:0]                     low_code;
+    logic                           nearer;
+    logic [7:0]                     chosen;
+    logic [7:0]                     median_high;
+    logic [7:0]                     median_low;
+    logic                           ordered_high;
+    logic                           ordered_low;
+    logic [8:0]                     below_high;     // the level below plus each candidate median
+    logic [8:0]                     below_low;
+    logic [8:0]                     above_high;     // each candidate median plus the level above
+    logic [8:0]                     above_low;
+    logic [7:0]                     median;
+    logic                           in_order;
 
     // SAMPLES OF THE LEVEL UNDER SEARCH
     // The data decision of each even symbol comes from the thermometer of the even data slicers.
+    // The samples are counted on the decisions of the next cycle and registered with them, so
+    // that the count of this cycle's decisions is ready as the cycle starts. The level never
+    // moves in the cycle before a count.
     always_comb begin
         logic [1:0] decided;
-        next_taken = taken;
-        next_above = above;
         for (int j = 0; j < 8; j++) begin
-            if (decisions[0][j])      decided = 2'd3;
-            else if (decisions[1][j]) decided = 2'd2;
-            else if (decisions[2][j]) decided = 2'd1;
-            else                      decided = 2'd0;
-            if (decided == level) begin
-                next_taken = next_taken + WIDTH'(1);
-                next_above = next_above + WIDTH'(decisions[3][j]);
-            end
+            if (next_decisions[0][j])      decided = 2'd3;
+            else if (next_decisions[1][j]) decided = 2'd2;
+            else if (next_decisions[2][j]) decided = 2'd1;
+            else                           decided = 2'd0;
+            matched[j] = decided == level;
         end
     end
+
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n) begin
+            older_taken <= '0;
+            newer_taken <= '0;
+            older_above <= '0;
+            newer_above <= '0;
+        end else begin
+            older_taken <= ones(matched[7:4]);
+            newer_taken <= ones(matched[3:0]);
+            older_above <= ones(matched[7:4] & next_decisions[3][7:4]);
+            newer_above <= ones(matched[3:0] & next_decisions[3][3:0]);
+        end
+    end
+
+    assign step_taken = {1'b0, older_taken} + {1'b0, newer_taken};
+    assign step       = (WIDTH + 3)'(2 * (int'(older_above) + int'(newer_above)) - int'(step_taken));
 
     // SEARCH STEP AND FINAL CHOICE
     // The trial bit stays while more than half of the level's samples lie above the threshold
@@ -80,13 +115,45 @@ module level_search #(
     //
     // With an even number of samples a gap between the two middle ones leaves a run of codes
     // at exactly half. The median is the middle of that run, so both of its edges are found.
-    assign keep     = upper ? 2 * int'(next_above) >= int'(next_taken)
-                            : 2 * int'(next_above) > int'(next_taken);
-    assign kept     = keep ? code : code & ~trial_bit;
-    assign step_up  = code == 8'd255 ? code : code + 8'd1;
-    assign chosen   = distance(next_above, next_taken) < low_distance ? code : low_code;
-    assign median   = middle(lower_edge, chosen);
-    assign in_order = levels[0] < levels[1] && levels[1] < levels[2] && levels[2] < median;
+    //
+    // The step ends on this cycle's decisions, so they are compared with limits that the count
+    // keeps in registers: the samples still needed, the deficit of ones above, and the window
+    // |2 above - taken| < |2 above - taken| of c. Both candidate medians, and their sums with
+    // the neighbouring levels that the thresholds take, are registered ahead, because code,
+    // lower_edge, low_code, level and levels hold still for the whole count.
+    assign enough       = int'(step_taken) >= int'(needed);
+    assign keep         = upper ? step >= deficit : step > deficit;
+    assign nearer       = step < above_limit && step > below_limit;
+    assign low_distance = low_deficit < 0 ? -low_deficit : low_deficit;
+    assign kept         = keep ? code : code & ~trial_bit;
+    assign step_up      = code == 8'd255 ? code : code + 8'd1;
+    assign chosen       = nearer ? code : low_code;
+    assign median       = nearer ? median_high : median_low;
+    assign in_order     = nearer ? ordered_high : ordered_low;
+
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n) begin
+            median_high  <= 8'd128;
+            median_low   <= 8'd128;
+            ordered_high <= 1'b0;
+            ordered_low  <= 1'b0;
+            below_high   <= 9'd256;
+            below_low    <= 9'd256;
+            above_high   <= 9'd256;
+            above_low    <= 9'd256;
+        end else begin
+            median_high  <= middle(lower_edge, code);
+            median_low   <= middle(lower_edge, low_code);
+            below_high   <= {1'b0, levels[level - 2'd1]} + {1'b0, middle(lower_edge, code)};
+            below_low    <= {1'b0, levels[level - 2'd1]} + {1'b0, middle(lower_edge, low_code)};
+            above_high   <= {1'b0, middle(lower_edge, code)} + {1'b0, levels[level + 2'd1]};
+            above_low    <= {1'b0, middle(lower_edge, low_code)} + {1'b0, levels[level + 2'd1]};
+            ordered_high <= levels[0] < levels[1] && levels[1] < levels[2]
+                            && levels[2] < middle(lower_edge, code);
+            ordered_low  <= levels[0] < levels[1] && levels[1] < levels[2]
+                            && levels[2] < middle(lower_edge, low_code);
+        end
+    end
 
     // PASSES AND STEPS
     // The first pass decides the data at the nominal thresholds, 54 codes from the trim, which
@@ -107,11 +174,14 @@ module level_search #(
             code         <= 8'd128;
             trial_bit    <= 8'h80;
             cycles       <= '0;
-            taken        <= '0;
-            above        <= '0;
+            needed       <= NEED_WIDTH'(SAMPLES);
+            deficit      <= '0;
+            above_limit  <= '0;
+            below_limit  <= '0;
             low_code     <= 8'd128;
-            low_distance <= '0;
+            low_deficit  <= '0;
             levels       <= {4{8'd128}};
+            pair_sums    <= {3{9'd256}};
             refining     <= 1'b0;
             done         <= 1'b0;
             ordered      <= 1'b0;
@@ -133,23 +203,29 @@ module level_search #(
                 end
                 SETTLE: begin
                     if (int'(cycles) == SETTLE_CYCLES - 1) begin
-                        cycles <= '0;
-                        taken  <= '0;
-                        above  <= '0;
-                        phase  <= COUNT;
+                        cycles      <= '0;
+                        needed      <= NEED_WIDTH'(SAMPLES);
+                        deficit     <= '0;
+                        above_limit <= low_distance;
+                        below_limit <= -low_distance;
+                        phase       <= COUNT;
                     end else begin
                         cycles <= cycles + 8'd1;
                     end
                 end
                 COUNT: begin
-                    taken <= next_taken;
-                    above <= next_above;
+                    needed      <= needed - NEED_WIDTH'(step_taken);
+                    deficit     <= deficit - step;
+                    above_limit <= above_limit - step;
+                    below_limit <= below_limit - step;
                     if (int'(cycles) != COUNT_CYCLES - 1) begin
                         cycles <= cycles + 8'd1;
-                    end else if (int'(next_taken) < SAMPLES) begin
-                        cycles <= '0;
-                        taken  <= '0;
-                        above  <= '0;
+                    end else if (!enough) begin
+                        cycles      <= '0;
+                        needed      <= NEED_WIDTH'(SAMPLES);
+                        deficit     <= '0;
+                        above_limit <= low_distance;
+                        below_limit <= -low_distance;
                     end else begin
                         cycles <= '0;
                         phase  <= SETTLE;
@@ -165,7 +241,7 @@ module level_search #(
                             end
                             CHECK_LOW: begin
                                 low_code     <= code;
-                                low_distance <= distance(next_above, next_taken);
+                                low_deficit  <= deficit - step;
                                 code         <= step_up;
                                 stage        <= CHECK_HIGH;
                             end
@@ -178,6 +254,8 @@ module level_search #(
                                     lower_edge <= chosen;
                                 end else begin
                                     levels[level] <= median;
+                                    if (level != 2'd0) pair_sums[level - 2'd1] <= nearer ? below_high : below_low;
+                                    if (level != 2'd3) pair_sums[level] <= nearer ? above_high : above_low;
                                     level         <= level + 2'd1;
                                     if (level == 2'd3) begin
                                         ordered  <= in_order;

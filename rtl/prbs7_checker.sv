@@ -6,55 +6,87 @@ module prbs7_checker #(
     input  logic        ck125,
     input  logic        rst_n,
     input  logic [31:0] word,
+    input  logic [31:0] next_word,      // the word of the next cycle
     input  logic        hold,           // unlocked and reseeding while asserted
     input  logic        clear_errors,
     output logic        locked,
     output logic [15:0] errors
 );
 
-    function automatic logic [5:0] ones(input logic [31:0] bits);
-        logic [5:0] total;
-        total = '0;
-        for (int i = 0; i < 32; i++) total = total + {5'd0, bits[i]};
-        return total;
+    // Ones in a nibble
+    function automatic logic [2:0] ones(input logic [3:0] bits);
+        logic [1:0] pair_a, pair_b;
+        pair_a = {1'b0, bits[0]} + {1'b0, bits[1]};
+        pair_b = {1'b0, bits[2]} + {1'b0, bits[3]};
+        return {1'b0, pair_a} + {1'b0, pair_b};
     endfunction
 
-    logic [6:0]  history;
+    // Generator output for the all-ones history that reset leaves
+    localparam logic [31:0] EXPECTED_AT_RESET = 32'h020c_28f2;
+
+    logic [6:0]  next_history;
+    logic [31:0] next_expected;
     logic [31:0] expected;
-    logic [5:0]  mismatches;
-    logic [16:0] sum;
+    logic [7:0][2:0] wrong_ones;    // wrong bits of this word in each nibble
+    logic        matched;
+    logic [6:0]  low_sum;
+    logic [15:0] next_errors;
     logic [2:0]  clean_words;
     logic [2:0]  errored_words;
     logic        clean;
 
+    // The prediction is registered, rather than the history it comes from, to keep the
+    // generator out of the path from the word to the error count.
+    assign next_history = hold || !locked ? word[6:0] : expected[6:0];
+
     prbs7_generator generator (
-        .history (history),
-        .bits    (expected)
+        .history (next_history),
+        .bits    (next_expected)
     );
 
-    assign mismatches = ones(word ^ expected);
-    assign sum        = {1'b0, errors} + {11'd0, mismatches};
+    assign matched = word == expected;
 
     // A zero word never counts towards lock, because an all-zero stream also satisfies the
     // recurrence.
-    assign clean = mismatches == 0 && word != '0;
+    assign clean = matched && word != '0;
+
+    // WRONG BITS
+    // Counted a nibble at a time on the word and prediction of the next cycle, and registered
+    // with them, so that the count of this word is ready as the cycle starts.
+    for (genvar i = 0; i < 8; i++) begin : nibble
+        always_ff @(posedge ck125 or negedge rst_n) begin
+            if (!rst_n) wrong_ones[i] <= ones(EXPECTED_AT_RESET[4 * i +: 4]);
+            else        wrong_ones[i] <= ones(next_word[4 * i +: 4] ^ next_expected[4 * i +: 4]);
+        end
+    end
+
+    // Saturating sum of the count and this word's wrong bits. The low six bits of the count and
+    // the nibble counts are added as one sum, and its carry selects between the upper bits and
+    // their increment, both formed from the count alone.
+    assign low_sum = {1'b0, errors[5:0]} + {4'd0, wrong_ones[0]} + {4'd0, wrong_ones[1]}
+                     + {4'd0, wrong_ones[2]} + {4'd0, wrong_ones[3]} + {4'd0, wrong_ones[4]}
+                     + {4'd0, wrong_ones[5]} + {4'd0, wrong_ones[6]} + {4'd0, wrong_ones[7]};
+
+    assign next_errors = !low_sum[6]     ? {errors[15:6], low_sum[5:0]}
+                       : &errors[15:6] ? 16'hffff
+                       :                 {errors[15:6] + 10'd1, low_sum[5:0]};
 
     // LOCK
     // Unlocked, the generator is reseeded from each received word and predicts the next one.
     // Locked, it runs on its own and a wrong bit counts once.
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
-            history       <= '1;
+            expected      <= EXPECTED_AT_RESET;
             locked        <= 1'b0;
             clean_words   <= '0;
             errored_words <= '0;
         end else if (hold) begin
-            history       <= word[6:0];
+            expected      <= next_expected;
             locked        <= 1'b0;
             clean_words   <= '0;
             errored_words <= '0;
         end else if (!locked) begin
-            history       <= word[6:0];
+            expected      <= next_expected;
             errored_words <= '0;
             if (!clean) begin
                 clean_words <= '0;
@@ -65,8 +97,8 @@ module prbs7_checker #(
                 clean_words <= clean_words + 3'd1;
             end
         end else begin
-            history <= expected[6:0];
-            if (mismatches == 0) begin
+            expected <= next_expected;
+            if (matched) begin
                 errored_words <= '0;
             end else if (32'(errored_words) == UNLOCK_WORDS - 1) begin
                 errored_words <= '0;
@@ -81,7 +113,7 @@ module prbs7_checker #(
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n)            errors <= '0;
         else if (clear_errors) errors <= '0;
-        else if (locked)       errors <= sum[16] ? 16'hffff : sum[15:0];
+        else if (locked)       errors <= next_errors;
     end
 
 endmodule

@@ -12,7 +12,7 @@ module thresholds #(
     input  logic            stopped,
     input  logic [6:0][7:0] trim,       // trial or trim codes, slicer order
     input  logic [7:0]      level_code,
-    input  logic [3:0][7:0] levels,
+    input  logic [2:0][8:0] pair_sums,  // L0 + L1, L1 + L2, L2 + L3
     output logic [6:0][7:0] code
 );
 
@@ -26,18 +26,26 @@ module thresholds #(
 
     // (L_k + L_k+1)/2 - tau_error + tau_own, which takes the error slicer's offset out.
     // An odd sum is rounded to the even neighbour, so the half codes do not all go one way.
-    function automatic logic [7:0] run_code(input logic [7:0] lower, input logic [7:0] upper,
-                                            input logic [7:0] error_trim,
-                                            input logic [7:0] own_trim);
-        logic [8:0] sum;
-        logic [8:0] half;
-        sum  = {1'b0, lower} + {1'b0, upper};
-        half = {1'b0, sum[8:1]} + {8'd0, sum[0] & sum[1]};
-        return clamp(int'(half) - int'(error_trim) + int'(own_trim));
+    function automatic logic [7:0] run_code(input logic [8:0] sum, input logic signed [8:0] shift);
+        logic round;
+        round = sum[0] & sum[1];
+        return clamp(int'(sum[8:1]) + int'(round) + int'(shift));
     endfunction
 
-    logic [6:0][7:0] nominal;
-    logic [6:0][7:0] trained;
+    logic [6:0][7:0]   nominal;
+    logic [6:0][7:0]   trained;
+    logic signed [8:0] shift [7];   // tau_own - tau_error
+
+    // TRIM SHIFTS
+    // Registered, so they follow the trim codes one cycle late. The codes stop moving when TRIM
+    // ends, and the run thresholds are read no sooner than LEVELS, two states later.
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int s = 0; s < 7; s++) shift[s] <= '0;
+        end else begin
+            for (int s = 0; s < 7; s++) shift[s] <= 9'(int'(trim[s]) - int'(trim[E_ERR]));
+        end
+    end
 
     // NOMINAL THRESHOLDS
     assign nominal[E_UP]  = clamp(int'(trim[E_UP]) + NOMINAL_STEP);
@@ -49,13 +57,13 @@ module thresholds #(
     assign nominal[O_LO]  = clamp(int'(trim[O_LO]) - NOMINAL_STEP);
 
     // RUN THRESHOLDS
-    assign trained[E_UP]  = run_code(levels[2], levels[3], trim[E_ERR], trim[E_UP]);
-    assign trained[E_MID] = run_code(levels[1], levels[2], trim[E_ERR], trim[E_MID]);
-    assign trained[E_LO]  = run_code(levels[0], levels[1], trim[E_ERR], trim[E_LO]);
+    assign trained[E_UP]  = run_code(pair_sums[2], shift[E_UP]);
+    assign trained[E_MID] = run_code(pair_sums[1], shift[E_MID]);
+    assign trained[E_LO]  = run_code(pair_sums[0], shift[E_LO]);
     assign trained[E_ERR] = level_code;
-    assign trained[O_UP]  = run_code(levels[2], levels[3], trim[E_ERR], trim[O_UP]);
-    assign trained[O_MID] = run_code(levels[1], levels[2], trim[E_ERR], trim[O_MID]);
-    assign trained[O_LO]  = run_code(levels[0], levels[1], trim[E_ERR], trim[O_LO]);
+    assign trained[O_UP]  = run_code(pair_sums[2], shift[O_UP]);
+    assign trained[O_MID] = run_code(pair_sums[1], shift[O_MID]);
+    assign trained[O_LO]  = run_code(pair_sums[0], shift[O_LO]);
 
     // CODE REGISTER
     always_ff @(posedge ck125 or negedge rst_n) begin

@@ -13,7 +13,8 @@ module latency_tb;
     logic [27:0]     lines = '0;
     logic [6:0][3:0] q;
     logic [31:0]     word;
-    logic [6:0][7:0] decisions;
+    logic [31:0]     next_word;
+    logic [6:0][7:0] next_decisions;
 
     assign q = lines;
 

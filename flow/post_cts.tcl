@@ -1,0 +1,5 @@
+set ::clock_tree_built 1
+source $::env(JACOVA_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
