@@ -174,8 +174,8 @@ build/layout/dca.gds: layout/dca.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dca.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -5 build/layout/magic.log >&2; echo "layout: layout/dca.tcl wrote no GDS" >&2; exit 1; }
 
-doc/dca_layout.png: build/layout/dca.gds layout/dca_png.py
-	$(PYTHON_EXE) layout/dca_png.py $< $@
+doc/dca_layout.png: build/layout/dca.gds layout/gds_png.py
+	$(PYTHON_EXE) layout/gds_png.py $< $@ devices 1400
 
 # Duty per code from the five corners of the last `signoff run signoff/dca.toml`
 dca_curve = build/signoff/dca/spec/dca/$(1)/duty_curve.txt
@@ -204,8 +204,8 @@ $(FLOW_GDS):
 	tclsh benches/flow.tcl
 
 # Routed block from the last flow run, drawn by KLayout (metal 1 to metal 5)
-doc/flow_routed.png: $(FLOW_GDS) flow/routed_png.py
-	$(PYTHON_EXE) flow/routed_png.py $< $@
+doc/flow_routed.png: $(FLOW_GDS) layout/gds_png.py
+	$(PYTHON_EXE) layout/gds_png.py $< $@ metals 900
 
 # PLOTS FROM THE LAST SIGNOFF RUN OF THE LANE (make signoff first)
 LANE_RUNS := build/signoff/jacova/spec/lane
