@@ -1366,3 +1366,70 @@ Rerun of a deck that ngspice kills
   (-40 C samples 13 and 18, 27 C sample 19), each completed on its rerun, and every run met
   the row (trimmed offset 1.79 to 5.54 mV). The idle case lost sample 3 the same way and gave
   8.12 mV on its rerun.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+We take the logic through the stock flow on sky130hd and time it at ss_100C_1v60 and
+ff_n40C_1v95 together, with a 5 % early and late derate. The first runs went to CTS and were
+read with OpenSTA on the CTS database (build/flow/tryN); the last ones are whole flow bench runs
+(build/flow/benchN).
+
+Long paths at the slow corner
+  The committed RTL ended CTS with a worst setup slack of -19.47 ns (try1). The worst path, in
+  level_search, ran 27 ns through eight chained 10-bit increments of the sample counts, a 32-bit
+  distance, its comparison with the distance of c, the median add and the order compare into
+  code. prbs7_checker (-10.6 ns), offset_trim (-7.5), duty_search (-7.1) and thresholds (-6.2)
+  missed too. Adders mapped to the kit's full-adder cells ripple at about 1 ns a bit at the
+  slow corner. ABC_CLOCK_PERIOD_IN_PS = 4000 gave the same netlist, because the flow's ABC
+  script carries no delay target, and was dropped.
+
+Arithmetic rewritten, adders left to ABC
+  Counts as trees, one signed balance in place of the count above, the off-target test as
+  |count - N/2| > N/200 in place of a product and a carry-select error count gave -10.7 ns
+  (try4). With ADDER_MAP_FILE empty, so that ABC maps the adders, it was -3.7 ns (try5), and
+  with the window limits kept in registers and both candidate medians registered ahead -2.1 to
+  -2.8 ns (try6 to try8). ABC then built carry chains of three-input majority and parity cells,
+  which take about 0.9 ns each at the slow corner. With those cells dont_use the worst slack was
+  -1.9 ns and thresholds met timing (try11). Hierarchical synthesis (-2.5 ns, try10) and
+  synthesis on the slow view at 55 % utilisation (-1.8 ns, try9) did not help and were dropped.
+  55 % utilisation also overflowed the global router (try15).
+
+A deciding cycle after each count
+  A search step decided one cycle after its count met timing in both searches (only the PRBS
+  count missed, by 1.42 ns, try12). Every step then took one cycle more, and 13 of the 19
+  logic bench cases failed with "lock dropped while words were checked". RUN began later, and
+  the bench's STATUS poll met the first RUN cycle, in which STATUS still shows the lock that the
+  checker took at the nominal thresholds in LEVELS. The checker's hold drops it one cycle later.
+  The deciding cycle was taken out again, and the RTL changes below keep every cycle as it was.
+
+Counts retimed across the capture registers
+  capture now hands out the values that its CK125 registers take, and the searches and the PRBS
+  checker count them into registers of their own on the same edge: the level match, nibble
+  counts of ones, and the wrong bits against both next predictions. The level pair sums that
+  the thresholds use and the trim shifts are registered ahead as well. The worst slack after CTS
+  was +0.005 ns (try14), so the repairs before routing aim 0.2 ns past zero
+  (SETUP_SLACK_MARGIN). The RTL in the repository routes with a setup miss of 0.430 ns (bench2), on the
+  path from the sequencer's timer through the checker's hold and the prediction into the
+  wrong-bit counts, and with +0.020 ns of hold. Forming both predictions and letting the hold
+  choose between them routed with +0.182 ns setup, +0.076 ns hold and no violation (bench3),
+  and the logic bench gave the same codes and traces with it. That change has not had a whole
+  CI run, so it is not in the RTL yet and flow_setup stays pending. Registering the sequencer's
+  time-out comparisons and the level as a one-hot code on top routed at -0.052 ns (bench4) and
+  was taken out again.
+
+  The changes keep the logic's behaviour cycle for cycle. The 19 logic bench cases give
+  byte-identical codes.txt, trace.txt and bench logs before and after, and a random comparison of
+  every changed module with its committed version over 4e6 cycles (three seeds, also with short
+  settle and count parameters) found no difference.
+
+Routing run time
+  With the platform's 20 % layer adjustment the global router left metal 3 and 4 nearly empty
+  (6 % and 10 %), and detailed routing started from 5,023 violations (try16). A 50 % adjustment
+  on metal 1 (flow/fastroute.tcl) moved wiring up (metal 3 15 %) and the start fell to 3,697
+  (bench1). Each antenna repair after detailed routing repeats pin access, some five CPU minutes
+  at this size, so the antennas are repaired once more after global routing with a 20 % margin
+  on the ratio (flow/global_route.tcl), which left one repair pass in place of two (bench2).
+  Placement at 50 % density with cell padding routed faster but lost 0.7 ns of setup (try18) and
+  was dropped. The ORFS KLayout deck found no violation in bench1's GDS (npc.2 among them), so
+  conb_1 gets no padding.

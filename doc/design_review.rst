@@ -29,7 +29,8 @@ them. A run that has not been made yet is said so.
      - high
      - x is measured on the unwrapped delay difference, the lane bench centres its launch on the
        measured clock phase and pulse response at each corner.
-     - ``benches/clock_delay.tcl`` at five corners (figures below). The model bench measures
+     - ``benches/clock_delay.tcl`` at five corners, and the lane bench's latency and
+       demultiplexer timing, which the flow's input delays take (figures below). The model bench measures
        CK1G to each phase and to the retimer at the trained DCA code, the launch delay comes from
        the model's eye with those delays, and the lane compares its eye with the model's at the
        same instants (``model_eye_error_pct``) at every corner.
@@ -65,15 +66,15 @@ them. A run that has not been made yet is said so.
      - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
      - ``make review-rterm`` at five corners (figures below), and the own row
        offset_trimmed_idle: the offset bench with the far end idling at +20 mV differential during
-       the trim, three samples at 27 C, 6.90, 8.09 and 8.12 mV after trim against 12 mV
-       (``signoff sim signoff/jacova.toml offset --at idle_mv=20``, commit 6b5e5e0 with the offset
-       bench). The short passes 3 to 10 mV of the idle level to the CTLE output.
+       the trim, three samples at 27 C, 6.90, 8.09 and 8.12 mV after trim against 12 mV (whole
+       CI run of commit 79802c3). The short passes 3 to 10 mV of the idle level to the CTLE output.
    * - R7
      - The offset bench alone would have cost about 12 CPU hours.
      - medium
      - Bisection trip points, TRIM on the model, one confirming transient.
-     - The offset bench (``benches/offset.tcl``): each run takes 48 to 125 CPU s against the
-       plan's 30 s, so the 60 runs of the offset rows take about 75 CPU minutes (own row
+     - The offset bench (``benches/offset.tcl``): each run takes 49 to 87 CPU s in the CI run
+       of commit 79802c3 against the plan's 30 s, so the 60 runs of the offset rows take about 70
+       CPU minutes (own row
        offset-cpu in signoff/pending). Every bench prints its CPU time (``cpu_s``), and
        ``make test`` lists them after the signoff runs.
    * - R8
@@ -207,9 +208,9 @@ CTLE and bias (R8, R10)
   mid code is 2.99, 3.39, 3.00, 2.93 and 2.56 mV at the same corners.
 
 R6 and R7, slicer offset with mismatch
-  The offset bench at tt, 20 fixed-seed mismatch samples at each temperature
-  (``signoff sim signoff/jacova.toml offset --samples 20 --at temp=125,27,-40``, commit 6b5e5e0
-  with the offset bench, schematic). Each run bisects the seven DAC codes with the short on, one
+  The offset bench at tt, 20 fixed-seed mismatch samples at each temperature (whole CI run of
+  commit 79802c3, schematic; the same runs of ``signoff sim`` on commit 6b5e5e0 with the offset
+  bench gave the same offsets). Each run bisects the seven DAC codes with the short on, one
   decision a step, runs the logic's TRIM in Verilator on a model of those trip points, and
   measures what is left on a far-end ramp up and back at the codes found. Sigma is taken over
   the seven slicers of every sample.
@@ -217,15 +218,15 @@ R6 and R7, slicer offset with mismatch
   ====== ====== ============== ============== =============== ============== ===========
   temp   runs   sigma before   worst before   worst after     hysteresis     CPU (s)
   ====== ====== ============== ============== =============== ============== ===========
-  -40 C  20     13.4 mV        41.3 mV        4.43 mV         2.2 mV         54 to 125
-  27 C   20     14.7 mV        46.0 mV        4.42 mV         4.2 mV         60 to 97
-  125 C  20     15.3 mV        43.1 mV        5.54 mV         4.4 mV         48 to 86
+  -40 C  20     13.4 mV        41.3 mV        4.43 mV         2.2 mV         49 to 81
+  27 C   20     14.7 mV        46.0 mV        4.42 mV         4.2 mV         55 to 85
+  125 C  20     15.3 mV        43.1 mV        5.54 mV         4.4 mV         62 to 87
   ====== ====== ============== ============== =============== ============== ===========
 
   Every run meets 12 mV after trim. The spread before trim is over the slicer's 10 mV budget at
-  every temperature, and the trim absorbs it with codes inside 15 codes of the mid code. Three
-  runs were killed by ngspice 45 on their first try and completed on a rerun (design notes,
-  "Rerun of a deck that ngspice kills").
+  every temperature, and the trim absorbs it with codes inside 15 codes of the mid code. In the
+  ``signoff sim`` sweep three runs were killed by ngspice 45 on their first try and completed on
+  a rerun (design notes, "Rerun of a deck that ngspice kills"), and in the CI run none was.
 
 R1, load clocks
   ``tclsh benches/review_r1.tcl`` (``make review-r1`` runs all 15 rows), schematic,
@@ -334,6 +335,28 @@ R2 and C2, clock path and x
   ff_hot   0.829                           0.339          0.490
   ff_cold  0.758                           0.328          0.429
   ======== =============================== ============== ================
+
+R2, latency and the hand-off to the logic
+  The lane bench prints the latency from the pad crossing of a word's first symbol to the CK125
+  edge that registers the word. It replays the demultiplexer outputs of its own transistor run
+  into the capture RTL in Icarus at the lane's clock phases, and it prints the times at which the
+  outputs change after the CK250 pin's edge, which the flow takes as the logic's input delays
+  (1.453 to 2.551 ns in ``flow/constraint.sdc``). Whole CI run of commit 79802c3, ns:
+
+  ======== ============ ============== ============== ============== ========== ================
+  corner   pad to       decision to    demux to       capture to     total      demux outputs
+           decision     demux output   CK250 capture  word register             after CK250
+  ======== ============ ============== ============== ============== ========== ================
+  plan     0.75         4.0            at most 5.0    at most 8.0    18.75
+  tt       0.264        4.652          2.298          8.001          15.22      1.676 to 2.196
+  ss_hot   0.296        4.714          1.948          8.001          14.96      2.013 to 2.551
+  ss_cold  0.276        4.742          1.976          8.001          14.99      1.988 to 2.509
+  ff_hot   0.258        4.617          2.447          8.001          15.32      1.531 to 2.050
+  ff_cold  0.233        4.611          2.544          8.001          15.39      1.454 to 1.960
+  ======== ============ ============== ============== ============== ========== ================
+
+  The latency is under the plan's 18.75 ns at every corner because x keeps both halves clear of
+  a CK250 edge, so the plan's last 1 ns is never spent.
 
 R5, L3 and L5, adjuster range, step and settling
   The first lane's adjuster (switched legs of graded width in every cell) gave, in
