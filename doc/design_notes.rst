@@ -644,7 +644,7 @@ MSB starved of headroom at ss_cold
 
 PMOS trip point at slow corners
   With standard input PMOS devices the range was 39 % at ss_cold and 8 % at ff_hot, because a
-  falling stage node must pass |Vtp| (about 1 V at ss_cold on a 1.71 V supply) before the next
+  falling stage node must pass the magnitude of Vtp (about 1 V at ss_cold on a 1.71 V supply) before the next
   PMOS conducts. LVT input PMOS devices (0.84/0.35 um) brought the spread to 27.5 % at ss_cold and
   12.0 % at ff_hot, with the largest step 0.51 % at ss_cold.
 
@@ -1386,7 +1386,7 @@ Long paths at the slow corner
 
 Arithmetic rewritten, adders left to ABC
   Counts as trees, one signed balance in place of the count above, the off-target test as
-  |count - N/2| > N/200 in place of a product and a carry-select error count gave -10.7 ns
+  ``|count - N/2| > N/200`` in place of a product and a carry-select error count gave -10.7 ns
   (try4). With ADDER_MAP_FILE empty, so that ABC maps the adders, it was -3.7 ns (try5), and
   with the window limits kept in registers and both candidate medians registered ahead -2.1 to
   -2.8 ns (try6 to try8). ABC then built carry chains of three-input majority and parity cells,
