@@ -108,14 +108,21 @@ review-crossed: netlist build/cells/all.spice $(CROSSED:%=build/corners/%.spice)
 
 # LOGIC BENCH ON MODEL TABLES
 LOGIC_BENCH := build/logic/jacova_tb
+SEQUENCER_TEST := build/logic/sequencer_test
 
 .PHONY: logic
-logic: $(LOGIC_BENCH)
+logic: $(LOGIC_BENCH) $(SEQUENCER_TEST)
 
 $(LOGIC_BENCH): $(wildcard rtl/*.sv) $(wildcard tb/*.sv)
 	@mkdir -p build/logic
 	verilator --binary --timing -j 2 -CFLAGS -O2 --top-module jacova_tb -Mdir build/logic/obj -o ../jacova_tb \
 	    tb/jacova_tb.sv $(wildcard rtl/*.sv)
+
+# The sequencer alone past the wrap of its timer, which the logic bench runs as one more case
+$(SEQUENCER_TEST): tb/sequencer_test.sv rtl/sequencer.sv
+	@mkdir -p build/logic
+	verilator --binary --timing -j 2 -CFLAGS -O2 --top-module sequencer_test -Mdir build/logic/sequencer_obj \
+	    -o ../sequencer_test tb/sequencer_test.sv rtl/sequencer.sv
 
 # RTL LINT AND RESET TEST
 RTL := $(wildcard rtl/*.sv)
@@ -193,7 +200,7 @@ offset-sweep: netlist channel logic
 	$(PYTHON) -m meas.offset sweep build/offset/sweep/spec/offset/*
 
 # LOGIC THROUGH THE STOCK OPENROAD FLOW
-# The flow bench as signoff runs it, in build/run/flow; a fresh routed run takes most of an hour
+# The flow bench as signoff runs it, in build/run/flow; a routed run takes about half an hour
 FLOW_GDS := build/run/flow/orfs/results/sky130hd/jacova_logic/base/6_final.gds
 
 .PHONY: flow

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/logic.tcl
-# Needs build/logic/jacova_tb (make logic) and the Icarus reset test (make reset-test).
+# Needs build/logic/jacova_tb and build/logic/sequencer_test (make logic) and the Icarus reset
+# test (make reset-test).
 # Runs in SIGNOFF_DIR, or build/run/logic when it is not set.
 
 set bench logic
@@ -10,6 +11,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # SETTINGS
 set binary [file join $root build logic jacova_tb]
 set reset_test [file join $root build logic icarus reset_test.vvp]
+set sequencer_test [file join $root build logic sequencer_test]
 set generator [file join $root tb make_tables.py]
 set corner_tables [file join $root tests cases tables]
 set table_files {duty.txt dac.txt offset.txt samples.txt params.txt}
@@ -18,7 +20,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 } else {
     set rundir [file join $root build run logic]
 }
-foreach path [list $binary $reset_test] {
+foreach path [list $binary $sequencer_test $reset_test] {
     if {![file exists $path]} { fail "missing $path (make logic reset-test)" }
 }
 require_file $generator
@@ -134,6 +136,31 @@ foreach {name tables plusargs} $cases {
     }
     lappend rows [format "%-20s %-5s %6.1f s  %s" $name $result $cpu $reason]
 }
+
+# SEQUENCER PAST ITS TIMER'S WRAP
+# One more case: tb/sequencer_test.sv holds the PRBS checker's hold through 2^24 cycles of RUN.
+set log [file join $rundir sequencer_test.log]
+lassign [run_timed $log $sequencer_test] code cpu
+set cpu_total [expr {$cpu_total + $cpu}]
+set text [read_file $log]
+if {![regexp -line {^sequencer_misses\s*=\s*(\d+)\s*$} $text -> sequencer_misses]} {
+    fail "the sequencer test printed no sequencer_misses (status $code, see $log)"
+}
+incr count
+set result PASS
+set reason ""
+if {$sequencer_misses != 0} {
+    set first "none printed"
+    regexp -line {^miss: (.*)$} $text -> first
+    set reason "$sequencer_misses misses, the first: $first"
+} elseif {$code != 0} {
+    set reason "the sequencer test exited with status $code (see $log)"
+}
+if {$reason ne ""} {
+    set result MISS
+    incr failures
+}
+lappend rows [format "%-20s %-5s %6.1f s  %s" sequencer_wrap $result $cpu $reason]
 
 # RESET TEST
 lassign [run_timed [file join $rundir reset_test.log] vvp -n $reset_test] code cpu

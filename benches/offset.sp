@@ -19,7 +19,9 @@ btxp txp_open 0 v = 1.2 + 0.5*(v(level) + v(span)*v(ramp))
 btxn txn_open 0 v = 1.2 - 0.5*(v(level) + v(span)*v(ramp))
 rtxp txp_open txp 50
 rtxn txn_open txn 50
-xchannel txp txn padp padn channel
+* The channel without its line delay: the far end holds still or ramps slowly here, and
+* ngspice 45's lossless line reads past its delay table in the trip decks' short transients.
+xchannel txp txn padp padn static_channel
 
 * PADS AND TERMINATION
 xpad_p padp core_p vdd vss rx_pad

@@ -6,7 +6,7 @@ set probe_level 0.1          ;# far-end open-circuit level that gives the CTLE's
 set gain_codes 16            ;# the gain bisection aims this many codes above the trip code
 set gain_reach 7             ;# codes the gain bisection can move from its start
 set ramp_half_mv 15.0        ;# residual ramp either side of the zero-input level, at the slicer input
-set ramp_start_ns 0.5
+set ramp_start_ns 1.5         ;# the clocks start a nanosecond before the ramp
 set ramp_ns 12.0             ;# each way, 2.5 mV a decision on each phase
 
 set bench offset
@@ -39,8 +39,8 @@ foreach cell {rx_pad rx_term ctle bias slicer thr_dac tspc_dff sky130_fd_sc_hd__
 }
 set rx_slicer [require_file [file join $root spice rx_slicer.spice]]
 set channel [require_file [file join $root build channel channel.spice]]
-if {![regexp {td=([0-9.eE+-]+)} [read_file $channel] -> channel_delay] || ![string is double -strict $channel_delay]} {
-    fail "$channel gives no line delay td"
+if {![regexp -nocase -line {^\s*\.subckt\s+static_channel\s} [read_file $channel]]} {
+    fail "$channel holds no .subckt static_channel"
 }
 set logic [file join $root build logic jacova_tb]
 if {![file executable $logic]} {
@@ -188,34 +188,14 @@ proc ngspice_problem {failed text message} {
     return ""
 }
 
-# ngspice 45 corrupts its heap on about one run in twenty of these decks, and where it strikes
-# moves with the heap's layout. A deck that dies is run once more from a copy one folder down,
-# whose longer paths shift that layout, after the files it appends to are cleared. A second
-# failure fails the bench. Every rerun is counted in ngspice_reruns.
-set reruns 0
-
-proc simulate {deck {appended {}}} {
+# Runs one deck on one thread with its log beside it, and returns its CPU seconds.
+proc simulate {deck} {
     set log [file rootname $deck].log
     write_file [file join [file dirname $deck] .spiceinit] "set num_threads=1\n"
     lassign [timed $log ngspice -b $deck] failed cpu message
     set problem [ngspice_problem $failed [read_file $log] $message]
-    if {$problem eq ""} {
-        return $cpu
-    }
-    puts stderr "offset: $problem on $deck after [format %.1f $cpu] CPU s (see $log), run again"
-    incr ::reruns
-    foreach path $appended { file delete -force $path }
-    set folder [file join [file dirname $deck] rerun]
-    file mkdir $folder
-    set copy [file join $folder [file tail $deck]]
-    file copy -force $deck $copy
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    set log [file rootname $copy].log
-    lassign [timed $log ngspice -b $copy] failed more message
-    set cpu [expr {$cpu + $more}]
-    set problem [ngspice_problem $failed [read_file $log] $message]
     if {$problem ne ""} {
-        fail "$problem on $copy after [format %.1f $cpu] CPU s in two runs (see $log)"
+        fail "$problem on $deck after [format %.1f $cpu] CPU s (see $log)"
     }
     return $cpu
 }
@@ -241,7 +221,7 @@ lappend control {*}[bisection_lines trip 64 8 1] "" \
     "* bisection finds it, so each slicer's gain from refp - refn to its input is measured." \
     {*}[plan_lines] "alter @vlevel\[dc\] = gain_level" {*}[bisection_lines gain 4 4] {*}[quit_lines]
 set trip_deck [write_deck trip [lrepeat [llength $slicers] 128] 0.0 0.1 $control]
-set cpu [simulate $trip_deck [list $steps]]
+set cpu [simulate $trip_deck]
 require_file $steps
 
 # TRIM ON THE MODEL
@@ -282,11 +262,10 @@ set span [expr {[dict get $found ramp_span_mv] / 1000.0}]
 # RESIDUAL
 # The codes found are held, the short is off and the far end ramps slowly up through zero and
 # back, so each slicer flips once each way. The slicer keeps some memory of its last decision,
-# so its offset is the midpoint of the two trips. The ramp reaches the CTLE a channel delay
-# after it leaves, so the clocks start a nanosecond before that, and the run does not pay for
-# decisions of an input that has not moved yet.
-set clock_start_ns [expr {$ramp_start_ns + 1e9 * $channel_delay - 1.0}]
-set turn_ns [expr {$ramp_start_ns + 1e9 * $channel_delay + $ramp_ns}]
+# so its offset is the midpoint of the two trips. The channel has no line delay here, so the
+# clocks start a nanosecond before the ramp.
+set clock_start_ns [expr {$ramp_start_ns - 1.0}]
+set turn_ns [expr {$ramp_start_ns + $ramp_ns}]
 set stop_ns [expr {$turn_ns + $ramp_ns + 1.5}]
 set columns {v(ph0) v(ph180) v(ctle_p) v(ctle_n)}
 foreach slicer $slicers { lappend columns v(s_$slicer) }
@@ -302,5 +281,4 @@ puts [string trim [read_file $trip_figures]]
 puts [python meas.offset residual $wave --steps $steps --codes [file join $tables codes.txt] --vdd $vdd \
     --from-ns $clock_start_ns --turn-ns $turn_ns --to-ns $stop_ns]
 puts [format "idle_far_end_mv = %.1f" $idle_mv]
-puts "ngspice_reruns = $reruns"
 puts [format "cpu_s = %.1f" $cpu]

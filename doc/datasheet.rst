@@ -77,7 +77,7 @@ monitor output.
      - 16 received symbols registered on ck125, the earliest symbol's bit pair in word[31:30]
    * - prbs_locked
      - out
-     - the PRBS7 checker is locked
+     - the PRBS7 checker is locked; held low outside RUN and in RUN's first 8 ck125 cycles
 
 Registers
 ---------

@@ -1367,6 +1367,44 @@ Rerun of a deck that ngspice kills
   the row (trimmed offset 1.79 to 5.54 mV). The idle case lost sample 3 the same way and gave
   8.12 mV on its rerun.
 
+Rerun not enough in CI
+  In the project's CI run of commit bcf0c10 the trip.sp of 27 C sample 3 died on both tries with
+  "malloc(): invalid next size (unsorted)", and the spec stage failed on it. A clone at the CI's
+  own path died the same way on both tries, each time it was run, in the fourth step of the
+  gain bisection.
+
+The crash's cause: the channel's lossless line in short transients
+  Valgrind on that trip.sp reports an invalid 8-byte read, 16 bytes past a 16-byte block, in the
+  fourth 1.32 ns transient of the trip bisection. In the stripped ngspice binary the reading
+  routine walks the lossless-line instances and reads the delay-table entry at the table's
+  current size; its control flow and field offsets match TRAaccept of ngspice's published
+  source. The channel's two ideal lines delay by 9.47 ns, and every bisection step is a fresh
+  transient of 1.32 ns, far shorter than that. The same deck cut to five trip steps gives that
+  read with the lines and no error with each line replaced by its zero-delay form, a matched
+  50 ohm input and a unity copy of its wave (valgrind on both copies). The channel's delay plays
+  no part in the offset bench: the far end holds still during the trip and gain steps and ramps
+  over 12 ns each way in the residual run. The "Timestep too small" at the initial time point of
+  the earlier sweeps came in the same decks and has not been seen since.
+
+  model/channel.py now also writes static_channel, the same legs with each ideal line in its
+  zero-delay form. Its pulse response matches the model's, advanced by the line delay, within
+  0.17 % (tests/test_channel.py, beside 0.17 % for the delayed channel). The offset bench uses
+  it, starts its clocks 0.5 ns into the residual run, and runs each deck once: a crash fails
+  the bench. Valgrind on the whole trip and ramp decks of 27 C sample 3 reports no error, and
+  the sample completes at the CI's path (trimmed 3.07 mV, against 3.08 mV in the CI run of
+  79802c3, where it had not crashed). The untrimmed figures are unchanged, as the trip steps
+  start from the same operating points.
+
+  The offset sweep's command (``signoff sim signoff/jacova.toml offset --corner tt --samples 20
+  --at temp=-40,27,125``, build/offset/sweep) runs both offset rows at each temperature, so the
+  +20 mV idle case ran 20 samples at -40, 27 and 125 C as well. All 120 runs completed, with no
+  crash. Without the idle far end the trim leaves 4.43, 4.53 and 5.53 mV at worst, and sigma
+  before trim is 13.5, 14.7 and 15.3 mV (unchanged). With it the trim leaves 9.53, 9.46 and
+  10.70 mV at worst at -40, 27 and 125 C, and 6.92, 8.10 and 8.13 mV on the three 27 C samples
+  that the row offset_trimmed_idle holds. The lane, model and characterisation benches still use
+  the delayed channel, each in one transient longer than the line delay; valgrind has not been
+  run on them.
+
 Logic through the OpenROAD flow
 -------------------------------
 
@@ -1413,10 +1451,9 @@ Counts retimed across the capture registers
   path from the sequencer's timer through the checker's hold and the prediction into the
   wrong-bit counts, and with +0.020 ns of hold. Forming both predictions and letting the hold
   choose between them routed with +0.182 ns setup, +0.076 ns hold and no violation (bench3),
-  and the logic bench gave the same codes and traces with it. That change has not had a whole
-  CI run, so it is not in the RTL yet and flow_setup stays pending. Registering the sequencer's
-  time-out comparisons and the level as a one-hot code on top routed at -0.052 ns (bench4) and
-  was taken out again.
+  and the logic bench gave the same codes and traces with it; it is now in the RTL. Registering
+  the sequencer's time-out comparisons and the level as a one-hot code on top routed at
+  -0.052 ns (bench4) and was taken out again.
 
   The changes keep the logic's behaviour cycle for cycle. The 19 logic bench cases give
   byte-identical codes.txt, trace.txt and bench logs before and after, and a random comparison of
@@ -1433,3 +1470,21 @@ Routing run time
   Placement at 50 % density with cell padding routed faster but lost 0.7 ns of setup (try18) and
   was dropped. The ORFS KLayout deck found no violation in bench1's GDS (npc.2 among them), so
   conb_1 gets no padding.
+
+Checker hold outside RUN and past the timer's wrap
+  Two faults of the logic, found in simulation while the timing fixes were checked, stood on
+  the pending list. In RUN's first CK125 cycle STATUS still showed the lock that the checker had
+  taken at the nominal thresholds during LEVELS, until the hold dropped it a cycle later. And
+  the hold came from the sequencer's 24-bit timer, which wraps after 2^24 cycles of RUN, so it
+  came back for 8 cycles every 134 ms and the lock dropped for about 12 cycles each time. The
+  hold is now the inverse of a register, settled, which is set after SETTLE_CYCLES of RUN and
+  kept for the rest of it, so the checker is held in every state before RUN and a lock always
+  means the RUN thresholds. tb/sequencer_test.sv trains the sequencer alone into RUN and runs
+  2^24 + 1024 cycles of it in 4.7 CPU s (Verilator). On the previous sequencer it reports the
+  hold low in DCC to LEVELS and high again from RUN's cycle 16,777,216; on this one it reports
+  nothing. The logic bench runs it as its twentieth case, sequencer_wrap. The other 19 cases
+  give byte-identical codes.txt, trace.txt and bench logs. The hold now comes from a flop
+  instead of the timer's comparison, which takes the timer off the path into the checker's
+  wrong-bit counts: with both changes the flow bench (build/flow/bench5) routed with +0.200 ns
+  setup at the slow corner, +0.052 ns hold at the fast corner, the 5 % derate and no violation,
+  in 9,440 cells and 3254 CPU s.

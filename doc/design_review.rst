@@ -208,25 +208,31 @@ CTLE and bias (R8, R10)
   mid code is 2.99, 3.39, 3.00, 2.93 and 2.56 mV at the same corners.
 
 R6 and R7, slicer offset with mismatch
-  The offset bench at tt, 20 fixed-seed mismatch samples at each temperature (whole CI run of
-  commit 79802c3, schematic; the same runs of ``signoff sim`` on commit 6b5e5e0 with the offset
-  bench gave the same offsets). Each run bisects the seven DAC codes with the short on, one
-  decision a step, runs the logic's TRIM in Verilator on a model of those trip points, and
-  measures what is left on a far-end ramp up and back at the codes found. Sigma is taken over
-  the seven slicers of every sample.
+  The offset bench at tt, 20 fixed-seed mismatch samples at each temperature (the offset sweep
+  ``signoff sim signoff/jacova.toml offset --corner tt --samples 20 --at temp=-40,27,125`` on
+  the bench with the channel's zero-delay form, build/offset/sweep, schematic). Each run bisects
+  the seven DAC codes with the short on, one decision a step, runs the logic's TRIM in Verilator
+  on a model of those trip points, and measures what is left on a far-end ramp up and back at
+  the codes found. Sigma is taken over the seven slicers of every sample. The sweep also ran the
+  R6 case, the far end idling at +20 mV differential during the trim, at every temperature.
 
-  ====== ====== ============== ============== =============== ============== ===========
-  temp   runs   sigma before   worst before   worst after     hysteresis     CPU (s)
-  ====== ====== ============== ============== =============== ============== ===========
-  -40 C  20     13.4 mV        41.3 mV        4.43 mV         2.2 mV         49 to 81
-  27 C   20     14.7 mV        46.0 mV        4.42 mV         4.2 mV         55 to 85
-  125 C  20     15.3 mV        43.1 mV        5.54 mV         4.4 mV         62 to 87
-  ====== ====== ============== ============== =============== ============== ===========
+  ====== ========== ====== ============== ============== =============== ============== ===========
+  temp   far end    runs   sigma before   worst before   worst after     hysteresis     CPU (s)
+  ====== ========== ====== ============== ============== =============== ============== ===========
+  -40 C  quiet      20     13.5 mV        41.3 mV        4.43 mV         2.1 mV         56 to 82
+  27 C   quiet      20     14.7 mV        46.0 mV        4.53 mV         4.2 mV         61 to 97
+  125 C  quiet      20     15.3 mV        43.1 mV        5.53 mV         4.4 mV         47 to 70
+  -40 C  +20 mV     20     13.4 mV        47.0 mV        9.53 mV         4.3 mV         64 to 94
+  27 C   +20 mV     20     14.5 mV        52.4 mV        9.46 mV         4.2 mV         73 to 117
+  125 C  +20 mV     20     15.3 mV        49.4 mV        10.70 mV        4.2 mV         78 to 102
+  ====== ========== ====== ============== ============== =============== ============== ===========
 
-  Every run meets 12 mV after trim. The spread before trim is over the slicer's 10 mV budget at
-  every temperature, and the trim absorbs it with codes inside 15 codes of the mid code. In the
-  ``signoff sim`` sweep three runs were killed by ngspice 45 on their first try and completed on
-  a rerun (design notes, "Rerun of a deck that ngspice kills"), and in the CI run none was.
+  Every run meets 12 mV after trim; the idle far end costs up to 5 mV of it. The spread before
+  trim is over the slicer's 10 mV budget at every temperature, and the trim absorbs it with
+  codes inside 15 codes of the mid code. All 120 runs completed. The bench's channel now has no
+  line delay, because ngspice 45's lossless line read past its delay table in the bisection's
+  short transients and killed some runs, in the project's CI run of bcf0c10 too (design notes,
+  "The crash's cause: the channel's lossless line in short transients").
 
 R1, load clocks
   ``tclsh benches/review_r1.tcl`` (``make review-r1`` runs all 15 rows), schematic,

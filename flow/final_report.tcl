@@ -33,6 +33,6 @@ foreach corner $::env(CORNERS) {
         set channel [open $report a]
         puts $channel "\n$check $corner"
         close $channel
-        report_checks -path_delay $delay -scenes $corner -format slack_only >> $report
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3 >> $report
     }
 }

@@ -24,7 +24,9 @@ module prbs7_checker #(
     // Generator output for the all-ones history that reset leaves
     localparam logic [31:0] EXPECTED_AT_RESET = 32'h020c_28f2;
 
-    logic [6:0]  next_history;
+    logic        reseed;
+    logic [31:0] reseeded;          // prediction from this word
+    logic [31:0] continued;         // prediction from this prediction
     logic [31:0] next_expected;
     logic [31:0] expected;
     logic [7:0][2:0] wrong_ones;    // wrong bits of this word in each nibble
@@ -36,13 +38,21 @@ module prbs7_checker #(
     logic        clean;
 
     // The prediction is registered, rather than the history it comes from, to keep the
-    // generator out of the path from the word to the error count.
-    assign next_history = hold || !locked ? word[6:0] : expected[6:0];
+    // generator out of the path from the word to the error count. Both next predictions are
+    // formed, and the lock state only chooses between them.
+    assign reseed = hold || !locked;
 
-    prbs7_generator generator (
-        .history (next_history),
-        .bits    (next_expected)
+    prbs7_generator from_word (
+        .history (word[6:0]),
+        .bits    (reseeded)
     );
+
+    prbs7_generator from_prediction (
+        .history (expected[6:0]),
+        .bits    (continued)
+    );
+
+    assign next_expected = reseed ? reseeded : continued;
 
     assign matched = word == expected;
 
@@ -56,7 +66,8 @@ module prbs7_checker #(
     for (genvar i = 0; i < 8; i++) begin : nibble
         always_ff @(posedge ck125 or negedge rst_n) begin
             if (!rst_n) wrong_ones[i] <= ones(EXPECTED_AT_RESET[4 * i +: 4]);
-            else        wrong_ones[i] <= ones(next_word[4 * i +: 4] ^ next_expected[4 * i +: 4]);
+            else        wrong_ones[i] <= reseed ? ones(next_word[4 * i +: 4] ^ reseeded[4 * i +: 4])
+                                                : ones(next_word[4 * i +: 4] ^ continued[4 * i +: 4]);
         end
     end
 

@@ -58,6 +58,7 @@ module sequencer #(
     cause_t      next_failure;
     logic [23:0] timer;
     logic        trained;
+    logic        settled;       // in RUN for SETTLE_CYCLES or more
 
     function automatic logic expired(input logic [23:0] cycles, input int limit);
         return int'(cycles) >= limit;
@@ -123,6 +124,7 @@ module sequencer #(
             failure  <= NONE;
             timer    <= '0;
             trained  <= 1'b0;
+            settled  <= 1'b0;
             short_on <= 1'b0;
         end else begin
             current  <= next;
@@ -130,13 +132,17 @@ module sequencer #(
             timer    <= next != current ? '0 : timer + 24'd1;
             trained  <= next == RUN
                         && (trained || (current == RUN && !checker_hold && prbs_locked));
+            settled  <= next == RUN && current == RUN
+                        && (settled || expired(timer, SETTLE_CYCLES - 1));
             short_on <= next == WAIT_IDLE || next == TRIM;
         end
     end
 
-    // The checker may have locked at the nominal thresholds, so it is held unlocked until words
-    // decided at the RUN thresholds arrive.
-    assign checker_hold = current == RUN && !expired(timer, SETTLE_CYCLES);
+    // The checker is held unlocked outside RUN and for the first SETTLE_CYCLES of RUN, until
+    // words decided at the RUN thresholds arrive, so a lock always means the RUN thresholds.
+    // settled stays set for the rest of RUN, so the timer's wrap after 2^24 cycles does not
+    // bring the hold back.
+    assign checker_hold = !settled;
 
     assign state = current;
     assign cause = failure;

@@ -584,14 +584,29 @@ module jacova_tb;
         $fclose(codes_file);
     endtask
 
+    // END OF A CASE
+    // The state and cause that a case ends in, read over the register port.
+    task automatic read_end_state(output logic [7:0] status, output logic [7:0] cause);
+        read_register(STATUS, status);
+        state = int'(status[2:0]);
+        read_register(CAUSE, cause);
+        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+    endtask
+
+    // The bench's last lines and its exit status.
+    task automatic report_case();
+        $display("time_us = %.1f", $realtime / 1000.0);
+        if (misses == "") $display("case %s: PASS", case_name);
+        else $display("case %s: MISS (%s)", case_name, misses);
+        $fflush;
+        exit(misses == "" ? 0 : 1);
+    endtask
+
     task automatic finish_case();
         logic [7:0] value, cause;
         int dca = dca_code_of(dca_ctl);
 
-        read_register(STATUS, value);
-        state = int'(value[2:0]);
-        read_register(CAUSE, cause);
-        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+        read_end_state(value, cause);
         if (malformed_ctl) miss($sformatf("dca_ctl %h is not a thermometer code", first_malformed_ctl));
 
         if (expect_cause == 0) begin
@@ -631,11 +646,7 @@ module jacova_tb;
             $display("words_checked = %0d", words_seen);
             $display("prbs_errors = %0d", rtl_errors);
         end
-        $display("time_us = %.1f", $realtime / 1000.0);
-        if (misses == "") $display("case %s: PASS", case_name);
-        else $display("case %s: MISS (%s)", case_name, misses);
-        $fflush;
-        exit(misses == "" ? 0 : 1);
+        report_case();
     endtask
 
     // DUTY LOOP ALONE
@@ -644,10 +655,7 @@ module jacova_tb;
         logic [7:0] value, cause;
         int dca = dca_code_of(dca_ctl);
 
-        read_register(STATUS, value);
-        state = int'(value[2:0]);
-        read_register(CAUSE, cause);
-        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+        read_end_state(value, cause);
         if (malformed_ctl) miss($sformatf("dca_ctl %h is not a thermometer code", first_malformed_ctl));
         if (expect_cause == 0 && state != WAIT_IDLE)
             miss($sformatf("ended in state %0d with cause %0d, not WAIT_IDLE", state, cause));
@@ -662,11 +670,7 @@ module jacova_tb;
         $display("cause = %0d", cause);
         $display("dca_code = %0d", dca);
         $display("table_duty_pct = %.3f", duty_pct[dca]);
-        $display("time_us = %.1f", $realtime / 1000.0);
-        if (misses == "") $display("case %s: PASS", case_name);
-        else $display("case %s: MISS (%s)", case_name, misses);
-        $fflush;
-        exit(misses == "" ? 0 : 1);
+        report_case();
     endtask
 
     // TRIM ALONE
@@ -675,10 +679,7 @@ module jacova_tb;
         logic [7:0] value, cause;
         int dca = dca_code_of(dca_ctl);
 
-        read_register(STATUS, value);
-        state = int'(value[2:0]);
-        read_register(CAUSE, cause);
-        if (past_limit()) miss($sformatf("bench limit of %.0f ns reached in state %0d", limit_ns, state));
+        read_end_state(value, cause);
         if (expect_cause == 0 && state != WAIT_DATA)
             miss($sformatf("ended in state %0d with cause %0d, not WAIT_DATA", state, cause));
         if (expect_cause != 0 && (state != ERROR || int'(cause) != expect_cause))
@@ -693,11 +694,7 @@ module jacova_tb;
             read_register(TRIM_CODE + 5'(s), value);
             $display("trim_%s = %0d", slicer_name[s], value);
         end
-        $display("time_us = %.1f", $realtime / 1000.0);
-        if (misses == "") $display("case %s: PASS", case_name);
-        else $display("case %s: MISS (%s)", case_name, misses);
-        $fflush;
-        exit(misses == "" ? 0 : 1);
+        report_case();
     endtask
 
     // MAIN

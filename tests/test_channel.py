@@ -85,7 +85,7 @@ vp sp 0 pulse(0 {emf} {start} {edge} {edge} {top} 1)
 vn sn 0 pulse(0 {emf_n} {start} {edge} {edge} {top} 1)
 rsp sp txp 50
 rsn sn txn 50
-xchannel txp txn rxp rxn channel
+xchannel txp txn rxp rxn {subckt}
 crp rxp 0 200f
 rrp rxp 0 50
 crn rxn 0 200f
@@ -101,13 +101,23 @@ quit
 """
 
 
-def test_spice_pulse_matches_model(reference):
+def line_delay(text):
+    delays = {float(word[3:]) for word in text.split() if word.startswith("td=")}
+    assert len(delays) == 1, f"the lines give the delays {sorted(delays)}"
+    return delays.pop()
+
+
+# The delayed channel against the model, and the static channel against the model advanced by
+# the ideal lines' delay.
+@pytest.mark.parametrize("subckt", ["channel", "static_channel"])
+def test_spice_pulse_matches_model(reference, subckt):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    spice = RUN_DIR / "channel.spice"
-    result = RUN_DIR / "pulse.txt"
-    deck = RUN_DIR / "pulse.spice"
+    run_dir = RUN_DIR / subckt
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice = run_dir / "channel.spice"
+    result = run_dir / "pulse.txt"
+    deck = run_dir / "pulse.spice"
     for stale in (spice, result):
         stale.unlink(missing_ok=True)
 
@@ -116,13 +126,18 @@ def test_spice_pulse_matches_model(reference):
     assert generate.returncode == 0, generate.stderr
 
     t, expected = reference
+    if subckt == "static_channel":
+        static = spice.read_text().split(".subckt static_leg", 1)[1].split(".ends static_leg", 1)[0]
+        assert not [line for line in static.splitlines() if line.lower().startswith("t")], \
+            "static_leg holds a transmission line"
+        expected = np.interp(t + line_delay(spice.read_text()), t, expected, right=expected[-1])
     main = int(np.argmax(expected))
     stop = t[main] + (WINDOW_AFTER + 1) * UI
-    deck.write_text(DECK.format(spice=spice, emf=LAUNCHED, emf_n=-LAUNCHED, start=START, edge=EDGE,
+    deck.write_text(DECK.format(subckt=subckt, spice=spice, emf=LAUNCHED, emf_n=-LAUNCHED, start=START, edge=EDGE,
                                 top=UI - EDGE, stop=f"{stop:.4g}", result=result))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN_DIR, capture_output=True, text=True)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     assert run.returncode == 0 and result.exists(), run.stdout[-2000:] + run.stderr[-2000:]
@@ -135,7 +150,8 @@ def test_spice_pulse_matches_model(reference):
     error = worst_error_pct(t, expected, actual)
 
     steps = np.diff(time)
-    print(f"\nchannel_main_cursor_mv = {1e3 * expected[main]:.1f}")
+    print(f"\n{subckt}:")
+    print(f"channel_main_cursor_mv = {1e3 * expected[main]:.1f}")
     print(f"channel_spice_main_cursor_mv = {1e3 * actual[main]:.1f}")
     print(f"channel_pulse_error_pct = {error:.3f}")
     print(f"channel_ngspice_cpu_s = {cpu:.2f}")

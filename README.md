@@ -27,6 +27,8 @@ duty-cycle code, each slicer's offset trim, the PAM4 levels and the three thresh
 The logic trains the lane by itself after reset, on CK125, and stops in RUN with the PRBS7
 checker locked or in ERROR with a cause code. The far end must be idle during TRIM and sending
 PRBS7 during LEVELS and RUN, so the sequencer waits for two register writes that tell it so.
+The checker is held unlocked outside RUN and for RUN's first 8 cycles, so prbs_locked always
+means a lock at the RUN thresholds.
 
 | State | Short | What it does | Ends | Time-out (CK125 cycles) | Cause on failure |
 |---|---|---|---|---|---|
