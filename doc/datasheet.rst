@@ -192,8 +192,9 @@ Results
 Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V,
 125 C) and ff_cold (1.89 V, -40 C), with the kit's high resistors and capacitors at ss and low at
 ff. The margin is the distance from the worst figure to the limit. The figures come from the
-whole CI run of commit 79802c3 (``signoff run`` of both configurations), and the flow's from its
-flow bench run on the same RTL.
+whole CI run of commit ced6696 (``signoff run`` of both configurations), the flow's among them.
+Apart from the offset, logic and flow rows they are the same to the last digit as in the whole
+runs of commits f957954 and 79802c3.
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +292,9 @@ flow bench run on the same RTL.
      - extracted
    * - offset_trimmed
      - at most 12 mV
-     - 5.54 mV
+     - 5.53 mV
      - tt, 125 C
-     - 6.46 mV
+     - 6.47 mV
      - schematic, 60 mismatch samples
    * - offset_untrimmed (stretch)
      - reported
@@ -309,9 +310,9 @@ flow bench run on the same RTL.
      - RTL in Verilator
    * - logic_cases
      - at least 5 cases
-     - 19
+     - 20
      - 
-     - 14
+     - 15
      - RTL in Verilator
    * - logic_reset
      - 0 unknown bits
@@ -321,15 +322,15 @@ flow bench run on the same RTL.
      - RTL in Icarus
    * - flow_setup
      - at least 0 ns
-     - -0.430 ns
+     - 0.200 ns
      - slow
-     - missed by 0.430 ns
+     - 0.200 ns
      - routed, OpenSTA
    * - flow_hold
      - at least 0 ns
-     - 0.020 ns
+     - 0.052 ns
      - fast
-     - 0.020 ns
+     - 0.052 ns
      - routed, OpenSTA
    * - flow_derate
      - at least 5 %
@@ -453,31 +454,34 @@ back at the codes found measures what is left, as the midpoint of the rising and
      - Worst after trim (mV)
      - Hysteresis (mV)
    * - -40 C
-     - 13.4
+     - 13.5
      - 41.3
      - 4.43
-     - 2.2
+     - 2.1
    * - 27 C
      - 14.7
      - 46.0
-     - 4.42
+     - 4.53
      - 4.2
    * - 125 C
      - 15.3
      - 43.1
-     - 5.54
+     - 5.53
      - 4.4
 
-The figures come from the offset bench's 60 runs in the whole CI run of commit 79802c3
-(transistor schematics), and the same runs outside CI (commit 6b5e5e0 with the offset bench)
-gave the same figures. Sigma is taken over the seven slicers of every sample. The slicer keeps about 2 to
-4 mV of memory of its last decision, so the offset after trim is the midpoint of its rising and
-falling trips.
+The figures come from the offset bench's 60 runs in the whole CI run of commit ced6696
+(transistor schematics); the offset sweep outside CI on the same bench (build/offset/sweep) gave
+the same figures. Sigma is taken over the seven slicers of every sample. The slicer keeps about
+2 to 4 mV of memory of its last decision, so the offset after trim is the midpoint of its rising
+and falling trips. The bench's channel has no line delay: the far end holds still or ramps
+slowly, and ngspice 45's lossless line reads past its delay table in the bisection's short
+transients.
 
-With the far end idling at +20 mV differential during the trim (three samples at 27 C), the short
-lets 3 to 10 mV of it reach the CTLE output, and the trim leaves 8.12 mV at worst (own row
-offset_trimmed_idle). The spread
-before trim is larger than the slicer's 10 mV budget, and the trim range covers it.
+With the far end idling at +20 mV differential during the trim, the short lets 3 to 10 mV of it
+reach the CTLE output. On the three samples at 27 C of the own row offset_trimmed_idle the trim
+leaves 8.13 mV at worst (same CI run), and over 20 samples at each of -40, 27 and 125 C it
+leaves 9.53, 9.46 and 10.70 mV at worst (offset sweep). The spread before trim is larger than
+the slicer's 10 mV budget, and the trim range covers it.
 
 Error rate estimate
 -------------------
@@ -551,28 +555,17 @@ Plots
 
 .. figure:: flow_routed.png
 
-   The logic routed by the stock OpenROAD flow on sky130hd, metal 1 to metal 5, 9,247 cells in
-   0.185 mm^2 of core (flow bench on the RTL of commit 379944a, ``make doc/flow_routed.png`` after
-   ``make flow``).
+   The logic routed by the stock OpenROAD flow on sky130hd, metal 1 to metal 5, 9,440 cells in
+   0.190 mm^2 of core (flow bench on the RTL of commit ced6696, build/flow/bench5,
+   ``make doc/flow_routed.png`` after ``make flow``).
 
 Open items
 ----------
 
 The slice is not signed off while a row of the specification stands in ``signoff/pending``, and
-one does:
-
-- dcc_duty at ss_hot with a 55 % input (4.549 %, limit 1 %). Three attempts are recorded in the
-  design notes, and the analysis there shows that four starved cells cannot meet this point and
-  dca_step together.
-- flow_setup at the slow corner (-0.430 ns on the PRBS checker's error count). A change to the
-  checker that forms both next predictions routed with +0.182 ns in a flow bench run, but has
-  not had a whole CI run yet.
-
-Two faults of the logic were found while it was taken through the flow, and both stand on the
-same list. In the first CK125 cycle of RUN, STATUS still shows the PRBS lock taken at the nominal
-thresholds during LEVELS, and the checker's hold drops it one cycle later. The sequencer's timer
-also wraps after 2^24 cycles in RUN, so the hold returns for 8 cycles every 134 ms and the lock
-drops for about 12 cycles each time.
+one does: dcc_duty at ss_hot with a 55 % input (4.549 %, limit 1 %). Three attempts are recorded
+in the design notes, and the analysis there shows that four starved cells cannot meet this
+point and dca_step together.
 
 The energy row is a stretch row and is missed at tt and at the fast corners. These budgets of the
 plan are missed and kept on the same list with their figures:
@@ -606,7 +599,7 @@ plan are missed and kept on the same list with their figures:
      - 0.302 mW at ff_hot
    * - slicer offset sigma before trim
      - 10 mV
-     - 13.4 to 15.3 mV
+     - 13.5 to 15.3 mV
    * - clock path with the adjuster
      - 2.3 mW
      - 4.4 to 6.2 mW
@@ -618,4 +611,4 @@ plan are missed and kept on the same list with their figures:
      - 0.225 ns
    * - bench CPU time (dca, dcc, offset, flow)
      - 4, 2, 0.5 and 8 CPU minutes a run
-     - about 4.5, 2.8, 0.8 to 2.1 and 54 CPU minutes
+     - about 5.8, 3.8, 1.0 to 1.9 and 54 CPU minutes

@@ -1393,7 +1393,11 @@ The crash's cause: the channel's lossless line in short transients
   the bench. Valgrind on the whole trip and ramp decks of 27 C sample 3 reports no error, and
   the sample completes at the CI's path (trimmed 3.07 mV, against 3.08 mV in the CI run of
   79802c3, where it had not crashed). The untrimmed figures are unchanged, as the trip steps
-  start from the same operating points.
+  start from the same operating points. Against the CI run of 79802c3, in four of the 63 runs one
+  slicer trims one code away, and the largest change of a trimmed figure is 2.6 mV (27 C sample
+  9), one ramp step. The 63 runs now print the same figures in every folder: the whole CI run of
+  commit ced6696, at the CI's path, and the sweep below, in another clone, agree to the last
+  digit, where before the same deck gave ramp results up to a ramp step apart between folders.
 
   The offset sweep's command (``signoff sim signoff/jacova.toml offset --corner tt --samples 20
   --at temp=-40,27,125``, build/offset/sweep) runs both offset rows at each temperature, so the
@@ -1447,7 +1451,7 @@ Counts retimed across the capture registers
   counts of ones, and the wrong bits against both next predictions. The level pair sums that
   the thresholds use and the trim shifts are registered ahead as well. The worst slack after CTS
   was +0.005 ns (try14), so the repairs before routing aim 0.2 ns past zero
-  (SETUP_SLACK_MARGIN). The RTL in the repository routes with a setup miss of 0.430 ns (bench2), on the
+  (SETUP_SLACK_MARGIN). The RTL of commit 379944a routed with a setup miss of 0.430 ns (bench2), on the
   path from the sequencer's timer through the checker's hold and the prediction into the
   wrong-bit counts, and with +0.020 ns of hold. Forming both predictions and letting the hold
   choose between them routed with +0.182 ns setup, +0.076 ns hold and no violation (bench3),

@@ -66,15 +66,18 @@ them. A run that has not been made yet is said so.
      - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
      - ``make review-rterm`` at five corners (figures below), and the own row
        offset_trimmed_idle: the offset bench with the far end idling at +20 mV differential during
-       the trim, three samples at 27 C, 6.90, 8.09 and 8.12 mV after trim against 12 mV (whole
-       CI run of commit 79802c3). The short passes 3 to 10 mV of the idle level to the CTLE output.
+       the trim, three samples at 27 C, 6.92, 8.10 and 8.13 mV after trim against 12 mV (whole
+       CI run of commit ced6696), and 10.70 mV at worst over 20 samples at each of -40, 27 and
+       125 C (offset sweep, below). The short passes 3 to 10 mV of the idle level to the CTLE
+       output.
    * - R7
      - The offset bench alone would have cost about 12 CPU hours.
      - medium
      - Bisection trip points, TRIM on the model, one confirming transient.
      - The offset bench (``benches/offset.tcl``): each run takes 49 to 87 CPU s in the CI run
-       of commit 79802c3 against the plan's 30 s, so the 60 runs of the offset rows take about 70
-       CPU minutes (own row
+       of commit 79802c3 and 61 to 115 CPU s in that of ced6696, which shared the cores with a
+       second signoff run, against the plan's 30 s, so the 63 runs of the offset rows take 72 and
+       93 CPU minutes in those two runs (own row
        offset-cpu in signoff/pending). Every bench prints its CPU time (``cpu_s``), and
        ``make test`` lists them after the signoff runs.
    * - R8
