@@ -611,4 +611,4 @@ plan are missed and kept on the same list with their figures:
      - 0.225 ns
    * - bench CPU time (dca, dcc, offset, flow)
      - 4, 2, 0.5 and 8 CPU minutes a run
-     - about 5.8, 3.8, 1.0 to 1.9 and 54 CPU minutes
+     - about 5.8, 3.8, 1.0 to 1.9 and 56 CPU minutes

@@ -174,7 +174,7 @@ each temperature leave 10.70 mV at worst (offset sweep, `doc/design_review.rst`,
 The logic goes through the stock OpenROAD flow on sky130hd (`flow/`), timed at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views together with a 5 % derate. It routes
 with no violation, +0.200 ns of setup slack at the slow corner and +0.052 ns of hold slack at
-the fast corner, in 9,440 cells. The flow bench takes about 54 CPU minutes on two threads
+the fast corner, in 9,440 cells. The flow bench takes 56 CPU minutes on two threads in that run
 (`doc/flow_routed.png`).
 
 ## Set-up
