@@ -19,8 +19,8 @@ btxp txp_open 0 v = 1.2 + 0.5*(v(level) + v(span)*v(ramp))
 btxn txn_open 0 v = 1.2 - 0.5*(v(level) + v(span)*v(ramp))
 rtxp txp_open txp 50
 rtxn txn_open txn 50
-* The channel without its line delay: the far end holds still or ramps slowly here, and
-* ngspice 45's lossless line reads past its delay table in the trip decks' short transients.
+* The channel has no line delay here, because ngspice 45's lossless line reads past its delay
+* table in the trip deck's short transients. The far end holds still or ramps slowly.
 xchannel txp txn padp padn static_channel
 
 * PADS AND TERMINATION

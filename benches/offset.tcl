@@ -6,7 +6,7 @@ set probe_level 0.1          ;# far-end open-circuit level that gives the CTLE's
 set gain_codes 16            ;# the gain bisection aims this many codes above the trip code
 set gain_reach 7             ;# codes the gain bisection can move from its start
 set ramp_half_mv 15.0        ;# residual ramp either side of the zero-input level, at the slicer input
-set ramp_start_ns 1.5         ;# the clocks start a nanosecond before the ramp
+set ramp_start_ns 1.5        ;# the clocks start a nanosecond before the ramp
 set ramp_ns 12.0             ;# each way, 2.5 mV a decision on each phase
 
 set bench offset

@@ -1,7 +1,4 @@
-// The sequencer alone, trained straight into RUN and kept there past the wrap of its 24-bit
-// timer (134 ms of CK125). The PRBS checker's hold must be high in every state before RUN and
-// in the first SETTLE_CYCLES of RUN, and low from then on, and the sequencer must stay in RUN.
-// Prints sequencer_misses and exits 1 on a miss.
+// Sequencer alone in RUN past the wrap of its 24-bit timer, watching the checker's hold.
 `timescale 1ns / 1ps
 
 module sequencer_test;
@@ -39,6 +36,7 @@ module sequencer_test;
         // Every step's condition is met at once, and the far end is a clean PRBS stream.
         {dcc_done, tx_idle, trim_done, data_on, levels_done, levels_ordered, prbs_locked} = '1;
 
+        // The hold must be high in every state before RUN, then in RUN's first SETTLE_CYCLES only.
         @(negedge ck125);
         while (int'(state) != RUN && steps < STEP_LIMIT) begin
             if (!checker_hold) miss($sformatf("checker hold low in state %0d", state));
