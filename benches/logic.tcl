@@ -110,17 +110,27 @@ if {$code != 0} {
 set failures 0
 set count 0
 set rows {}
+
+# Counts one case and adds its row; an empty reason is a pass.
+proc record_case {name cpu reason} {
+    incr ::count
+    set result PASS
+    if {$reason ne ""} {
+        set result MISS
+        incr ::failures
+    }
+    lappend ::rows [format "%-20s %-5s %6.1f s  %s" $name $result $cpu $reason]
+}
+
 foreach {name tables plusargs} $cases {
-    incr count
     set folder [file join $rundir $name]
     set cpu 0.0
-    set result PASS
     set reason ""
     if {[dict exists $missing $name]} {
         set reason [dict get $missing $name]
     } else {
         set log [file join $folder bench.log]
-        lassign [run_timed $log $binary +tables=$folder +case=$name +seed=$count {*}$plusargs] code cpu
+        lassign [run_timed $log $binary +tables=$folder +case=$name +seed=[expr {$count + 1}] {*}$plusargs] code cpu
         set cpu_total [expr {$cpu_total + $cpu}]
         set text [read_file $log]
         if {[regexp -line "^case $name: MISS \\((.*)\\)$" $text -> why]} {
@@ -130,11 +140,7 @@ foreach {name tables plusargs} $cases {
             set reason "bench exited with status $code: $last"
         }
     }
-    if {$reason ne ""} {
-        set result MISS
-        incr failures
-    }
-    lappend rows [format "%-20s %-5s %6.1f s  %s" $name $result $cpu $reason]
+    record_case $name $cpu $reason
 }
 
 # SEQUENCER PAST ITS TIMER'S WRAP
@@ -146,8 +152,6 @@ set text [read_file $log]
 if {![regexp -line {^sequencer_misses\s*=\s*(\d+)\s*$} $text -> sequencer_misses]} {
     fail "the sequencer test printed no sequencer_misses (status $code, see $log)"
 }
-incr count
-set result PASS
 set reason ""
 if {$sequencer_misses != 0} {
     set first "none printed"
@@ -156,11 +160,7 @@ if {$sequencer_misses != 0} {
 } elseif {$code != 0} {
     set reason "the sequencer test exited with status $code (see $log)"
 }
-if {$reason ne ""} {
-    set result MISS
-    incr failures
-}
-lappend rows [format "%-20s %-5s %6.1f s  %s" sequencer_wrap $result $cpu $reason]
+record_case sequencer_wrap $cpu $reason
 
 # RESET TEST
 lassign [run_timed [file join $rundir reset_test.log] vvp -n $reset_test] code cpu
