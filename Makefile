@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/benches
 # A recipe that fails leaves no half-written target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist channel corners lane dca test pytest signoff pending review-r1 review-rterm review-ctle clean
+.PHONY: all netlist channel corners lane dca test pytest signoff pending bench-cpu review-r1 review-rterm review-ctle clean
 all: netlist channel logic build/logic/icarus/reset_test.vvp build/layout/dca.gds
 
 # LEAF CELLS
@@ -245,14 +245,30 @@ bench-cpu:
 	done
 
 # CI
-test: all pytest pending signoff bench-cpu
+# The build runs on every core, then pytest and both configurations run side by side.
+# signoff/jacova.toml takes every core and signoff/dca.toml a quarter more, so that no core idles
+# while the shorter configuration finishes. pending and the CPU list are printed whatever the
+# verdict.
+CORES := $(shell nproc)
+DCA_CORES := $(shell cores=$$(( $(CORES) / 4 )); echo $$(( cores > 0 ? cores : 1 )))
+
+test:
+	$(MAKE) -j$(CORES) all
+	status=0; $(MAKE) -j3 --output-sync=target pytest signoff || status=$$?; \
+	    $(MAKE) --no-print-directory pending bench-cpu; exit $$status
 
 pytest: netlist channel
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/dca.toml
-	signoff run signoff/jacova.toml
+# signoff's fault builds run make in copies of the project, away from this make's job slots
+.PHONY: signoff-dca signoff-jacova
+signoff: signoff-dca signoff-jacova
+
+signoff-dca: all
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(DCA_CORES) signoff/dca.toml
+
+signoff-jacova: all
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(CORES) signoff/jacova.toml
 
 pending:
 	@echo "signoff/pending:"
