@@ -53,6 +53,8 @@ set cases [list \
     r8_outer_280        {synthetic --outer-mv 280 --offset e_err=30}  {} \
     reset_in_trim       {synthetic}                                   {+flow=reset_trim} \
     no_tx_idle          {synthetic}                                   {+flow=no_idle +expect_cause=3} \
+    s7_errors_carry     {synthetic}                                   {+flow=error_carry} \
+    s8_retrain_levels   {synthetic}                                   {+flow=retrain_levels} \
 ]
 
 # Runs a command with its output in log and returns its exit status and CPU seconds (children).
@@ -144,7 +146,8 @@ foreach {name tables plusargs} $cases {
 }
 
 # SEQUENCER PAST ITS TIMER'S WRAP
-# One more case: tb/sequencer_test.sv holds the PRBS checker's hold through 2^24 cycles of RUN.
+# One more case: tb/sequencer_test.sv watches the PRBS checker's hold in RUN past the wrap of the
+# sequencer's timer.
 set log [file join $rundir sequencer_test.log]
 lassign [run_timed $log $sequencer_test] code cpu
 set cpu_total [expr {$cpu_total + $cpu}]

@@ -10,15 +10,15 @@ module duty_counter #(
     output logic [$clog2(SAMPLES + 1) - 1:0] count           // ones, stable while request is up
 );
 
-    localparam int WIDTH = $clog2(SAMPLES + 1);
-    localparam logic [WIDTH - 1:0] LAST = WIDTH'(SAMPLES - 1);
+    localparam int WIDTH       = $clog2(SAMPLES + 1);
+    localparam int TAKEN_WIDTH = $clog2(SAMPLES);
+    localparam logic [TAKEN_WIDTH - 1:0] LAST = TAKEN_WIDTH'(SAMPLES - 1);
 
     typedef enum logic [1:0] {COUNTING, HOLDING, RELEASING} phase_t;
 
-    phase_t             phase;
-    logic               acknowledge_synced;
-    logic [WIDTH - 1:0] taken;
-    logic [WIDTH - 1:0] ones;
+    phase_t                   phase;
+    logic                     acknowledge_synced;
+    logic [TAKEN_WIDTH - 1:0] taken;
 
     sync2 acknowledge_sync (
         .clock  (ckasync),
@@ -29,23 +29,22 @@ module duty_counter #(
 
     // COUNT, HOLD, RELEASE
     // A new estimate waits for CK125 to drop its acknowledge, which comes after the DCA code
-    // has moved. This keeps every estimate on one code.
+    // has moved. This keeps every estimate on one code. The count of ones itself is the
+    // estimate, as it stands still until the next estimate starts.
     always_ff @(posedge ckasync or negedge rst_n) begin
         if (!rst_n) begin
             phase   <= COUNTING;
             taken   <= '0;
-            ones    <= '0;
             count   <= '0;
             request <= 1'b0;
         end else begin
             case (phase)
                 COUNTING: begin
+                    count <= count + WIDTH'(dcm_q);
                     if (taken == LAST) begin
-                        count   <= ones + WIDTH'(dcm_q);
                         request <= 1'b1;
                         phase   <= HOLDING;
                     end else begin
-                        ones  <= ones + WIDTH'(dcm_q);
                         taken <= taken + 1'b1;
                     end
                 end
@@ -58,7 +57,7 @@ module duty_counter #(
                 default: begin
                     if (!acknowledge_synced) begin
                         taken <= '0;
-                        ones  <= '0;
+                        count <= '0;
                         phase <= COUNTING;
                     end
                 end

@@ -7,9 +7,9 @@ module jacova_logic #(
     // The wait states give the host 1.05 ms (2^17 cycles) to see the state and switch the far end.
     parameter int WAIT_IDLE_TIMEOUT = 131072,
     parameter int WAIT_DATA_TIMEOUT = 131072,
-    // TRIM makes 8 search and 2 check steps of 8 settling and 8 counting cycles (160) and gets
-    // twice that.
-    parameter int TRIM_TIMEOUT      = 320,
+    // TRIM makes 8 search and 2 check steps of 8 settling and 8 counting cycles for each of the
+    // seven slicers in turn (1,120), and 2^11 leaves 80 % more.
+    parameter int TRIM_TIMEOUT      = 2048,
     // LEVELS makes 2 passes over 4 levels of 2 edges of 10 steps, each step 8 settling and
     // 127 counting cycles (21,600), and 2^15 leaves half as much again.
     parameter int LEVELS_TIMEOUT    = 32768,
@@ -93,7 +93,6 @@ module jacova_logic #(
     logic                     trim_rail;
     logic [7:0]               level_code;
     logic [3:0][7:0]          levels;
-    logic [2:0][8:0]          pair_sums;
     logic                     refining;
     logic                     levels_done;
     logic                     levels_ordered;
@@ -213,7 +212,6 @@ module jacova_logic #(
         .next_decisions (next_decisions[3:0]),
         .code           (level_code),
         .levels         (levels),
-        .pair_sums      (pair_sums),
         .refining       (refining),
         .done           (levels_done),
         .ordered        (levels_ordered)
@@ -230,7 +228,7 @@ module jacova_logic #(
         .stopped      (state == ERROR),
         .trim         (trim),
         .level_code   (level_code),
-        .pair_sums    (pair_sums),
+        .levels       (levels),
         .code         (loop_code)
     );
 

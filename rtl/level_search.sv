@@ -10,14 +10,15 @@ module level_search #(
     input  logic [3:0][7:0] next_decisions,     // of the next cycle: e_up, e_mid, e_lo, e_err
     output logic [7:0]      code,       // error slicer code
     output logic [3:0][7:0] levels,     // L0 (-3) to L3 (+3)
-    output logic [2:0][8:0] pair_sums,  // L0 + L1, L1 + L2, L2 + L3
     output logic            refining,   // second pass, data slicers at the RUN codes
     output logic            done,
     output logic            ordered
 );
 
-    localparam int WIDTH      = $clog2(8 * COUNT_CYCLES + 1);
-    localparam int NEED_WIDTH = $clog2(SAMPLES + 8 * COUNT_CYCLES + 1) + 1;
+    localparam int CYCLE_WIDTH   = $clog2(SETTLE_CYCLES > COUNT_CYCLES ? SETTLE_CYCLES : COUNT_CYCLES);
+    localparam int NEED_WIDTH    = $clog2(SAMPLES + 1);
+    localparam int DEFICIT_WIDTH = $clog2(8 * COUNT_CYCLES + 1) + 1;
+    localparam int LIMIT_WIDTH   = DEFICIT_WIDTH + 1;
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT, FINISHED} phase_t;
     typedef enum logic [1:0] {SEARCH, CHECK_LOW, CHECK_HIGH} stage_t;
@@ -37,43 +38,39 @@ module level_search #(
         return sum[8:1] + {7'd0, sum[0] & sum[1]};
     endfunction
 
-    phase_t                         phase;
-    stage_t                         stage;
-    logic [1:0]                     level;
-    logic                           upper;          // searching the upper edge of the half point
-    logic [7:0]                     lower_edge;
-    logic [7:0]                     trial_bit;
-    logic [7:0]                     cycles;
-    logic [7:0]                     matched;        // next cycle's decisions of the level
-    logic [2:0]                     older_taken;    // in this cycle's decisions 7:4 and 3:0
-    logic [2:0]                     newer_taken;
-    logic [2:0]                     older_above;
-    logic [2:0]                     newer_above;
-    logic [3:0]                     step_taken;
-    logic signed [WIDTH + 2:0]      step;           // 2 above - taken of this cycle's decisions
-    logic signed [NEED_WIDTH - 1:0] needed;         // samples still missing from SAMPLES
-    logic signed [WIDTH + 2:0]      deficit;        // taken - 2 above so far
-    logic signed [WIDTH + 2:0]      low_deficit;    // deficit of c, with this step's decisions
-    logic signed [WIDTH + 2:0]      low_distance;
-    logic signed [WIDTH + 2:0]      above_limit;
-    logic signed [WIDTH + 2:0]      below_limit;
-    logic                           enough;
-    logic                           keep;
-    logic [7:0]                     kept;
-    logic [7:0]                     step_up;
-    logic [7:0]                     low_code;
-    logic                           nearer;
-    logic [7:0]                     chosen;
-    logic [7:0]                     median_high;
-    logic [7:0]                     median_low;
-    logic                           ordered_high;
-    logic                           ordered_low;
-    logic [8:0]                     below_high;     // the level below plus each candidate median
-    logic [8:0]                     below_low;
-    logic [8:0]                     above_high;     // each candidate median plus the level above
-    logic [8:0]                     above_low;
-    logic [7:0]                     median;
-    logic                           in_order;
+    phase_t                            phase;
+    stage_t                            stage;
+    logic [1:0]                        level;
+    logic                              upper;          // searching the upper edge of the half point
+    logic [7:0]                        lower_edge;
+    logic [7:0]                        trial_bit;
+    logic [CYCLE_WIDTH - 1:0]          cycles;
+    logic [7:0]                        matched;        // next cycle's decisions of the level
+    logic [2:0]                        older_taken;    // in this cycle's decisions 7:4 and 3:0
+    logic [2:0]                        newer_taken;
+    logic [2:0]                        older_above;
+    logic [2:0]                        newer_above;
+    logic [3:0]                        step_taken;
+    logic signed [LIMIT_WIDTH - 1:0]   step;           // 2 above - taken of this cycle's decisions
+    logic [NEED_WIDTH - 1:0]           needed;         // samples still missing from SAMPLES, or 0
+    logic signed [LIMIT_WIDTH - 1:0]   deficit;        // taken - 2 above so far, or the upper limit
+    logic signed [DEFICIT_WIDTH - 1:0] low_deficit;    // deficit of c, with this step's decisions
+    logic signed [DEFICIT_WIDTH - 1:0] low_distance;
+    logic signed [LIMIT_WIDTH - 1:0]   start_deficit;
+    logic signed [LIMIT_WIDTH - 1:0]   below_limit;
+    logic                              enough;
+    logic                              keep;
+    logic [7:0]                        kept;
+    logic [7:0]                        step_up;
+    logic [7:0]                        low_code;
+    logic                              nearer;
+    logic [7:0]                        chosen;
+    logic [7:0]                        median_high;
+    logic [7:0]                        median_low;
+    logic                              ordered_high;
+    logic                              ordered_low;
+    logic [7:0]                        median;
+    logic                              in_order;
 
     // SAMPLES OF THE LEVEL UNDER SEARCH
     // The data decision of each even symbol comes from the thermometer of the even data slicers.
@@ -106,7 +103,7 @@ module level_search #(
     end
 
     assign step_taken = {1'b0, older_taken} + {1'b0, newer_taken};
-    assign step       = (WIDTH + 3)'(2 * (int'(older_above) + int'(newer_above)) - int'(step_taken));
+    assign step       = LIMIT_WIDTH'(2 * (int'(older_above) + int'(newer_above)) - int'(step_taken));
 
     // SEARCH STEP AND FINAL CHOICE
     // The trial bit stays while more than half of the level's samples lie above the threshold
@@ -118,18 +115,20 @@ module level_search #(
     //
     // The step ends on this cycle's decisions, so they are compared with limits that the count
     // keeps in registers: the samples still needed, the deficit of ones above, and the window
-    // |2 above - taken| < |2 above - taken| of c. Both candidate medians, and their sums with
-    // the neighbouring levels that the thresholds take, are registered ahead, because code,
-    // lower_edge, low_code, level and levels hold still for the whole count.
-    assign enough       = int'(step_taken) >= int'(needed);
-    assign keep         = upper ? step >= deficit : step > deficit;
-    assign nearer       = step < above_limit && step > below_limit;
-    assign low_distance = low_deficit < 0 ? -low_deficit : low_deficit;
-    assign kept         = keep ? code : code & ~trial_bit;
-    assign step_up      = code == 8'd255 ? code : code + 8'd1;
-    assign chosen       = nearer ? code : low_code;
-    assign median       = nearer ? median_high : median_low;
-    assign in_order     = nearer ? ordered_high : ordered_low;
+    // |2 above - taken| < |2 above - taken| of c. The check of c + 1 needs no deficit, so there
+    // its register starts at |2 above - taken| of c and holds the upper limit of the window. Both
+    // candidate medians are registered ahead, because code, lower_edge, low_code and levels hold
+    // still for the whole count.
+    assign enough        = int'(step_taken) >= int'(needed);
+    assign keep          = upper ? step >= deficit : step > deficit;
+    assign nearer        = step < deficit && step > below_limit;
+    assign low_distance  = low_deficit < 0 ? -low_deficit : low_deficit;
+    assign start_deficit = stage == CHECK_HIGH ? LIMIT_WIDTH'(low_distance) : '0;
+    assign kept          = keep ? code : code & ~trial_bit;
+    assign step_up       = code == 8'd255 ? code : code + 8'd1;
+    assign chosen        = nearer ? code : low_code;
+    assign median        = nearer ? median_high : median_low;
+    assign in_order      = nearer ? ordered_high : ordered_low;
 
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
@@ -137,17 +136,9 @@ module level_search #(
             median_low   <= 8'd128;
             ordered_high <= 1'b0;
             ordered_low  <= 1'b0;
-            below_high   <= 9'd256;
-            below_low    <= 9'd256;
-            above_high   <= 9'd256;
-            above_low    <= 9'd256;
         end else begin
             median_high  <= middle(lower_edge, code);
             median_low   <= middle(lower_edge, low_code);
-            below_high   <= {1'b0, levels[level - 2'd1]} + {1'b0, middle(lower_edge, code)};
-            below_low    <= {1'b0, levels[level - 2'd1]} + {1'b0, middle(lower_edge, low_code)};
-            above_high   <= {1'b0, middle(lower_edge, code)} + {1'b0, levels[level + 2'd1]};
-            above_low    <= {1'b0, middle(lower_edge, low_code)} + {1'b0, levels[level + 2'd1]};
             ordered_high <= levels[0] < levels[1] && levels[1] < levels[2]
                             && levels[2] < middle(lower_edge, code);
             ordered_low  <= levels[0] < levels[1] && levels[1] < levels[2]
@@ -176,28 +167,28 @@ module level_search #(
             cycles       <= '0;
             needed       <= NEED_WIDTH'(SAMPLES);
             deficit      <= '0;
-            above_limit  <= '0;
             below_limit  <= '0;
             low_code     <= 8'd128;
             low_deficit  <= '0;
             levels       <= {4{8'd128}};
-            pair_sums    <= {3{9'd256}};
             refining     <= 1'b0;
             done         <= 1'b0;
             ordered      <= 1'b0;
         end else if (!run) begin
-            phase <= IDLE;
-            done  <= 1'b0;
+            // Cleared at once, so that a retrain enters LEVELS at the nominal thresholds and the
+            // error slicer at 128. The RUN code of the error slicer is L3.
+            phase    <= IDLE;
+            code     <= 8'd128;
+            refining <= 1'b0;
+            done     <= 1'b0;
         end else begin
             case (phase)
                 IDLE: begin
                     stage     <= SEARCH;
                     level     <= 2'd0;
                     upper     <= 1'b0;
-                    code      <= 8'd128;
                     trial_bit <= 8'h80;
                     cycles    <= '0;
-                    refining  <= 1'b0;
                     ordered   <= 1'b0;
                     phase     <= SETTLE;
                 end
@@ -205,27 +196,24 @@ module level_search #(
                     if (int'(cycles) == SETTLE_CYCLES - 1) begin
                         cycles      <= '0;
                         needed      <= NEED_WIDTH'(SAMPLES);
-                        deficit     <= '0;
-                        above_limit <= low_distance;
-                        below_limit <= -low_distance;
+                        deficit     <= start_deficit;
+                        below_limit <= -LIMIT_WIDTH'(low_distance);
                         phase       <= COUNT;
                     end else begin
-                        cycles <= cycles + 8'd1;
+                        cycles <= cycles + 1'b1;
                     end
                 end
                 COUNT: begin
-                    needed      <= needed - NEED_WIDTH'(step_taken);
+                    needed      <= int'(needed) > int'(step_taken) ? needed - NEED_WIDTH'(step_taken) : '0;
                     deficit     <= deficit - step;
-                    above_limit <= above_limit - step;
                     below_limit <= below_limit - step;
                     if (int'(cycles) != COUNT_CYCLES - 1) begin
-                        cycles <= cycles + 8'd1;
+                        cycles <= cycles + 1'b1;
                     end else if (!enough) begin
                         cycles      <= '0;
                         needed      <= NEED_WIDTH'(SAMPLES);
-                        deficit     <= '0;
-                        above_limit <= low_distance;
-                        below_limit <= -low_distance;
+                        deficit     <= start_deficit;
+                        below_limit <= -LIMIT_WIDTH'(low_distance);
                     end else begin
                         cycles <= '0;
                         phase  <= SETTLE;
@@ -241,7 +229,7 @@ module level_search #(
                             end
                             CHECK_LOW: begin
                                 low_code     <= code;
-                                low_deficit  <= deficit - step;
+                                low_deficit  <= DEFICIT_WIDTH'(deficit - step);
                                 code         <= step_up;
                                 stage        <= CHECK_HIGH;
                             end
@@ -254,8 +242,6 @@ module level_search #(
                                     lower_edge <= chosen;
                                 end else begin
                                     levels[level] <= median;
-                                    if (level != 2'd0) pair_sums[level - 2'd1] <= nearer ? below_high : below_low;
-                                    if (level != 2'd3) pair_sums[level] <= nearer ? above_high : above_low;
                                     level         <= level + 2'd1;
                                     if (level == 2'd3) begin
                                         ordered  <= in_order;

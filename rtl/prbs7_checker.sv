@@ -24,37 +24,33 @@ module prbs7_checker #(
     // Generator output for the all-ones history that reset leaves
     localparam logic [31:0] EXPECTED_AT_RESET = 32'h020c_28f2;
 
-    logic        reseed;
-    logic [31:0] reseeded;          // prediction from this word
-    logic [31:0] continued;         // prediction from this prediction
-    logic [31:0] next_expected;
-    logic [31:0] expected;
-    logic [7:0][2:0] wrong_ones;    // wrong bits of this word in each nibble
-    logic        matched;
-    logic [6:0]  low_sum;
-    logic [15:0] next_errors;
-    logic [2:0]  clean_words;
-    logic [2:0]  errored_words;
-    logic        clean;
+    localparam int LOCK_WIDTH = $clog2(LOCK_WORDS > UNLOCK_WORDS ? LOCK_WORDS : UNLOCK_WORDS);
 
-    // The prediction is registered, rather than the history it comes from, to keep the
-    // generator out of the path from the word to the error count. Both next predictions are
-    // formed, and the lock state only chooses between them.
-    assign reseed = hold || !locked;
+    logic                    reseed;
+    logic [6:0]              history;           // seed of the next prediction
+    logic [31:0]             prediction;        // of the next word
+    logic [6:0]              expected;          // last seven bits of this word's prediction
+    logic [7:0][2:0]         wrong_ones;        // wrong bits of this word in each nibble
+    logic                    matched;
+    logic [6:0]              low_sum;
+    logic [15:0]             next_errors;
+    logic [LOCK_WIDTH - 1:0] clean_words;
+    logic [LOCK_WIDTH - 1:0] errored_words;
+    logic                    clean;
 
-    prbs7_generator from_word (
-        .history (word[6:0]),
-        .bits    (reseeded)
+    // Unlocked, the next word is predicted from this word, and locked from this word's
+    // prediction. Only the seven bits of a prediction that seed the next one are kept, because
+    // the word is judged by its registered wrong bits.
+    assign reseed  = hold || !locked;
+    assign history = reseed ? word[6:0] : expected;
+
+    prbs7_generator generator (
+        .history (history),
+        .bits    (prediction)
     );
 
-    prbs7_generator from_prediction (
-        .history (expected[6:0]),
-        .bits    (continued)
-    );
-
-    assign next_expected = reseed ? reseeded : continued;
-
-    assign matched = word == expected;
+    // The wrong bits are those of this word against its prediction in every cycle, reset included
+    assign matched = ~|wrong_ones;
 
     // A zero word never counts towards lock, because an all-zero stream also satisfies the
     // recurrence.
@@ -66,8 +62,7 @@ module prbs7_checker #(
     for (genvar i = 0; i < 8; i++) begin : nibble
         always_ff @(posedge ck125 or negedge rst_n) begin
             if (!rst_n) wrong_ones[i] <= ones(EXPECTED_AT_RESET[4 * i +: 4]);
-            else        wrong_ones[i] <= reseed ? ones(next_word[4 * i +: 4] ^ reseeded[4 * i +: 4])
-                                                : ones(next_word[4 * i +: 4] ^ continued[4 * i +: 4]);
+            else        wrong_ones[i] <= ones(next_word[4 * i +: 4] ^ prediction[4 * i +: 4]);
         end
     end
 
@@ -87,17 +82,17 @@ module prbs7_checker #(
     // Locked, it runs on its own and a wrong bit counts once.
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
-            expected      <= EXPECTED_AT_RESET;
+            expected      <= EXPECTED_AT_RESET[6:0];
             locked        <= 1'b0;
             clean_words   <= '0;
             errored_words <= '0;
         end else if (hold) begin
-            expected      <= next_expected;
+            expected      <= prediction[6:0];
             locked        <= 1'b0;
             clean_words   <= '0;
             errored_words <= '0;
         end else if (!locked) begin
-            expected      <= next_expected;
+            expected      <= prediction[6:0];
             errored_words <= '0;
             if (!clean) begin
                 clean_words <= '0;
@@ -105,17 +100,17 @@ module prbs7_checker #(
                 clean_words <= '0;
                 locked      <= 1'b1;
             end else begin
-                clean_words <= clean_words + 3'd1;
+                clean_words <= clean_words + 1'b1;
             end
         end else begin
-            expected <= next_expected;
+            expected <= prediction[6:0];
             if (matched) begin
                 errored_words <= '0;
             end else if (32'(errored_words) == UNLOCK_WORDS - 1) begin
                 errored_words <= '0;
                 locked        <= 1'b0;
             end else begin
-                errored_words <= errored_words + 3'd1;
+                errored_words <= errored_words + 1'b1;
             end
         end
     end

@@ -40,7 +40,11 @@ module register_file (
     localparam logic [4:0] TRIM_FIRST  = 5'h10;
     localparam logic [4:0] LEVEL_FIRST = 5'h18;
 
-    logic control_write;
+    logic       control_write;
+    logic [7:0] read_value;
+    logic [7:0] errors_low;
+    logic       errors_addressed;   // ERRORS_LO in the last cycle
+    logic [7:0] errors_high;        // of the count taken by ERRORS_LO
 
     // CONTROL STROBES
     assign control_write = write && address == CONTROL;
@@ -64,30 +68,47 @@ module register_file (
         end
     end
 
-    // READS
+    // ERROR COUNT SNAPSHOT
+    // The count is taken in the first cycle that ERRORS_LO is addressed. ERRORS_LO holds its low
+    // byte while it stays addressed and ERRORS_HI returns its high byte, because the live count
+    // can carry between the two reads.
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
-            read_data <= '0;
+            errors_addressed <= 1'b0;
+            errors_high      <= '0;
         end else begin
-            case (address)
-                STATUS:    read_data <= {prbs_locked, 4'd0, state};
-                CAUSE:     read_data <= {4'd0, cause};
-                DCA_CODE:  read_data <= {2'd0, dca_code};
-                OVERRIDE:  read_data <= override;
-                ERRORS_LO: read_data <= errors[7:0];
-                ERRORS_HI: read_data <= errors[15:8];
-                default: begin
-                    read_data <= '0;
-                    for (int k = 0; k < 7; k++) begin
-                        if (address == THR_FIRST + 5'(k))  read_data <= thr_code[k];
-                        if (address == TRIM_FIRST + 5'(k)) read_data <= trim[k];
-                    end
-                    for (int k = 0; k < 4; k++) begin
-                        if (address == LEVEL_FIRST + 5'(k)) read_data <= levels[k];
-                    end
-                end
-            endcase
+            errors_addressed <= address == ERRORS_LO;
+            if (address == ERRORS_LO && !errors_addressed) errors_high <= errors[15:8];
         end
+    end
+
+    // READS
+    assign errors_low = errors[7:0];
+
+    always_comb begin
+        case (address)
+            STATUS:    read_value = {prbs_locked, 4'd0, state};
+            CAUSE:     read_value = {4'd0, cause};
+            DCA_CODE:  read_value = {2'd0, dca_code};
+            OVERRIDE:  read_value = override;
+            ERRORS_LO: read_value = errors_low;
+            ERRORS_HI: read_value = errors_high;
+            default: begin
+                if (address >= THR_FIRST && address <= THR_FIRST + 5'd6)
+                    read_value = thr_code[3'(address - THR_FIRST)];
+                else if (address >= TRIM_FIRST && address <= TRIM_FIRST + 5'd6)
+                    read_value = trim[3'(address - TRIM_FIRST)];
+                else if (address >= LEVEL_FIRST && address <= LEVEL_FIRST + 5'd3)
+                    read_value = levels[2'(address - LEVEL_FIRST)];
+                else
+                    read_value = '0;
+            end
+        endcase
+    end
+
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n)                                        read_data <= '0;
+        else if (!(address == ERRORS_LO && errors_addressed)) read_data <= read_value;
     end
 
 endmodule

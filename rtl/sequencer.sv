@@ -2,7 +2,7 @@
 module sequencer #(
     parameter int DCC_TIMEOUT       = 2097152,
     parameter int WAIT_IDLE_TIMEOUT = 131072,
-    parameter int TRIM_TIMEOUT      = 320,
+    parameter int TRIM_TIMEOUT      = 2048,
     parameter int WAIT_DATA_TIMEOUT = 131072,
     parameter int LEVELS_TIMEOUT    = 32768,
     parameter int RUN_TIMEOUT       = 1024,
@@ -25,6 +25,15 @@ module sequencer #(
     output logic       short_on,
     output logic       checker_hold
 );
+
+    function automatic int larger(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+
+    // The timer reaches the longest time-out
+    localparam int LONGEST = larger(larger(larger(DCC_TIMEOUT, WAIT_IDLE_TIMEOUT), TRIM_TIMEOUT),
+                                    larger(larger(WAIT_DATA_TIMEOUT, LEVELS_TIMEOUT), RUN_TIMEOUT));
+    localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
 
     typedef enum logic [2:0] {
         DCC       = 3'd0,
@@ -50,17 +59,17 @@ module sequencer #(
         RUN_NO_LOCK         = 4'd9
     } cause_t;
 
-    state_t      current;
-    state_t      advance;
-    state_t      next;
-    cause_t      failure;
-    cause_t      raised;
-    cause_t      next_failure;
-    logic [23:0] timer;
-    logic        trained;
-    logic        settled;       // in RUN for SETTLE_CYCLES or more
+    state_t                   current;
+    state_t                   advance;
+    state_t                   next;
+    cause_t                   failure;
+    cause_t                   raised;
+    cause_t                   next_failure;
+    logic [TIMER_WIDTH - 1:0] timer;
+    logic                     trained;
+    logic                     settled;      // in RUN for SETTLE_CYCLES or more
 
-    function automatic logic expired(input logic [23:0] cycles, input int limit);
+    function automatic logic expired(input logic [TIMER_WIDTH - 1:0] cycles, input int limit);
         return int'(cycles) >= limit;
     endfunction
 
@@ -129,7 +138,7 @@ module sequencer #(
         end else begin
             current  <= next;
             failure  <= next_failure;
-            timer    <= next != current ? '0 : timer + 24'd1;
+            timer    <= next != current ? '0 : timer + 1'b1;
             trained  <= next == RUN
                         && (trained || (current == RUN && !checker_hold && prbs_locked));
             settled  <= next == RUN && current == RUN
@@ -140,8 +149,7 @@ module sequencer #(
 
     // The checker is held unlocked outside RUN and for the first SETTLE_CYCLES of RUN, until
     // words decided at the RUN thresholds arrive, so a lock always means the RUN thresholds.
-    // settled stays set for the rest of RUN, so the timer's wrap after 2^24 cycles does not
-    // bring the hold back.
+    // settled stays set for the rest of RUN, so the timer's wrap does not bring the hold back.
     assign checker_hold = !settled;
 
     assign state = current;

@@ -12,11 +12,11 @@ module thresholds #(
     input  logic            stopped,
     input  logic [6:0][7:0] trim,       // trial or trim codes, slicer order
     input  logic [7:0]      level_code,
-    input  logic [2:0][8:0] pair_sums,  // L0 + L1, L1 + L2, L2 + L3
+    input  logic [3:0][7:0] levels,     // L0 (-3) to L3 (+3)
     output logic [6:0][7:0] code
 );
 
-    localparam int E_UP = 0, E_MID = 1, E_LO = 2, E_ERR = 3, O_UP = 4, O_MID = 5, O_LO = 6;
+    localparam int E_ERR = 3;
 
     function automatic logic [7:0] clamp(input int value);
         if (value < 0)   return 8'd0;
@@ -24,55 +24,98 @@ module thresholds #(
         return value[7:0];
     endfunction
 
-    // (L_k + L_k+1)/2 - tau_error + tau_own, which takes the error slicer's offset out.
-    // An odd sum is rounded to the even neighbour, so the half codes do not all go one way.
-    function automatic logic [7:0] run_code(input logic [8:0] sum, input logic signed [8:0] shift);
-        logic round;
+    // (L_k + L_k+1)/2 - tau_error. An odd sum is rounded to the even neighbour, so the half
+    // codes do not all go one way.
+    function automatic logic signed [9:0] midpoint_shift(input logic [7:0] low, input logic [7:0] high,
+                                                         input logic [7:0] error_slicer_trim);
+        logic [8:0] sum;
+        logic       round;
+        sum   = {1'b0, low} + {1'b0, high};
         round = sum[0] & sum[1];
-        return clamp(int'(sum[8:1]) + int'(round) + int'(shift));
+        return 10'(int'(sum[8:1]) + int'(round) - int'(error_slicer_trim));
     endfunction
 
-    logic [6:0][7:0]   nominal;
-    logic [6:0][7:0]   trained;
-    logic signed [8:0] shift [7];   // tau_own - tau_error
+    logic                    active;         // the data codes come from the shared step below
+    logic                    trained;        // RUN rule rather than the nominal thresholds
+    logic                    trained_held;
+    logic                    writing;
+    logic                    was_writing;
+    logic [1:0]              pair;           // 0 lower (e_lo, o_lo), 1 middle, 2 upper
+    logic [1:0]              pair_held;
+    logic signed [9:0]       shift;          // added to both trims of pair_held
+    logic signed [9:0]       nominal_shift;
+    logic signed [9:0]       next_shift;
+    logic [7:0]              error_trim;
+    logic [7:0]              even_code;
+    logic [7:0]              odd_code;
 
-    // TRIM SHIFTS
-    // Registered, so they follow the trim codes one cycle late. The codes stop moving when TRIM
-    // ends, and the run thresholds are read no sooner than LEVELS, two states later.
+    // STATE OF THE SHARED STEP
+    // ERROR keeps writing the codes of the state it came from, so that it holds them whole. Any
+    // other state clears the rule, so no code of an earlier training reaches WAIT_DATA.
+    assign active  = waiting_data || leveling || running;
+    assign trained = active ? running || (leveling && refining) : trained_held;
+    assign writing = active || (stopped && was_writing);
+
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
-            for (int s = 0; s < 7; s++) shift[s] <= '0;
+            trained_held <= 1'b0;
+            was_writing  <= 1'b0;
         end else begin
-            for (int s = 0; s < 7; s++) shift[s] <= 9'(int'(trim[s]) - int'(trim[E_ERR]));
+            trained_held <= (active || stopped) && trained;
+            was_writing  <= writing;
         end
     end
 
-    // NOMINAL THRESHOLDS
-    assign nominal[E_UP]  = clamp(int'(trim[E_UP]) + NOMINAL_STEP);
-    assign nominal[E_MID] = trim[E_MID];
-    assign nominal[E_LO]  = clamp(int'(trim[E_LO]) - NOMINAL_STEP);
-    assign nominal[E_ERR] = leveling ? level_code : trim[E_ERR];
-    assign nominal[O_UP]  = clamp(int'(trim[O_UP]) + NOMINAL_STEP);
-    assign nominal[O_MID] = trim[O_MID];
-    assign nominal[O_LO]  = clamp(int'(trim[O_LO]) - NOMINAL_STEP);
+    // SHARED STEP
+    // The codes stay put after TRIM and change only with a level in LEVELS, so one adder and
+    // clamp serve all six data slicers, a pair of slicers on the same two levels at a time. The
+    // pairs take turns every cycle in two stages, which puts a new code on the DAC at most 5
+    // cycles after its levels change, inside the 8 settling cycles of a search step.
+    assign error_trim    = trim[E_ERR];
+    assign nominal_shift = pair == 2'd0 ? 10'(-NOMINAL_STEP) : pair == 2'd1 ? '0 : 10'(NOMINAL_STEP);
+    assign next_shift    = trained ? midpoint_shift(levels[pair], levels[pair + 2'd1], error_trim)
+                                   : nominal_shift;
 
-    // RUN THRESHOLDS
-    assign trained[E_UP]  = run_code(pair_sums[2], shift[E_UP]);
-    assign trained[E_MID] = run_code(pair_sums[1], shift[E_MID]);
-    assign trained[E_LO]  = run_code(pair_sums[0], shift[E_LO]);
-    assign trained[E_ERR] = level_code;
-    assign trained[O_UP]  = run_code(pair_sums[2], shift[O_UP]);
-    assign trained[O_MID] = run_code(pair_sums[1], shift[O_MID]);
-    assign trained[O_LO]  = run_code(pair_sums[0], shift[O_LO]);
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n) begin
+            pair      <= '0;
+            pair_held <= '0;
+            shift     <= '0;
+        end else begin
+            pair      <= pair == 2'd2 ? 2'd0 : pair + 2'd1;
+            pair_held <= pair;
+            shift     <= next_shift;
+        end
+    end
+
+    // Pair 2 sets e_up and o_up, pair 0 e_lo and o_lo
+    assign even_code = clamp(int'(trim[2'd2 - pair_held]) + int'(shift));
+    assign odd_code  = clamp(int'(trim[3'd6 - 3'(pair_held)]) + int'(shift));
 
     // CODE REGISTER
     always_ff @(posedge ck125 or negedge rst_n) begin
-        if (!rst_n)                        code <= {7{8'd128}};
-        else if (trimming)                 code <= trim;
-        else if (leveling && refining)     code <= trained;
-        else if (waiting_data || leveling) code <= nominal;
-        else if (running)                  code <= trained;
-        else if (!stopped)                 code <= {7{8'd128}};
+        if (!rst_n) begin
+            code <= {7{8'd128}};
+        end else begin
+            for (int s = 0; s < 7; s++) begin
+                if (s != E_ERR) begin
+                    if (trimming) begin
+                        code[s] <= trim[s];
+                    end else if (writing) begin
+                        if (s == 2 - int'(pair_held)) code[s] <= even_code;
+                        if (s == 6 - int'(pair_held)) code[s] <= odd_code;
+                    end else if (!stopped) begin
+                        code[s] <= 8'd128;
+                    end
+                end
+            end
+
+            // The error slicer parks on L3 in RUN.
+            if (trimming || waiting_data) code[E_ERR] <= trim[E_ERR];
+            else if (leveling)            code[E_ERR] <= level_code;
+            else if (running)             code[E_ERR] <= levels[3];
+            else if (!stopped)            code[E_ERR] <= 8'd128;
+        end
     end
 
 endmodule

@@ -16,12 +16,15 @@ module jacova_tb;
     localparam real DCM_ESTIMATE_PCT = 0.27;
     localparam real THRESHOLD_LSB = 1.5;
     localparam real NOISE_REACH = 8.0;
+    localparam int NOMINAL_STEP = 54;           // LEVELS' first pass puts the outer slicers at trim +-54 codes
+    localparam int ENTRY_CYCLES = 32;           // cycles watched on either side of LEVELS' entry
+    localparam int SECOND_PASS_CYCLES = 32768;  // longest wait for the second LEVELS pass
 
     localparam logic [4:0] CONTROL = 5'h00, STATUS = 5'h01, CAUSE = 5'h02, DCA_CODE = 5'h03;
     localparam logic [4:0] THR_CODE = 5'h04, ERRORS_LO = 5'h0C, ERRORS_HI = 5'h0D;
     localparam logic [4:0] TRIM_CODE = 5'h10, LEVEL_CODE = 5'h18;
-    localparam logic [7:0] TX_IDLE = 8'h02, DATA_ON = 8'h04, CLEAR_ERRORS = 8'h08;
-    localparam int DCC = 0, WAIT_IDLE = 1, TRIM = 2, WAIT_DATA = 3, RUN = 5, ERROR = 6, IDLE = 7;
+    localparam logic [7:0] START = 8'h01, TX_IDLE = 8'h02, DATA_ON = 8'h04, CLEAR_ERRORS = 8'h08;
+    localparam int DCC = 0, WAIT_IDLE = 1, TRIM = 2, WAIT_DATA = 3, LEVELS = 4, RUN = 5, ERROR = 6, IDLE = 7;
 
     // DUT PORTS
     logic        rst_n = 1'b0;
@@ -74,6 +77,8 @@ module jacova_tb;
 
     // BENCH STATE
     bit    far_end_sending = 1'b0;
+    int    wrong_symbols = 0;        // even symbols still to be sent at a neighbouring level
+    real   neighbour_mv [SAMPLES];   // a value of the neighbouring level that differs in one bit
     int    state = IDLE;             // last STATUS read
     bit    status_locked;
     bit    seen [8];
@@ -255,6 +260,12 @@ module jacova_tb;
             if (sample_level[k] != level)
                 bad_input($sformatf("samples.txt: symbol %0d has level %0d, the PRBS7 stream has %0d", k, sample_level[k], level));
         end
+
+        // -3 and -1 (Gray 00, 01) and +1 and +3 (11, 10) differ in their second bit
+        for (int k = 0; k < SAMPLES; k++) begin
+            level = sample_level[k];
+            neighbour_mv[k] = level_median(level == -3 ? -1 : level == -1 ? -3 : level == 1 ? 3 : 1, k % 2);
+        end
     endtask
 
     task automatic read_params();
@@ -329,6 +340,10 @@ module jacova_tb;
         for (int s = 0; s < SLICERS; s++) threshold[s] = dac_mv[s][thr_code[s]] + offset_mv[s];
         for (int pair = 0; pair < 4; pair++) begin
             even_mv = far_end_sending ? sample_mv[int'((symbol_count + 2 * pair) % longint'(SAMPLES))] : idle_mv;
+            if (far_end_sending && wrong_symbols > 0) begin
+                even_mv = neighbour_mv[int'((symbol_count + 2 * pair) % longint'(SAMPLES))];
+                wrong_symbols--;
+            end
             odd_mv = far_end_sending ? sample_mv[int'((symbol_count + 2 * pair + 1) % longint'(SAMPLES))] : idle_mv;
             e_up[3 - pair]  = decide(even_mv, threshold[0]);
             e_mid[3 - pair] = decide(even_mv, threshold[1]);
@@ -453,7 +468,7 @@ module jacova_tb;
     endtask
 
     // USER SEQUENCE
-    task automatic train(input bit idle_write, input bit send_data, input bit reset_in_trim);
+    task automatic train(input bit idle_write, input bit send_data, input bit reset_in_trim, input bit watch_entry);
         wait_state(WAIT_IDLE);
         if (state != WAIT_IDLE || !idle_write) begin
             if (state != ERROR) wait_state(ERROR);
@@ -480,9 +495,91 @@ module jacova_tb;
         wait_state(WAIT_DATA);
         if (state != WAIT_DATA) return;
         if (short_on) miss("short_on is high in WAIT_DATA");
-        far_end_sending = send_data;
-        write_register(CONTROL, DATA_ON);
+        if (watch_entry) begin
+            logic [7:0] waiting [SLICERS];
+            logic [7:0] nominal [SLICERS];
+            nominal_codes(waiting, nominal);
+
+            // The host lets WAIT_DATA settle, so the DACs hold the codes of WAIT_DATA at the write.
+            repeat (ENTRY_CYCLES) @(negedge ck125);
+            far_end_sending = send_data;
+            write_register(CONTROL, DATA_ON);
+            check_levels_entry(waiting, nominal);
+        end else begin
+            far_end_sending = send_data;
+            write_register(CONTROL, DATA_ON);
+        end
         wait_state(RUN);
+    endtask
+
+    // RETRAIN IN LEVELS (S8)
+    // The codes of WAIT_DATA and of LEVELS' first pass, from the trim codes read back. The outer
+    // data slicers sit at trim +-54 codes and the middle ones at their trim in both. The error
+    // slicer sits at its trim in WAIT_DATA and at the search's first code, 128, in LEVELS.
+    task automatic nominal_codes(output logic [7:0] waiting [SLICERS], output logic [7:0] nominal [SLICERS]);
+        int step [SLICERS] = '{NOMINAL_STEP, 0, -NOMINAL_STEP, 0, NOMINAL_STEP, 0, -NOMINAL_STEP};
+        logic [7:0] trim;
+        int code;
+        for (int s = 0; s < SLICERS; s++) begin
+            read_register(TRIM_CODE + 5'(s), trim);
+            code = int'(trim) + step[s];
+            waiting[s] = 8'(code < 0 ? 0 : code > 255 ? 255 : code);
+            nominal[s] = s == ERR ? 8'd128 : waiting[s];
+        end
+    endtask
+
+    // The DAC inputs in the first LEVELS cycles after the DATA_ON write. The write takes effect on
+    // the edge that samples it, and the codes of LEVELS reach the DACs two cycles later.
+    task automatic check_levels_entry(input logic [7:0] waiting [SLICERS], input logic [7:0] nominal [SLICERS]);
+        bit missed = 1'b0;
+        for (int cycle = 0; cycle < ENTRY_CYCLES; cycle++) begin
+            for (int s = 0; s < SLICERS; s++) begin
+                logic [7:0] expected = cycle < 2 ? waiting[s] : nominal[s];
+                if (thr_code[s] != expected && !missed) begin
+                    miss($sformatf("%s code %0d in cycle %0d after the DATA_ON write of the retrain, expected %0d",
+                                   slicer_name[s], thr_code[s], cycle, expected));
+                    missed = 1'b1;
+                end
+            end
+            @(negedge ck125);
+        end
+        poll_status();
+        if (state != LEVELS) miss($sformatf("state %0d after the first LEVELS cycles of the retrain, not LEVELS", state));
+    endtask
+
+    // A first training up to LEVELS' second pass, which begins when a data slicer leaves its
+    // nominal code, and CONTROL.start a little later in it.
+    task automatic start_in_second_pass();
+        logic [7:0] waiting [SLICERS];
+        logic [7:0] nominal [SLICERS];
+        int cycles = 0;
+        bit second_pass = 1'b0;
+        wait_state(WAIT_IDLE);
+        if (state != WAIT_IDLE) return;
+        write_register(CONTROL, TX_IDLE);
+        wait_state(WAIT_DATA);
+        if (state != WAIT_DATA) return;
+        nominal_codes(waiting, nominal);
+        far_end_sending = 1'b1;
+        write_register(CONTROL, DATA_ON);
+        while (!second_pass && cycles < SECOND_PASS_CYCLES) begin
+            @(negedge ck125);
+            cycles++;
+            for (int s = 0; s < SLICERS; s++) if (s != ERR && thr_code[s] != nominal[s]) second_pass = 1'b1;
+        end
+        if (!second_pass) begin
+            miss($sformatf("no second LEVELS pass within %0d cycles", SECOND_PASS_CYCLES));
+            return;
+        end
+        repeat (200) @(negedge ck125);
+        poll_status();
+        if (state != LEVELS) begin
+            miss($sformatf("state %0d before the retrain, not LEVELS", state));
+            return;
+        end
+        write_register(CONTROL, START);
+        far_end_sending = 1'b0;
+        $display("jacova_tb: retrain started in the second LEVELS pass at %.1f ns", $realtime);
     endtask
 
     // CHECKS IN RUN
@@ -515,6 +612,51 @@ module jacova_tb;
         read_register(ERRORS_LO, low);
         read_register(ERRORS_HI, high);
         rtl_errors = int'({high, low});
+    endtask
+
+    // ERROR COUNT READ ACROSS A CARRY (S7)
+    // Single wrong bits, one every other word so that the checker stays locked, bring the count
+    // to 0x00ff. One more is timed so that the count carries to 0x0100 between the ERRORS_LO and
+    // the ERRORS_HI read. The count inside the checker is looked at to prove where the carry fell.
+    task automatic read_across_carry();
+        logic [7:0]  low, high;
+        logic [15:0] at_low, at_high;
+        if (!status_locked) return;
+        write_register(CONTROL, CLEAR_ERRORS);
+        for (int e = 0; e < 255; e++) begin
+            @(negedge ck125);
+            wrong_symbols = 1;
+            @(negedge ck125);
+        end
+        repeat (8) @(negedge ck125);
+        if (dut.prbs7_checker.errors != 16'h00ff)
+            miss($sformatf("the count is 0x%04h after 255 wrong bits, not 0x00ff", dut.prbs7_checker.errors));
+
+        // A symbol sent now is counted 2.5 cycles later, between the two reads, which are timed
+        // as read_register times them.
+        @(negedge ck125);
+        wrong_symbols = 1;
+        @(negedge ck125);
+        reg_address = ERRORS_LO;
+        at_low = dut.prbs7_checker.errors;
+        @(negedge ck125);
+        low = reg_read_data;
+        @(negedge ck125);
+        reg_address = ERRORS_HI;
+        at_high = dut.prbs7_checker.errors;
+        @(negedge ck125);
+        high = reg_read_data;
+        $display("jacova_tb: count 0x%04h at the ERRORS_LO read, 0x%04h at the ERRORS_HI read, read 0x%02h%02h",
+                 at_low, at_high, high, low);
+        if (at_low != 16'h00ff || at_high != 16'h0100)
+            miss($sformatf("the carry did not fall between the reads (count 0x%04h, then 0x%04h)", at_low, at_high));
+        else if ({high, low} != at_low)
+            miss($sformatf("ERRORS_HI and ERRORS_LO read 0x%02h%02h across the carry from 0x00ff to 0x0100", high, low));
+
+        read_register(ERRORS_LO, low);
+        read_register(ERRORS_HI, high);
+        if ({high, low} != 16'h0100) miss($sformatf("the count reads 0x%02h%02h after the carry, not 0x0100", high, low));
+        if (!prbs_locked) miss("lock dropped while wrong bits were sent");
     endtask
 
     // LEVELS finds medians, and ISI skews each level, so the median is the reference. In the tt
@@ -707,7 +849,8 @@ module jacova_tb;
         void'($value$plusargs("expect_dca=%d", expect_dca));
         void'($value$plusargs("seed=%d", seed));
         if ($value$plusargs("limit_ms=%f", limit_ms)) limit_ns = limit_ms * 1.0e6;
-        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim", "dcc", "trim"})) bad_input({"unknown +flow=", flow});
+        if (!(flow inside {"normal", "no_idle", "no_data", "reset_trim", "dcc", "trim", "error_carry", "retrain_levels"}))
+            bad_input({"unknown +flow=", flow});
         random_state = seed;
         if (flow == "dcc") read_duty();
         else read_tables();
@@ -728,8 +871,10 @@ module jacova_tb;
             end
             finish_trim();
         end
-        train(flow != "no_idle", flow != "no_data", flow == "reset_trim");
+        if (flow == "retrain_levels") start_in_second_pass();
+        train(flow != "no_idle", flow != "no_data", flow == "reset_trim", flow == "retrain_levels");
         if (state == RUN) check_stream();
+        if (state == RUN && flow == "error_carry") read_across_carry();
         finish_case();
     end
 

@@ -1,11 +1,10 @@
-// Sequencer alone in RUN past the wrap of its 24-bit timer, watching the checker's hold.
+// Sequencer alone in RUN past the wrap of its timer, watching the checker's hold.
 `timescale 1ns / 1ps
 
 module sequencer_test;
 
     localparam int     SETTLE_CYCLES = 8;                  // the sequencer's default
     localparam int     RUN = 5;
-    localparam longint RUN_CYCLES = (64'd1 << 24) + 1024;  // past the timer's wrap
     localparam int     STEP_LIMIT = 64;                    // cycles allowed to reach RUN
     localparam int     PRINTED = 10;                       // misses printed in full
 
@@ -19,6 +18,9 @@ module sequencer_test;
     logic       checker_hold;
 
     sequencer dut (.*);
+
+    // Past the wrap of the timer, whatever its width
+    longint run_cycles = (64'd1 << $bits(dut.timer)) + 1024;
 
     always #4 ck125 = ~ck125;
 
@@ -47,7 +49,7 @@ module sequencer_test;
             miss($sformatf("in state %0d with cause %0d after %0d cycles, not RUN", state, cause, steps));
         end else begin
             // Each pass looks at RUN's cycle k, half a period after the edge that began it.
-            for (longint k = 0; k < RUN_CYCLES; k++) begin
+            for (longint k = 0; k < run_cycles; k++) begin
                 if (int'(state) != RUN) begin
                     miss($sformatf("left RUN for state %0d with cause %0d in its cycle %0d", state, cause, k));
                     break;
@@ -57,7 +59,7 @@ module sequencer_test;
                 @(negedge ck125);
             end
         end
-        $display("run_cycles = %0d", RUN_CYCLES);
+        $display("run_cycles = %0d", run_cycles);
         $display("sequencer_misses = %0d", misses);
         if (misses != 0) $fatal(1, "sequencer test: %0d misses", misses);
         $finish;
