@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/flow.tcl
-# Runs in SIGNOFF_DIR, or build/run/flow when it is not set.
 
 set bench flow
 set root [pwd]
 source [file join [file dirname [info script]] lib.tcl]
+if {$argc != 0} {
+    fail "usage: tclsh benches/flow.tcl (runs in SIGNOFF_DIR, or build/run/flow when it is not set)"
+}
 
 # SETTINGS
 set flow_home [require_env FLOW_HOME]
@@ -17,9 +18,9 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 require_file [file join $flow_home Makefile]
 
-# Two threads: the flow shares the machine with the other benches, and one thread would take
-# pin access and detailed routing past the bench's time limit.
-set threads 2
+# One thread, because the bench's CPU time is budgeted and a second thread in pin access and
+# detailed routing costs some 15 % more CPU for the same result.
+set threads 1
 
 # RUN THE FLOW
 # A fresh work folder every time, so no step is taken over from an earlier run.

@@ -122,7 +122,9 @@ A write takes effect on the ck125 edge that samples ``reg_write``.
    * - 0x0C, 0x0D
      - ERRORS_LO, ERRORS_HI
      - R
-     - saturating 16-bit PRBS7 error count
+     - saturating 16-bit PRBS7 error count, taken in the first cycle that ERRORS_LO is addressed.
+       ERRORS_LO holds that byte while it stays addressed, and ERRORS_HI returns the high byte of
+       the same count.
    * - 0x10 to 0x16
      - TRIM0 to TRIM6
      - R
@@ -162,8 +164,9 @@ failure stops the sequencer in ERROR with its cause in CAUSE.
      - 3
    * - TRIM
      - on
-     - each slicer's DAC code searched for half ones over 64 decisions a step
-     - 320
+     - each slicer's DAC code in turn searched for half ones over 64 decisions a step (1,122
+       cycles for the seven)
+     - 2,048
      - 4, 5
    * - WAIT_DATA
      - off

@@ -1492,3 +1492,44 @@ Checker hold outside RUN and past the timer's wrap
   wrong-bit counts: with both changes the flow bench (build/flow/bench5) routed with +0.200 ns
   setup at the slow corner, +0.052 ns hold at the fast corner, the 5 % derate and no violation,
   in 9,440 cells and 3254 CPU s.
+
+Smaller logic
+-------------
+
+The logic was halved for CI's time: one trim engine serves the seven slicers in turn, one shared
+adder and clamp computes the nominal and RUN threshold codes for a pair of slicers a cycle, and
+level_search, the PRBS checker, the duty counter and the sequencer's timer lost width that they
+did not use. The flow's own synthesis gives 4,613 cells against 8,624 on the RTL before, and
+Yosys with the hierarchy kept gives offset_trim 672 sky130hd cells against 2,810 (127 flops
+against 430).
+
+Popcounts from the capture registers
+  The first routed run of the smaller logic missed setup by 1.488 ns at the slow corner. Whole
+  byte popcounts in level_search and a 7:1 select with a popcount in offset_trim were registered
+  straight from the capture outputs, which CK250 launches half a CK125 cycle before the edge, so
+  those paths had 4 ns. level_search keeps registered nibble counts again, and offset_trim
+  registers only the selected slicer's eight decisions and counts them after the register. The
+  same RTL then routed with +0.320 ns setup and +0.076 ns hold in 5,105 cells, on the flow
+  settings of the time.
+
+Codes moved by the bench's noise draws
+  Five of the 19 earlier logic-bench cases end one code away from the run before the change (L1
+  and L2 at ff_cold, whose RUN codes stay equal, a trim code of r4_bottom_pass, L1 of
+  r4_top_pass and reset_in_trim, L0 of r8_outer_280), while every corner case keeps its DAC and
+  DCA codes. The bench draws noise for every slicer within 8 sigma of its input, and with the
+  trim sequential the six waiting slicers sit near the idle input for 1,120 cycles, so TRIM draws
+  59,248 normal variates instead of 5,488 and every later draw moves. On noise-free copies of
+  every case's tables the old and new RTL give identical codes in all 19 cases, and seeds 1 to
+  8 on the old RTL show the same one-code spread.
+
+Stale codes on a LEVELS entry
+  ``refining`` stayed set after the second LEVELS pass and after every whole training, so a
+  retrain drove the last RUN codes for one cycle on the next LEVELS entry, and the error
+  slicer's level code was stale for one cycle in the same way. Both are cleared when LEVELS is
+  left. The logic bench's case s8_retrain_levels checks every code in the first cycles after
+  the retrain, and gave e_mid 130 where 129 was due on the RTL before the fix.
+
+Error count read across a carry
+  The first S7 case placed the carry on the edge of the ERRORS_HI read itself, which still sees
+  the old value, so it could not fail. The case now times its reads exactly as the bench's
+  register reads do, and the RTL before the fix reads 0x01ff for 0x0100 there.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, and the table below keeps the findings with
 the fix that went in and the test or run that covers each. Cases C1 and C2 came from a second
 reading of the plan and were checked against the first lane. Figures name the run that made
-them. A run that has not been made yet is said so.
+them. A run that has not been made yet is said so. S1 to S11 come from a review of the built
+slice, and the rows that say "not yet made" are open.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +166,92 @@ them. A run that has not been made yet is said so.
        margins printed.
      - The lane bench's eye at the decision instant and ``model_eye_error_pct``, the model bench's
        bathtub and margins at every corner.
+   * - S1
+     - At ss_hot the starved edges take 312 to 407 ps (rise) and 175 to 267 ps (fall) against a
+       450 ps high time, so each inversion widens the duty error 1.1 to 1.2 times and the chain's
+       duty gain is about 2. A 55 % input then ends at code 0 with 4.549 % of error.
+     - high
+     - Not yet made. The adjuster is to be resized for edges of at most 200/150 ps at code 32 at
+       ss_hot and a duty gain of at most 1.3, with one threshold flavour on the input devices and
+       graded legs. dcc_duty stays binding.
+     - dcc_duty at its ten points, which misses one today (signoff/pending), and the dca bench's
+       gain, edges and centre, which it does not print yet.
+   * - S2
+     - At ss_cold, code 0, side B's unit legs sit at 0.08 V, so its LVT steering switches set the
+       leg current and the step follows their mismatch.
+     - medium
+     - Not yet made. Switches with headroom at every corner, with the adjuster's resizing.
+     - step_mismatch at ss_cold as well as tt, which is not yet a row.
+   * - S3
+     - A threshold step is R x IREF / 512 with a constant IREF while the CTLE's levels follow a
+       resistor ratio and gm, so thresholds trained cold sit 14.8 LSB off their midpoints hot at ff.
+     - high
+     - Not yet made. A DAC LSB that follows the signal, or tracking of the outer level in RUN.
+     - A bench that trains at one temperature end and runs at the other, at ss and ff in both
+       directions, which is not built yet.
+   * - S4
+     - The trip points are characterised on 30 fF per slicer input where the lane's node carries
+       about 0.3 pF, so e_up trains about 10 mV below its eye centre at ss_cold.
+     - medium
+     - Not yet made. Trips taken with the seven slicers on a replica of the CTLE output's load,
+       neighbours at their RUN codes, with the bench budgets.
+     - The lane printing each threshold's distance from its level midpoint, not yet built.
+   * - S5
+     - refp and refn filter to vss while the CTLE outputs follow vdd, so a +30 mV supply step
+       moves e_up's trip by 0.42 mV per mV at ss_cold.
+     - medium
+     - Not yet made. The reference filter returned to the supply that the slicer's pair sees.
+     - A supply-step case of the slicer bench, not yet built.
+   * - S6
+     - After the 480 ps low phase ya and yb still differ by 2.1 mV at ss_cold, so a small input
+       after a large decision trips at -+1.54 mV.
+     - low
+     - Not yet made. Equalisers across ya/yb and xa/xb during reset.
+     - The slicer bench's hysteresis after a large decision, not yet built.
+   * - S7
+     - ERRORS_LO and ERRORS_HI came from the live counter two cycles apart, so a read across a
+       carry assembled 0x01ff for 0x0100.
+     - medium
+     - The count is taken in the first cycle that ERRORS_LO is addressed, and ERRORS_HI returns
+       the high byte of that count (``rtl/register_file.sv``).
+     - The logic bench's case ``s7_errors_carry``, which reads across a carry from 0x00ff to
+       0x0100. The RTL before the fix read 0x01ff there.
+   * - S8
+     - A CONTROL.start in the second LEVELS pass left ``refining`` set, so the next LEVELS entry
+       drove the RUN codes for one cycle.
+     - low
+     - ``refining`` is cleared whenever LEVELS is left, and the error slicer's level code returns
+       to 128 outside LEVELS, which was stale for one cycle in the same way
+       (``rtl/level_search.sv``). The flag also stayed set after every whole training, so an
+       ordinary retrain from RUN showed the same glitch.
+     - The logic bench's case ``s8_retrain_levels``, which checks every threshold code in the
+       first cycles of LEVELS after a retrain in the second pass. The RTL before the fix gave
+       e_mid 130 where 129 was due.
+   * - S9
+     - CI took 7,165 s of the 7,200 s after which a run does not land. The flow ran last and
+       alone, each fault reran its row at every corner, the two configurations ran one after the
+       other, and the logic held seven trim engines side by side.
+     - high
+     - The lock lists the logic and flow rows first. One trim engine serves the seven slicers and
+       the RUN codes are computed once. The flow routes on one thread with pin access taken once
+       and cells padded apart, at about a quarter of its former CPU. Each
+       fault aims at a row of one corner. ``make test`` builds in parallel and runs pytest and
+       both configurations side by side. The benches' own budgets come next.
+     - CI's wall time and ``make bench-cpu`` (figures below).
+   * - S10
+     - The logic bench's corner cases train on tables made before the steering adjuster (duty
+       69.66 % at code 63 at ss_cold against 60.14 % today).
+     - medium
+     - Not yet made. Tables regenerated from today's design, with the run named in each header,
+       with the bench budgets.
+     - The logic bench's corner cases on the regenerated tables.
+   * - S11
+     - Figures on the extracted adjuster are labelled schematic, ``meas.wiring`` prints 0.0 fF
+       and exits 0 on a subcircuit with no capacitors, and some figures name older runs.
+     - low
+     - Not yet made. Labels from the netlist used, the measurement fails on no capacitors,
+       figures restated, with the bench budgets.
+     - A pytest case of ``meas.wiring`` on a netlist with no capacitors, not yet written.
 
 Review runs
 -----------

@@ -25,6 +25,12 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export FASTROUTE_TCL = $(JACOVA_FLOW)/fastroute.tcl
 
+# A free site on each side of every cell, so that no two cells abut. Pin access then takes each
+# cell alone instead of searching whole rows of neighbours, which cost it about two thirds of its
+# time, and the router meets fewer shorts between neighbouring pins.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # CORNERS
 # The kit has no 125 C view and no 1.71 V slow view, so the slow corner is ss at 100 C and
 # 1.60 V, below the supply's -5 % end. The fast corner is ff at -40 C and 1.95 V, above its +5 % end.
@@ -33,8 +39,10 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# The repairs before routing aim 0.2 ns beyond zero, which the routed wiring takes back.
-export SETUP_SLACK_MARGIN = 0.2
+# The repairs before routing aim 0.1 ns beyond zero. The estimate after global routing is some
+# 0.25 ns more pessimistic than the extracted routes, so the repair stops short of its aim and
+# the routed slack ends near +0.1 ns.
+export SETUP_SLACK_MARGIN = 0.1
 
 # TIMING REPAIR AFTER THE TREE
 # The repair runs in the hook, after the SDC is read again with the tree built. SDC_FILE is
@@ -45,6 +53,19 @@ export JACOVA_SDC = $(SDC_FILE)
 
 # ANTENNAS BEFORE DETAILED ROUTING
 export POST_GLOBAL_ROUTE_TCL = $(JACOVA_FLOW)/global_route.tcl
+
+# DETAILED ROUTING
+# Global routing kept its pin access up to date through the repairs, so the router takes it from
+# the database instead of computing it again. The antenna repair after routing moves to the hook,
+# because a reroute with -no_pin_access stops on the new diodes.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(JACOVA_FLOW)/detail_route.tcl
+
+# The rows need neither the metrics of each stage nor the IR drop of the final report.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # FINAL REPORT PER CORNER
 export POST_FINAL_REPORT_TCL = $(JACOVA_FLOW)/final_report.tcl

@@ -34,7 +34,7 @@ means a lock at the RUN thresholds.
 |---|---|---|---|---|---|
 | DCC | off | counts N = 131,072 monitor samples per estimate, six-step search from the MSB, then keeps c or c+1, whichever counts nearer N/2 | code kept | 2,097,152 | 1 off target (more than 0.5 % of N from N/2), 2 time-out |
 | WAIT_IDLE | on | waits for CONTROL.tx_idle | the write | 131,072 | 3 |
-| TRIM | on | each slicer's 8-bit code searched for half ones over 64 decisions a step, then c or c+1 nearer half | seven trim codes | 320 | 4 code at a rail, 5 time-out |
+| TRIM | on | one slicer after another (1,122 cycles in all), its 8-bit code searched for half ones over 64 decisions a step, then c or c+1 nearer half | seven trim codes | 2,048 | 4 code at a rail, 5 time-out |
 | WAIT_DATA | off | waits for CONTROL.data_on | the write | 131,072 | 6 |
 | LEVELS | off | the error slicer finds each level's median in two passes: first with the data slicers at trim +-54 codes, then at the thresholds of the first pass | four ordered level codes | 32,768 | 7 not ordered, 8 time-out |
 | RUN | off | data code = (L_k + L_k+1)/2 - tau_error + tau_own, an odd sum rounded to even, the odd slicers too; the checker must lock | locked | 1,024 | 9 no lock |
@@ -60,7 +60,7 @@ The register port is synchronous to CK125. A write takes effect on the clock edg
 | 0x03 | DCA_CODE | R/W | read: code in use; write: override value (reset 32) |
 | 0x04 to 0x0A | THR0 to THR6 | R/W | read: code in use; write: override value (reset 128); order e_up, e_mid, e_lo, e_err, o_up, o_mid, o_lo |
 | 0x0B | OVERRIDE | R/W | bit k: DAC k uses its override value; bit 7: the DCA uses its override value |
-| 0x0C, 0x0D | ERRORS_LO, ERRORS_HI | R | saturating 16-bit PRBS7 error count |
+| 0x0C, 0x0D | ERRORS_LO, ERRORS_HI | R | saturating 16-bit PRBS7 error count. It is taken in the first cycle that ERRORS_LO is addressed, ERRORS_LO holds that byte while it stays addressed, and ERRORS_HI returns the high byte of the same count |
 | 0x10 to 0x16 | TRIM0 to TRIM6 | R | trim codes |
 | 0x18 to 0x1B | L0 to L3 | R | level codes of -3, -1, +1, +3 |
 
