@@ -195,9 +195,9 @@ Results
 Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V,
 125 C) and ff_cold (1.89 V, -40 C), with the kit's high resistors and capacitors at ss and low at
 ff. The margin is the distance from the worst figure to the limit. The figures come from the
-whole CI run of commit ced6696 (``signoff run`` of both configurations), the flow's among them.
+whole CI run of commit 50d0cb3 (``signoff run`` of both configurations), the flow's among them.
 Apart from the offset, logic and flow rows they are the same to the last digit as in the whole
-runs of commits f957954 and 79802c3.
+runs of commits ced6696, f957954 and 79802c3.
 
 .. list-table::
    :header-rows: 1
@@ -295,9 +295,9 @@ runs of commits f957954 and 79802c3.
      - extracted
    * - offset_trimmed
      - at most 12 mV
-     - 5.53 mV
+     - 5.66 mV
      - tt, 125 C
-     - 6.47 mV
+     - 6.34 mV
      - schematic, 60 mismatch samples
    * - offset_untrimmed (stretch)
      - reported
@@ -460,21 +460,22 @@ back at the codes found measures what is left, as the midpoint of the rising and
      - 13.5
      - 41.3
      - 4.43
-     - 2.1
+     - 2.2
    * - 27 C
      - 14.7
      - 46.0
-     - 4.53
+     - 4.47
      - 4.2
    * - 125 C
      - 15.3
      - 43.1
-     - 5.53
+     - 5.66
      - 4.4
 
-The figures come from the offset bench's 60 runs in the whole CI run of commit ced6696
-(transistor schematics); the offset sweep outside CI on the same bench (build/offset/sweep) gave
-the same figures. Sigma is taken over the seven slicers of every sample. The slicer keeps about
+The figures come from the offset bench's 60 runs in the whole CI run of commit 50d0cb3
+(transistor schematics). The figures before trim equal those of the run of ced6696, and the
+figures after trim moved by at most 0.13 mV, because the logic now trims one slicer at a time and
+the bench's noise draws come in another order. Sigma is taken over the seven slicers of every sample. The slicer keeps about
 2 to 4 mV of memory of its last decision, so the offset after trim is the midpoint of its rising
 and falling trips. The bench's channel has no line delay: the far end holds still or ramps
 slowly, and ngspice 45's lossless line reads past its delay table in the bisection's short
@@ -482,8 +483,9 @@ transients.
 
 With the far end idling at +20 mV differential during the trim, the short lets 3 to 10 mV of it
 reach the CTLE output. On the three samples at 27 C of the own row offset_trimmed_idle the trim
-leaves 8.13 mV at worst (same CI run), and over 20 samples at each of -40, 27 and 125 C it
-leaves 9.53, 9.46 and 10.70 mV at worst (offset sweep). The spread before trim is larger than
+leaves 9.38 mV at worst (same CI run), and over 20 samples at each of -40, 27 and 125 C it
+leaves 9.53, 9.46 and 10.70 mV at worst (offset sweep on the logic before it trimmed one slicer
+at a time). The spread before trim is larger than
 the slicer's 10 mV budget, and the trim range covers it.
 
 Error rate estimate
@@ -558,8 +560,8 @@ Plots
 
 .. figure:: flow_routed.png
 
-   The logic routed by the stock OpenROAD flow on sky130hd, metal 1 to metal 5, 9,440 cells in
-   0.190 mm^2 of core (flow bench on the RTL of commit ced6696, build/flow/bench5,
+   The logic routed by the stock OpenROAD flow on sky130hd, metal 1 to metal 5, 5,221 cells in
+   0.109 mm^2 of core (flow bench in the whole CI run of commit 50d0cb3,
    ``make doc/flow_routed.png`` after ``make flow``).
 
 Open items

@@ -1533,3 +1533,37 @@ Error count read across a carry
   The first S7 case placed the carry on the edge of the ERRORS_HI read itself, which still sees
   the old value, so it could not fail. The case now times its reads exactly as the bench's
   register reads do, and the RTL before the fix reads 0x01ff for 0x0100 there.
+
+Flow CPU
+--------
+
+The flow bench took 2,991 CPU s on two threads for the 9,440 cells of the logic before it was
+halved (flow bench on commit e8e5ce9 on the machine of the CI run below). On the smaller logic
+with the same settings it took about 1,300 CPU s, of which pin access ran twice (about 200 s in
+the antenna pass after global routing and again at the start of detailed routing) and detailed
+routing took about 560 s. The settings now in ``flow/config.mk`` and ``flow/detail_route.tcl``
+are:
+
+- one thread, because a second thread cost about 15 % more CPU for the same result
+- one free site on each side of every cell, so that pin access takes each cell alone and the
+  router meets fewer shorts between neighbouring pins
+- detailed routing takes the pin access that global routing kept up to date
+  (``-no_pin_access``), and an antenna repair after routing runs its own pin access in the hook,
+  because a reroute without it stops on the new diodes
+- metal 1 keeps a tenth of its tracks for global routing, which sent the horizontal wiring to
+  metal 3 and cut the first pass's metal 1 shorts about four times
+- a setup repair margin of 0.1 ns in place of 0.2 ns
+- no per-stage metrics and no IR report, which no row reads
+
+With them the bench took 705 CPU s in the whole CI run of commit 50d0cb3, for 5,221 cells with
++0.103 ns setup, +0.104 ns hold and no violation, against the 600 s budget. The runs that tried
+to go further, each a whole flow on one thread on the smaller logic:
+
+- without the antenna repair, 604 CPU s with the same slack. Not taken, because it leaves the
+  antennas unchecked.
+- at 30 % utilisation and 45 % placement density, 742 CPU s, +0.162 ns setup.
+- with the repair's TNS phase cut to 20 % and no last-gasp pass, -0.085 ns setup, which fails the
+  row.
+- with ABC's area script and no antenna repair, 5,938 cells and about 667 CPU s.
+
+The budget stays missed (own row flow-cpu in signoff/pending).

@@ -67,9 +67,9 @@ slice, and the rows that say "not yet made" are open.
      - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
      - ``make review-rterm`` at five corners (figures below), and the own row
        offset_trimmed_idle: the offset bench with the far end idling at +20 mV differential during
-       the trim, three samples at 27 C, 6.92, 8.10 and 8.13 mV after trim against 12 mV (whole
-       CI run of commit ced6696), and 10.70 mV at worst over 20 samples at each of -40, 27 and
-       125 C (offset sweep, below). The short passes 3 to 10 mV of the idle level to the CTLE
+       the trim, three samples at 27 C, 7.01, 9.38 and 6.90 mV after trim against 12 mV (whole
+       CI run of commit 50d0cb3), and 10.70 mV at worst over 20 samples at each of -40, 27 and
+       125 C (offset sweep below, on the logic before it trimmed one slicer at a time). The short passes 3 to 10 mV of the idle level to the CTLE
        output.
    * - R7
      - The offset bench alone would have cost about 12 CPU hours.
@@ -237,7 +237,10 @@ slice, and the rows that say "not yet made" are open.
        and cells padded apart, at about a quarter of its former CPU. Each
        fault aims at a row of one corner. ``make test`` builds in parallel and runs pytest and
        both configurations side by side. The benches' own budgets come next.
-     - CI's wall time and ``make bench-cpu`` (figures below).
+     - CI's wall time and ``make bench-cpu``. The whole CI run of commit 50d0cb3 took 4,226 s
+       on eight cores, with the configuration's spec stage at 3,586 s (4,257 s before) and its
+       three faults at 610 s (2,050 s before). Flow runs outside CI shared the machine for about
+       half of it. The 30-minute aim needs the bench budgets, which are not met yet.
    * - S10
      - The logic bench's corner cases train on tables made before the steering adjuster (duty
        69.66 % at code 63 at ss_cold against 60.14 % today).
