@@ -96,6 +96,17 @@ def test_route_violations_left():
     assert route_violations(case("route_drc_two.rpt"), case("route_two.log")) == 2
 
 
+@pytest.mark.parametrize("first, second, drc, count", [
+    ("route_clean.log", "route_two.log", "route_drc_two.rpt", 2),
+    ("route_two.log", "route_clean.log", "route_drc_clean.rpt", 0),
+])
+def test_route_after_antenna_reroute(tmp_path, first, second, drc, count):
+    # the antenna hook routes a second time into the same log and report; the second pass counts
+    log = tmp_path / "5_2_route.log"
+    log.write_text(open(case(first)).read() + open(case(second)).read())
+    assert route_violations(case(drc), str(log)) == count
+
+
 @pytest.mark.parametrize("drc, log, message", [
     ("route_drc_two.rpt", "route_clean.log", "lists 2 violations"),
     ("route_drc_clean.rpt", "route_two.log", "lists 0 violations"),
