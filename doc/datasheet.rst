@@ -561,7 +561,7 @@ Plots
 .. figure:: flow_routed.png
 
    The logic routed by the stock OpenROAD flow on sky130hd, metal 1 to metal 5, 5,221 cells in
-   0.109 mm^2 of core (flow bench in the whole CI run of commit 50d0cb3,
+   0.109 mm^2 of core (flow bench on a fresh clone of commit 9bcbb03,
    ``make doc/flow_routed.png`` after ``make flow``).
 
 Open items
@@ -616,4 +616,4 @@ plan are missed and kept on the same list with their figures:
      - 0.225 ns
    * - bench CPU time (dca, dcc, offset, flow)
      - 4, 2, 0.5 and 8 CPU minutes a run
-     - about 5.8, 3.8, 1.0 to 1.9 and 56 CPU minutes
+     - about 5.8, 3.8, 1.0 to 1.9 and 9.5 CPU minutes

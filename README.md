@@ -177,9 +177,10 @@ each temperature leave 10.70 mV at worst (offset sweep, `doc/design_review.rst`,
 
 The logic goes through the stock OpenROAD flow on sky130hd (`flow/`), timed at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views together with a 5 % derate. It routes
-with no violation, +0.103 ns of setup slack at the slow corner and +0.104 ns of hold slack at
-the fast corner, in 5,221 cells (`doc/flow_routed.png`). The flow bench runs on one thread and
-took 705 CPU s in the whole CI run of commit 50d0cb3, against 2,991 CPU s on two threads for the
+with no violation, +0.103 ns of setup slack at the slow corner and +0.102 ns of hold slack at
+the fast corner, in 5,221 cells (`doc/flow_routed.png`), in the flow bench on a fresh clone of
+commit 9bcbb03. The flow bench runs on one thread and took 568.9 CPU s there (705 CPU s in the whole
+CI run of commit 50d0cb3, before its antenna pass was merged into the global-route hook), against 2,991 CPU s on two threads for the
 9,440 cells of the logic before it was halved (flow bench on commit e8e5ce9, same machine).
 
 ## Set-up
@@ -194,7 +195,7 @@ make test     # everything CI runs: the build, pytest and signoff run
 error, a failed simulation or a missing figure of its own. `make layout` draws the adjuster with
 `layout/dca.tcl` into `build/layout/dca.gds`, `make dca` runs its bench at one corner and
 `make dcc CORNER=ss_cold DUTY_IN=45` the closed duty-cycle loop. `make logic`, `make reset-test` and
-`make rtl-lint` build, run and lint the logic, and `make flow` takes it through the stock OpenROAD flow (about 12 CPU minutes on one thread), after which `make doc/flow_routed.png` draws the routed block. `make char CORNER=...` writes one corner's
+`make rtl-lint` build, run and lint the logic, and `make flow` takes it through the stock OpenROAD flow (about 10 CPU minutes on one thread), after which `make doc/flow_routed.png` draws the routed block. `make char CORNER=...` writes one corner's
 characterisation record and `make model-tables` the logic's tables from them. The longer review
 runs are `make review-r1`, `make review-rterm`, `make review-ctle`, `make review-dac-mc` (L2,
 about 6 CPU minutes), `make review-l1` (the monitor's reading against the rising-edge spacing) and `make review-crossed` (every block bench at six crossed corners, about
