@@ -26,6 +26,9 @@ TRANSFER_MIN_SPAN = 0.45
 SETTLED_PCT = 0.05
 MIN_DCA_CODES = 5
 SOURCES = ("schematic", "schematic, extracted adjuster")
+# Codes measured either side of each estimated RUN code. Training has landed within five codes
+# of the estimate, so the trained code lies between two trip points of its own slot.
+PIN_SPREAD = 6
 CLOCK_FIELDS = ("dca_code", "period_s", "ck1g_pin_s", "ph0_delay_s", "ph180_delay_s",
                 "retimer_delay_s", "ck250_data_delay_s")
 
@@ -141,12 +144,30 @@ def trip_curve(trips, degree=None):
     return np.polynomial.Polynomial.fit(references, levels, degree)
 
 
+def trip_table(references, trips):
+    """Trip point at each refp - refn: the curve through the trip points, plus their residuals
+    interpolated between neighbours, so the table meets every trip point."""
+    curve = trip_curve(trips)
+    measured = np.array([reference for _, reference, _, _ in trips])
+    residuals = np.array([trip - curve(reference) for _, reference, trip, _ in trips])
+    return curve(references) + np.interp(references, measured, residuals)
+
+
+def pinned_triples(trips, spread=PIN_SPREAD):
+    """Indices of three neighbouring trip points whose outer codes lie at most 2*spread apart."""
+    return [index for index in range(1, len(trips) - 1)
+            if trips[index + 1][0] - trips[index - 1][0] <= 2 * spread]
+
+
 def thresholds(difference, trips, tolerance=1e-4):
     """Input-referred threshold at every code from the sweep of refp - refn and the trip points.
 
-    Each trip point's own refp - refn must match the sweep at its code, the trip points must
-    lie on the curve within tolerance, and the lowest and highest codes must be among them, so
-    no code is extrapolated.
+    Each trip point's own refp - refn must match the sweep at its code, and the lowest and
+    highest codes must be among them, so no code is extrapolated. The trips step where the code
+    under test passes a neighbour's threshold, so the table is trusted only between the trip
+    points that pin each estimated RUN code. There the middle point must meet the table built
+    without it, and every span must be resolved, within half the local code step, so that the
+    table cannot move a trained code by more than one.
     """
     codes = [code for code, _, _, _ in trips]
     if codes[0] != 0 or codes[-1] != DAC_CODES - 1:
@@ -156,11 +177,21 @@ def thresholds(difference, trips, tolerance=1e-4):
             raise MeasurementError(f"trip run and sweep disagree on refp - refn at code {code}")
     increasing([difference[code] for code in codes], "refp - refn at the trip codes")
     increasing([trip for _, _, trip, _ in trips], "trip points")
-    curve = trip_curve(trips)
-    for code, reference, trip, _ in trips:
-        if abs(curve(reference) - trip) > tolerance:
-            raise MeasurementError(f"trip point at code {code} lies {1e3 * (curve(reference) - trip):.2f} mV off the curve")
-    return curve(difference)
+    triples = pinned_triples(trips)
+    if not triples:
+        raise MeasurementError(f"no three trip points lie within {2 * PIN_SPREAD} codes, so no code is pinned")
+    for index in triples:
+        low, middle, high = trips[index - 1:index + 2]
+        bound = 0.5 * (high[2] - low[2]) / (high[0] - low[0])
+        for code, _, _, span in (low, middle, high):
+            if span > bound:
+                raise MeasurementError(f"trip point at code {code} spans {1e3 * span:.2f} mV, "
+                                       f"more than half the code step ({1e3 * bound:.2f} mV)")
+        miss = float(trip_table(middle[1], trips[:index] + trips[index + 1:])) - middle[2]
+        if abs(miss) > bound:
+            raise MeasurementError(f"trip point at code {middle[0]} lies {1e3 * miss:.2f} mV off the table "
+                                   f"of its neighbours, more than half the code step ({1e3 * bound:.2f} mV)")
+    return trip_table(difference, trips)
 
 
 def interpolation_error(trips):

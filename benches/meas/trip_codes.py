@@ -1,0 +1,90 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import MeasurementError
+from .characterise import PIN_SPREAD, SLICERS, dac_sweep, pulse_figures, pulse_response, read_columns
+
+# Trip point over refp - refn on the lane's load, between the 30 fF figure of about 1.08 and the
+# 0.95 that the lane's front end gave at ss_cold. A few codes of error leave every neighbour's
+# decision unchanged away from its own threshold.
+TRIP_GAIN = 1.04
+
+
+def run_targets(h0):
+    """Thresholds that training settles on, from the main cursor of a +3 symbol (V).
+
+    The level means of a balanced pattern sit at h0 and h0/3, the data thresholds midway
+    between them, and the error slicer on the upper level.
+    """
+    outer = 2.0 * h0 / 3.0
+    targets = {"up": outer, "mid": 0.0, "lo": -outer, "err": h0}
+    return {name: targets[name.split("_", 1)[1]] for name in SLICERS}
+
+
+def run_codes(difference, h0, gain=TRIP_GAIN):
+    """Estimated RUN code of every slicer from the DAC sweep's refp - refn and the main cursor."""
+    difference = np.asarray(difference, dtype=float)
+    if h0 <= 0:
+        raise MeasurementError(f"main cursor {h0 * 1e3:.1f} mV is not positive")
+    codes = {}
+    for name, target in run_targets(h0).items():
+        if not gain * difference[0] < target < gain * difference[-1]:
+            raise MeasurementError(f"{name} threshold {target * 1e3:.1f} mV lies outside the DAC range")
+        codes[name] = int(np.argmin(np.abs(gain * difference - target)))
+    return codes
+
+
+def trip_plan(codes, spread=PIN_SPREAD, last=255):
+    """Codes to measure in order, each with the guide that centres its bracket.
+
+    The ends come first with a wide bracket, then each estimated RUN code of e_lo, e_up and
+    e_err with a bracket scaled between the ends, then the codes either side of it with a narrow
+    bracket scaled from it. Code 128 sits near e_mid's estimate.
+    """
+    plan = [(0, "wide"), (last, "wide"), (last // 2 + 1, "wide")]
+    taken = {code for code, _ in plan}
+    for name in ("e_lo", "e_up", "e_err"):
+        centre = codes[name]
+        for code, guide in ((centre, "ends"), (centre - spread, centre), (centre + spread, centre)):
+            if 0 <= code <= last and code not in taken:
+                plan.append((code, guide))
+                taken.add(code)
+    return plan
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meas.trip_codes",
+        description="Estimated RUN codes of the seven slicers from the front deck's pulse and the DAC sweep.")
+    parser.add_argument("rundir", help="folder holding pulse.txt and dac_sweep.txt")
+    parser.add_argument("--launch", type=float, required=True, help="launch of the +3 symbol, s")
+    parser.add_argument("--length", type=float, required=True, help="pulse record after the launch, s")
+    parser.add_argument("--codes", type=int, nargs="*", default=[], help="codes whose refp - refn is printed")
+    args = parser.parse_args(argv)
+    try:
+        columns = read_columns(os.path.join(args.rundir, "pulse.txt"), ("time", "v(ctle_p)", "v(ctle_n)"))
+        h0 = pulse_figures(pulse_response(columns, args.launch, args.length))["h0_v"]
+        difference = dac_sweep(read_columns(os.path.join(args.rundir, "dac_sweep.txt"),
+                                            ("v(code)", "v(refp)", "v(refn)"), 256))
+        codes = run_codes(difference, h0)
+        for code in args.codes:
+            if not 0 <= code < len(difference):
+                raise MeasurementError(f"code {code} is outside 0 to {len(difference) - 1}")
+    except (MeasurementError, OSError) as error:
+        print(f"trip_codes: {error}", file=sys.stderr)
+        return 1
+    print(f"h0_mv = {h0 * 1e3:.2f}")
+    for name in SLICERS:
+        print(f"{name} {codes[name]}")
+    for code in args.codes:
+        print(f"reference {code} {difference[code]:.6e}")
+    for code, guide in trip_plan(codes, last=len(difference) - 1):
+        print(f"measure {code} {guide} {difference[code]:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
