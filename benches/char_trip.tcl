@@ -1,4 +1,8 @@
-set char_trip_decisions {wide 7 ends 7 guided 5}
+set char_trip_halvings {wide 3 ends 3 guided 2}
+set char_trip_passes 3
+set char_trip_hysteresis 6e-3
+set char_trip_overdrive 12e-3
+set char_trip_step 20p
 set char_trip_window {0.65e-9 20e-12 90e-12}
 
 # TRIP POINTS
@@ -56,7 +60,7 @@ proc char_trip_deck {rundir header netlist vdd cm} {
     }
     if {![llength $plan]} { fail "meas.trip_codes gave no codes to measure" }
 
-    set decisions [tcl::mathfunc::max {*}[dict values $::char_trip_decisions]]
+    set cycles [expr {4 * [tcl::mathfunc::max {*}[dict values $::char_trip_halvings]] + 6}]
     set half [expr {$vdd / 2.0}]
     lassign $::char_trip_window start ramp flat
     set lines [list "* Jacova characterisation: slicer trip points on the lane's front end" \
@@ -80,7 +84,6 @@ proc char_trip_deck {rundir header netlist vdd cm} {
         "cw_sample0 sample0 vss 2f" "cw_sample180 sample180 vss 2f" \
         "cw_early0 early0 vss 2f" "cw_early180 early180 vss 2f" "" "* SLICERS"]
     set index 0
-    set picked {}
     foreach slot $::char_slicers {
         set bits {}
         foreach bit [char_bits [dict get $run $slot]] {
@@ -91,25 +94,21 @@ proc char_trip_deck {rundir header netlist vdd cm} {
         lappend lines "xs_$slot ctle_p ctle_n $clock [join $bits { }] idac$index s_$slot sb_$slot vdd vss rx_slicer" \
             "cw_idac$index idac$index vss 10f" "cw_s_$slot s_$slot vss 4f" \
             "xshift_$slot s_$slot $clock shift_$slot vdd vss tspc_dff"
-        if {$clock eq "ph0"} {
-            lappend lines "vpick_$slot pick_$slot 0 0"
-            lappend picked "(v(xs_$slot.xslicer.yb) - v(xs_$slot.xslicer.ya))*v(pick_$slot)"
-        }
         incr index
     }
 
-    # After decision k the integrator moves by 2^-(k+1) of the bracket's half width.
+    # The integrator moves the input by v(delta) in the window after each decision.
     set points [list 0 0]
-    for {set step 0} {$step < $decisions - 1} {incr step} {
-        set level [expr {pow(2.0, -($step + 1)) / ($ramp + $flat)}]
-        set begin [expr {0.1e-9 + $step * 1e-9 + $start}]
+    set level [expr {1.0 / ($ramp + $flat)}]
+    for {set cycle 0} {$cycle < $cycles - 1} {incr cycle} {
+        set begin [expr {0.1e-9 + $cycle * 1e-9 + $start}]
         lappend points [format %.4e $begin] 0 [format %.4e [expr {$begin + $ramp}]] $level \
             [format %.4e [expr {$begin + $ramp + $flat}]] $level [format %.4e [expr {$begin + 2 * $ramp + $flat}]] 0
     }
-    lappend lines "" "* SUCCESSIVE APPROXIMATION" "vwindow window 0 pwl([join $points { }])" \
-        "vcentre centre 0 dc 0.1" "vwidth width 0 dc 0" "vgain gain 0 dc 1m" \
+    lappend lines "" "* SEARCH" "vwindow window 0 pwl([join $points { }])" \
+        "vcentre centre 0 dc 0.1" "vdelta delta 0 dc 0" "vgain gain 0 dc 1m" \
         "csar sar 0 1" "rsar sar 0 1k" \
-        "bsar 0 sar i = v(window)*v(width)*(1 - 2*u([join $picked { + }]))" \
+        "bsar 0 sar i = v(window)*v(delta)" \
         "binject ctle_n ctle_p i = v(gain)*(v(centre) + v(sar))"
 
     # The injection is scaled by the output resistance at the operating point, so that the
@@ -122,6 +121,9 @@ proc char_trip_deck {rundir header netlist vdd cm} {
     foreach entry $plan {
         lassign $entry code guide reference
         set subject [char_trip_slot $run $code]
+        set halvings [dict get $::char_trip_halvings [expr {$guide in {wide ends} ? $guide : "guided"}]]
+        if {$guide eq "wide" && abs($reference) > 0.1} { incr halvings }
+        set count [expr {4 * $halvings + 4}]
         lappend lines "" "* CODE $code AS $subject, GUIDED BY $guide"
         foreach slot {e_up e_mid e_lo e_err} {
             set value [expr {$slot eq $subject ? $code : [dict get $run $slot]}]
@@ -130,60 +132,154 @@ proc char_trip_deck {rundir header netlist vdd cm} {
                 lappend lines "alter @vbit_${slot}_$bit\[dc\] = [expr {$level ? $vdd : 0}]"
                 incr bit
             }
-            lappend lines "alter @vpick_$slot\[dc\] = [expr {$slot eq $subject ? 1 : 0}]"
         }
         switch -- $guide {
             wide {
-                set count [dict get $::char_trip_decisions wide]
-                lappend lines "let centre = $reference" "let width = 0.004 + 0.08*abs($reference)"
+                lappend lines "let centre = $reference" "let width = 0.004 + 0.12*abs($reference)"
             }
             ends {
-                set count [dict get $::char_trip_decisions ends]
                 lappend lines "let centre = injected_low + (injected_high - injected_low)*($reference - reference_low)/(reference_high - reference_low)" \
-                    "let width = 0.002 + 0.04*abs($reference)"
+                    "let width = 0.002 + 0.02*abs($reference)"
             }
             default {
-                set count [dict get $::char_trip_decisions guided]
                 lappend lines "let centre = injected_$guide*$reference/reference_$guide" \
                     "let width = 0.0015 + 0.008*abs($reference)"
             }
         }
-        set stop [expr {$count * 1e-9 + 0.7e-9}]
-        set inward [expr {$guide eq "wide" ? "" : ($reference < 0 ? "+ width/2" : "- width/2")}]
-        lappend lines "let centre = centre $inward" "let tries = 0" "let open = 1" "while open > 0" \
-            "  if tries > 2" "    echo \"error: the trip point of code $code stayed outside its bracket after three tries\"" \
-            "    quit 1" "  end" \
-            "  alter @vcentre\[dc\] = centre" "  alter @vwidth\[dc\] = width" \
-            "  tran 20p [format %.4e $stop]" \
-            "  let ref = v(xs_$subject.refp)\[0\] - v(xs_$subject.refn)\[0\]" "  set ref = \"\$&ref\"" \
-            "  let input = v(ctle_p) - v(ctle_n)" "  let injection = v(centre) + v(sar)"
-        for {set k 0} {$k < $count} {incr k} {
-            lappend lines "  meas tran edge when v(ph0)=$half rise=[expr {$k + 1}]" \
-                "  let before = edge - 40e-12" "  let after = edge + 900e-12" \
-                "  set before = \"\$&before\"" "  set after = \"\$&after\"" \
-                "  meas tran u$k find input at=\$before" "  set u$k = \"\$&u$k\"" \
-                "  meas tran j$k find injection at=\$before" "  set j$k = \"\$&j$k\"" \
-                "  meas tran d$k find v(s_$subject) at=\$after" "  set d$k = \"\$&d$k\""
+        set inward [expr {$guide ne "ends" ? "" : ($reference < 0 ? "+ width/4" : "- width/4")}]
+        set latch "v(xs_$subject.xslicer.yb) - v(xs_$subject.xslicer.ya)"
+        lappend lines "let centre = centre $inward" \
+            "let resolution = width/[expr {1 << $halvings}]" "let margin = 2*resolution" \
+            "let low0 = centre - width/2" "let high0 = centre + width/2" "let low1 = low0" "let high1 = high0" \
+            "let seen_low0 = 0" "let seen_high0 = 0" "let seen_low1 = 0" "let seen_high1 = 0" \
+            "let input_low0 = -10" "let input_high0 = 10" "let input_low1 = -10" "let input_high1 = 10" \
+            "let injected_low0 = 0" "let injected_high0 = 0" "let injected_low1 = 0" "let injected_high1 = 0" \
+            "let ref = 0" "let decisions = 0" "let misread = 0" "let overdrive = $::char_trip_overdrive" "let hysteresis_limit = $::char_trip_hysteresis" "let passes = 0" "let open = 1" \
+            "while open > 0" \
+            "  let target = low0 - overdrive" "  let previous = 0" "  let role = 0" "  let active = 1" \
+            "  alter @vcentre\[dc\] = target" "  alter @vdelta\[dc\] = 0" "  let run = 0" "  let push = 1" "  delete all"
+        for {set cycle 0} {$cycle < $count} {incr cycle} {
+            lappend lines "let input_c$cycle = 0" "let target_c$cycle = 0" "let early_c$cycle = 0" "let role_c$cycle = 0"
         }
-        lappend lines "  destroy all" "  let low = -10" "  let high = 10" "  let injected_below = 0" "  let injected_above = 0"
-        for {set k 0} {$k < $count} {incr k} {
-            lappend lines "  if \$d$k > $half" "    if \$u$k < high" "      let high = \$u$k" "      let injected_above = \$j$k" "    end" \
-                "  else" "    if \$u$k > low" "      let low = \$u$k" "      let injected_below = \$j$k" "    end" "  end"
+        for {set cycle 0} {$cycle < $count} {incr cycle} {
+            lappend lines "  stop when time = [format %.4e [expr {0.1e-9 + $cycle * 1e-9 + $start}]]"
         }
-        lappend lines "  let open = 0" \
-            "  if high > 9" "    let centre = centre + width" "    let width = 2*width" "    let open = 1" "  end" \
-            "  if low < -9" "    let centre = centre - width" "    let width = 2*width" "    let open = 1" "  end" \
-            "  let tries = tries + 1" "end" \
-            "let trip = (low + high)/2" "let span = abs(high - low)" \
-            "let injected_$code = (injected_below + injected_above)/2" "let reference_$code = $reference"
-        if {$guide eq "wide" && $code == 0} {
+        lappend lines "  tran $::char_trip_step [format %.4e [expr {0.1e-9 + ($count - 1) * 1e-9 + 1.45e-9}]]"
+        for {set cycle 0} {$cycle < $count} {incr cycle} {
+            if {$cycle > 0} { lappend lines "  if active > 0" "    resume" "  end" }
+            lappend lines "  if active > 0" \
+                "    let latch = $latch" "    let decision = latch\[length(latch) - 1\]" \
+                "    meas tran edge when v(ph0)=$half rise=[expr {$cycle + 1}]" \
+                "    let before = edge - 40e-12" "    set before = \"\$&before\"" \
+                "    let difference = v(ctle_p) - v(ctle_n)" "    meas tran input find difference at=\$before" \
+                "    let decisions = decisions + 1" "    let run = run + 1" \
+                "    let input_c$cycle = input" "    let target_c$cycle = target" "    let early_c$cycle = decision" "    let role_c$cycle = role"
+            if {$cycle == 0} {
+                lappend lines "    let ref = v(xs_$subject.refp)\[0\] - v(xs_$subject.refn)\[0\]"
+            }
+            foreach history {0 1} {
+                lappend lines "    if role*(previous + 1) = [expr {1 + $history}]" \
+                    "      if decision > 0" \
+                    "        if target < high$history" "          let high$history = target" "        end" \
+                    "        let seen_high$history = 1" \
+                    "      else" \
+                    "        if target > low$history" "          let low$history = target" "        end" \
+                    "        let seen_low$history = 1" \
+                    "      end" \
+                    "    end"
+            }
+            foreach {history other} {0 1 1 0} {
+                lappend lines "    if role*(previous + 1) = [expr {1 + $history}]" \
+                    "      if decision > 0" \
+                    "        if target + hysteresis_limit < high$other" "          let high$other = target + hysteresis_limit" "          let seen_high$other = 1" "        end" \
+                    "      else" \
+                    "        if target - hysteresis_limit > low$other" "          let low$other = target - hysteresis_limit" "          let seen_low$other = 1" "        end" \
+                    "      end" \
+                    "    end"
+            }
+            # A bracket that closes on an edge it has not seen is widened on that side.
+            foreach history {0 1} {
+                lappend lines "    if high$history - low$history < resolution*1.001" \
+                    "      if seen_low$history < 0.5" "        let low$history = low$history - width/2" "      end" \
+                    "      if seen_high$history < 0.5" "        let high$history = high$history + width/2" "      end" \
+                    "    end"
+            }
+            lappend lines "    echo \"trip_decision $code [expr {$cycle + 1}] role \$&role planned \$&previous input \$&input decision \$&decision\""
+            # A test follows each history decision, made well beyond both brackets, and tests the
+            # trip that follows it. After a test the wider bracket gets the next history.
+            lappend lines "    let next = target" "    let active = 1" \
+                "    if role > 0.5" \
+                "      let role = 0" \
+                "      let previous = 1" \
+                "      if high0 - low0 > high1 - low1" "        let previous = 0" "      end" \
+                "      if high0 - low0 < resolution*1.001" "        if high1 - low1 < resolution*1.001" "          let active = 0" "        end" "      end" \
+                "      if previous > 0.5" \
+                "        let next = high0 + overdrive" \
+                "        if high1 > high0" "          let next = high1 + overdrive" "        end" \
+                "      else" \
+                "        let next = low0 - overdrive" \
+                "        if low1 < low0" "          let next = low1 - overdrive" "        end" \
+                "      end" \
+                "    else" \
+                "      let role = 1" \
+                "      if previous > 0.5" "        let next = (low1 + high1)/2" "      else" "        let next = (low0 + high0)/2" "      end" \
+                "    end" \
+                "    alter @vdelta\[dc\] = next - target" "    let target = next" \
+                "    if active < 0.5" "      let finish = edge + 950e-12" "      set finish = \"\$&finish\"" \
+                "      stop when time = \$finish" "      resume" "    end" \
+                "  end"
+        }
+        lappend lines "  if active > 0" "    resume" "  end" "  let label = -1"
+        for {set cycle 0} {$cycle < $count} {incr cycle} {
+            lappend lines "  if run > $cycle" \
+                "    meas tran edge when v(ph0)=$half rise=[expr {$cycle + 1}]" \
+                "    let after = edge + 900e-12" "    set after = \"\$&after\"" \
+                "    meas tran final find v(s_$subject) at=\$after" \
+                "    let truth = 0" "    if final > $half" "      let truth = 1" "    end" \
+                "    let early = 0" "    if early_c$cycle > 0" "      let early = 1" "    end" \
+                "    if abs(early - truth) > 0.5" "      let misread = misread + 1" "    end"
+            foreach history {0 1} {
+                lappend lines "    if role_c$cycle*(label + 1) = [expr {1 + $history}]" \
+                    "      if truth > 0.5" \
+                    "        if input_c$cycle < input_high$history" "          let input_high$history = input_c$cycle" "          let injected_high$history = target_c$cycle" "        end" \
+                    "      else" \
+                    "        if input_c$cycle > input_low$history" "          let input_low$history = input_c$cycle" "          let injected_low$history = target_c$cycle" "        end" \
+                    "      end" \
+                    "    end"
+            }
+            lappend lines "    let label = truth" "  end"
+        }
+        # The early read only steers. A side that the settled decisions leave unseen is reopened.
+        foreach history {0 1} {
+            lappend lines "  if input_high$history > 1" "    let high$history = high$history + width/2" "    let seen_high$history = 0" \
+                "  else" "    let high$history = injected_high$history" "  end" \
+                "  if input_low$history < -1" "    let low$history = low$history - width/2" "    let seen_low$history = 0" \
+                "  else" "    let low$history = injected_low$history" "  end"
+        }
+        lappend lines "  destroy all" "  let passes = passes + 1" \
+            "  let open = 0" \
+            "  if high0 - low0 > resolution*1.001" "    let open = 1" "  end" \
+            "  if high1 - low1 > resolution*1.001" "    let open = 1" "  end" \
+            "  if passes > [expr {$::char_trip_passes - 1}]" "    let open = 0" "  end" \
+            "end" \
+            "if input_high0 - input_low0 > 1" "  echo \"error: no decision on one side of the trip point of code $code after a 0\"" "  quit 1" "end" \
+            "if input_high1 - input_low1 > 1" "  echo \"error: no decision on one side of the trip point of code $code after a 1\"" "  quit 1" "end" \
+            "let trip0 = (input_low0 + input_high0)/2" "let trip1 = (input_low1 + input_high1)/2" \
+            "let trip = (trip0 + trip1)/2" "let hysteresis = trip0 - trip1" \
+            "if abs(hysteresis) > $::char_trip_hysteresis" \
+            "  echo \"error: code $code trips [expr {1e3 * $::char_trip_hysteresis}] mV or more apart after a 0 and after a 1\"" "  quit 1" "end" \
+            "let span = (abs(input_high0 - input_low0) + abs(input_high1 - input_low1))/2" \
+            "let injected_$code = (injected_low0 + injected_high0 + injected_low1 + injected_high1)/4" \
+            "let reference_$code = $reference"
+        if {$code == 0} {
             lappend lines "let injected_low = injected_$code" "let reference_low = $reference"
         }
-        if {$guide eq "wide" && $code == 255} {
+        if {$code == 255} {
             lappend lines "let injected_high = injected_$code" "let reference_high = $reference"
         }
-        lappend lines "echo \"trip $code \$ref \$&trip \$&span\"" \
-            "echo \"trip_place $code $subject $guide tries \$&tries\""
+        lappend lines "echo \"trip $code \$&ref \$&trip \$&span\"" \
+            "echo \"trip_history $code after0 \$&trip0 after1 \$&trip1 hysteresis \$&hysteresis\"" \
+            "echo \"trip_place $code $subject $guide passes \$&passes decisions \$&decisions misread \$&misread\""
     }
     lappend lines "echo \"trip_neighbours [join [lmap slot $::char_slicers {string cat $slot=[dict get $run $slot]}] { }]\"" \
         "echo \"trip_output_cm \$cm resistance \$resistance\"" "quit 0" ".endc" ".end"

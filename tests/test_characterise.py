@@ -85,11 +85,11 @@ def test_pulse_figures_take_the_peak_and_the_other_cursors():
 def test_thresholds_follow_the_trip_points_at_every_code():
     sweep = char.dac_sweep(char.read_columns(case("characterise_dac_sweep.txt")))
     with open(case("characterise_trip_good.log")) as handle:
-        trips = char.read_trips(handle.read())
-    curve = char.thresholds(sweep, trips)
+        text = handle.read()
+    curve = char.thresholds(sweep, char.read_trips(text), char.read_estimates(text))
     codes = np.arange(256)
     assert np.allclose(curve, 1.1 * 2.75e-3 * (codes - 128) + 0.002, atol=1e-9)
-    assert char.interpolation_error(trips) == pytest.approx(0.0, abs=1e-9)
+    assert char.interpolation_error(char.read_trips(text)) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_dac_inputs_that_are_incomplete_or_garbled_fail():
@@ -99,14 +99,23 @@ def test_dac_inputs_that_are_incomplete_or_garbled_fail():
         with open(case(name)) as handle, pytest.raises(MeasurementError):
             char.read_trips(handle.read())
     sweep = char.dac_sweep(char.read_columns(case("characterise_dac_sweep.txt")))
-    with open(case("characterise_trip_no_ends.log")) as handle:
-        trips = char.read_trips(handle.read())
-    with pytest.raises(MeasurementError):
-        char.thresholds(sweep, trips)
     with open(case("characterise_trip_good.log")) as handle:
-        trips = char.read_trips(handle.read())
+        text = handle.read()
+    trips = char.read_trips(text)
+    estimates = char.read_estimates(text)
+    with open(case("characterise_trip_no_ends.log")) as handle:
+        with pytest.raises(MeasurementError):
+            char.thresholds(sweep, char.read_trips(handle.read()), estimates)
     with pytest.raises(MeasurementError):
-        char.thresholds(2 * sweep, trips)
+        char.thresholds(2 * sweep, trips, estimates)
+    with pytest.raises(MeasurementError, match="middle of three"):
+        char.thresholds(sweep, trips, dict(estimates, e_lo=100))
+    with pytest.raises(MeasurementError, match="e_mid"):
+        char.thresholds(sweep, trips, dict(estimates, e_mid=120))
+    with pytest.raises(MeasurementError, match="spans"):
+        char.thresholds(sweep, [trip[:3] + (0.01,) if trip[0] == 65 else trip for trip in trips], estimates)
+    with pytest.raises(MeasurementError):
+        char.read_estimates("trip 0 -0.352 -0.3852 4.7e-05\n")
 
 
 # DECISION INSTANTS

@@ -33,7 +33,7 @@ def test_plan_pins_each_run_code_after_the_ends():
     result = estimate(CASE)
     assert result.returncode == 0, result.stderr
     plan = [line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("measure ")]
-    assert plan[:3] == [["0", "wide"], ["255", "wide"], ["128", "wide"]]
+    assert plan[:3] == [["255", "wide"], ["0", "255"], ["128", "wide"]]
     assert plan[3:6] == [["58", "ends"], ["52", "58"], ["64", "58"]]
     assert ["198", "ends"] in plan and ["227", "233"] in plan and ["239", "233"] in plan
     assert len(plan) == 12

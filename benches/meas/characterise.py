@@ -159,15 +159,32 @@ def pinned_triples(trips, spread=PIN_SPREAD):
             if trips[index + 1][0] - trips[index - 1][0] <= 2 * spread]
 
 
-def thresholds(difference, trips, tolerance=1e-4):
+def read_estimates(text):
+    """Estimated RUN codes from the trip deck's `trip_neighbours SLOT=CODE ...` line."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "trip_neighbours":
+            try:
+                return {name: int(code) for name, code in (field.split("=") for field in fields[1:])}
+            except ValueError:
+                raise MeasurementError(f"garbled trip_neighbours line '{line.strip()}'") from None
+    raise MeasurementError("the trip run names no estimated RUN codes")
+
+
+def thresholds(difference, trips, estimates, tolerance=1e-4):
     """Input-referred threshold at every code from the sweep of refp - refn and the trip points.
 
     Each trip point's own refp - refn must match the sweep at its code, and the lowest and
     highest codes must be among them, so no code is extrapolated. The trips step where the code
-    under test passes a neighbour's threshold, so the table is trusted only between the trip
-    points that pin each estimated RUN code. There the middle point must meet the table built
-    without it, and every span must be resolved, within half the local code step, so that the
-    table cannot move a trained code by more than one.
+    under test passes a neighbour's threshold, so the table is only claimed near the estimated
+    RUN codes, where training lands. Each of e_up, e_lo and e_err must be the middle of three
+    measured codes, and e_mid within one code of a measured code.
+
+    Two errors are bounded there by half the local code step, which keeps a trained code within
+    one of the code that the lane needs. Every span covers the resolution of the search and any
+    disagreement between repeated decisions at the same input, so it bounds the repeatability.
+    The middle point must meet the table built without it, which bounds the interpolation
+    error over twice the distance that the full table interpolates.
     """
     codes = [code for code, _, _, _ in trips]
     if codes[0] != 0 or codes[-1] != DAC_CODES - 1:
@@ -178,8 +195,14 @@ def thresholds(difference, trips, tolerance=1e-4):
     increasing([difference[code] for code in codes], "refp - refn at the trip codes")
     increasing([trip for _, _, trip, _ in trips], "trip points")
     triples = pinned_triples(trips)
-    if not triples:
-        raise MeasurementError(f"no three trip points lie within {2 * PIN_SPREAD} codes, so no code is pinned")
+    for name in ("e_up", "e_lo", "e_err"):
+        if name not in estimates:
+            raise MeasurementError(f"the trip run gives no estimated code for {name}")
+        if not any(trips[index][0] == estimates[name] for index in triples):
+            raise MeasurementError(f"{name}'s estimated code {estimates[name]} is not the middle of three "
+                                   f"trip points within {2 * PIN_SPREAD} codes")
+    if "e_mid" not in estimates or min(abs(code - estimates["e_mid"]) for code in codes) > 1:
+        raise MeasurementError("no trip point lies within one code of e_mid's estimated code")
     for index in triples:
         low, middle, high = trips[index - 1:index + 2]
         bound = 0.5 * (high[2] - low[2]) / (high[0] - low[0])
@@ -481,8 +504,9 @@ def assemble(rundir, corner, vdd, temp, code, cpu, launch, record_length, dca_fi
     level, output = transfer(read_columns(os.path.join(rundir, "transfer.txt"), ("v(level)", "v(ctle_p)", "v(ctle_n)")))
     difference = dac_sweep(read_columns(os.path.join(rundir, "dac_sweep.txt"), ("v(code)", "v(refp)", "v(refn)"), 256))
     with open(os.path.join(rundir, "trip.log")) as handle:
-        trips = read_trips(handle.read())
-    curve = thresholds(difference, trips)
+        text = handle.read()
+    trips = read_trips(text)
+    curve = thresholds(difference, trips, read_estimates(text))
     clock_columns = read_columns(os.path.join(rundir, f"clock_{code}.txt"), ("time", "v(ck1g)", "v(ph0)", "v(ph180)"))
     clock, spacing, high = clock_delays(clock_columns, vdd, code)
     slicer = slicer_delays(clock_columns, vdd)

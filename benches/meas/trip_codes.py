@@ -40,11 +40,12 @@ def run_codes(difference, h0, gain=TRIP_GAIN):
 def trip_plan(codes, spread=PIN_SPREAD, last=255):
     """Codes to measure in order, each with the guide that centres its bracket.
 
-    The ends come first with a wide bracket, then each estimated RUN code of e_lo, e_up and
-    e_err with a bracket scaled between the ends, then the codes either side of it with a narrow
-    bracket scaled from it. Code 128 sits near e_mid's estimate.
+    Code 255 comes first with a wide bracket and code 0 follows it, scaled from it, because the
+    trips are nearly odd in refp - refn. Code 128 sits near e_mid's estimate. Then come each
+    estimated RUN code of e_lo, e_up and e_err, with a bracket scaled between the ends, and the
+    codes either side of it with a narrow bracket scaled from it.
     """
-    plan = [(0, "wide"), (last, "wide"), (last // 2 + 1, "wide")]
+    plan = [(last, "wide"), (0, last), (last // 2 + 1, "wide")]
     taken = {code for code, _ in plan}
     for name in ("e_lo", "e_up", "e_err"):
         centre = codes[name]
