@@ -14,25 +14,32 @@ set char_trip_window {0.65e-9 20e-12 90e-12}
 #
 # The trips step wherever the code under test passes a neighbour's threshold, so the table is
 # pinned where training lands: each estimated RUN code and the codes either side of it are
-# measured, with codes 0, 128 and 255. The ends take a wide bracket, each estimated RUN code a
-# bracket scaled between the ends, and the codes either side a narrow one scaled from the RUN
-# code's own trip. Brackets are scaled by the injected value at the trip, because the CTLE
-# output compresses at a large input. A bracket that holds no trip is moved and widened.
+# measured, with codes 0, 128 and 255. Code 255 takes a wide bracket and code 0 one scaled from
+# it, each estimated RUN code a bracket scaled between the ends, and the codes either side a
+# narrow one scaled from the RUN code's own trip. Brackets are scaled by the injected value at
+# the trip, because the CTLE output compresses at a large input.
 #
-# Except at the ends and 128, the first decision is made half a bracket nearer zero than the
-# expected trip. Once the slicers
-# clock, the CTLE output moves about 0.4 % further from zero than at its operating point, so a
-# first decision at the expected trip leaves the later ones unable to come back within a
-# millivolt of it.
+# A decision made slowly near the trip moves the next trip by up to 4 mV at ss_cold, and by
+# different amounts along different search paths. In the lane the previous decision is a data
+# symbol well clear of the threshold, so every test decision here follows a history decision
+# made 12 mV below the test input for a 0 and 12 mV above it for a 1. The trip is the mean of the
+# trips after a 0 and after a 1, and their difference is printed. The history input has not
+# settled at the next edge. A fixed step leaves the same error after every history decision of
+# one kind, with opposite signs after a 0 and a 1, so it cancels in the mean. A history placed
+# beyond the brackets instead left a step that followed the search, and trips that moved by
+# 1 mV between runs at ss_cold. The first decision after the operating point is made 12 mV
+# beyond the bracket, because at 12 mV from the test input it came out wrong at ss_cold. While the brackets are wide, a decision after
+# one history also narrows the other bracket to within 6 mV, and the deck fails if the two trips
+# lie further apart than that.
 #
-# Each trip is found by successive approximation within one transient. A differential current
-# into the CTLE outputs sets the input, and after each decision a behavioural integrator moves it
-# by half the last step, so the CTLE's slow shelf never enters. The step follows the latch's own
-# nodes during evaluation, which leaves the input 0.7 ns to settle before the next decision. The
-# trip is read from the CTLE output sampled before each clock edge, between the highest input
-# decided 0 and the lowest decided 1. The latch output is read just before the next edge,
-# because at ss_cold it settles more than 0.4 ns after the clock. A decision depends slightly on
-# the one before it, so these two can cross, and the span is then their overlap.
+# Each pass is one transient that stops after every decision. A differential current into the
+# CTLE outputs sets the input, and after each decision a behavioural integrator moves it to the
+# next target, so the CTLE's slow shelf never enters. The next target is chosen from the latch
+# nodes during evaluation, because at ss_cold the slicer output settles too late for that. The
+# trip itself comes from the settled outputs, read just before the next edge, and from the CTLE
+# output 40 ps before each edge: between the highest input of a history decided 0 and its lowest
+# decided 1. Repeated decisions can cross, and the span is then their overlap. A side left
+# unseen is widened in a further pass, up to three.
 proc char_trip_slot {codes code} {
     set best ""
     foreach slot {e_up e_mid e_lo e_err} {
@@ -214,11 +221,9 @@ proc char_trip_deck {rundir header netlist vdd cm} {
                 "      if high0 - low0 > high1 - low1" "        let previous = 0" "      end" \
                 "      if high0 - low0 < resolution*1.001" "        if high1 - low1 < resolution*1.001" "          let active = 0" "        end" "      end" \
                 "      if previous > 0.5" \
-                "        let next = high0 + overdrive" \
-                "        if high1 > high0" "          let next = high1 + overdrive" "        end" \
+                "        let next = (low1 + high1)/2 + overdrive" \
                 "      else" \
-                "        let next = low0 - overdrive" \
-                "        if low1 < low0" "          let next = low1 - overdrive" "        end" \
+                "        let next = (low0 + high0)/2 - overdrive" \
                 "      end" \
                 "    else" \
                 "      let role = 1" \
