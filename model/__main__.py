@@ -13,7 +13,7 @@ from .longrun import long_run
 from .pulse import Link
 from .record import DATA_SLICERS, load_char
 from .statistical import BATHTUB_STEP_S, JITTER_S, NOISE_V, bathtub, bathtub_margins
-from .tables import dac_lsb, dac_reach, read_codes, read_rows, trained_thresholds, write_tables
+from .tables import check_pinned, dac_lsb, dac_reach, read_codes, read_rows, trained_thresholds, write_tables
 
 LONG_RUN_SYMBOLS = 1_000_000
 LONG_RUN_SEED = 1
@@ -101,6 +101,7 @@ def run_evaluate(arguments):
     link = Link(char)
     code = codes["dca_code"]
     launch = find_launch(link, code)
+    check_pinned(char, codes)
     thresholds = trained_thresholds(char, codes)
     by_phase = {phase: tuple(thresholds[slicer] for slicer in reversed(slicers))
                 for phase, slicers in DATA_SLICERS.items()}

@@ -21,7 +21,7 @@ class Characterisation:
     """One corner's char.json, checked and converted to arrays (SI units)."""
 
     def __init__(self, corner, source, ui, pulse_time, pulse, transfer_input, transfer_output,
-                 dac, decision_delay, clock, dca_code, duty):
+                 dac, decision_delay, clock, dca_code, duty, measured_codes, pin_spread):
         self.corner = corner
         self.source = source
         self.ui = ui
@@ -30,6 +30,8 @@ class Characterisation:
         self.transfer_input = transfer_input  # open-circuit transmitter level
         self.transfer_output = transfer_output
         self.dac = dac                        # slicer -> threshold (V) at codes 0..255
+        self.measured_codes = measured_codes  # slicer -> codes whose trip was simulated
+        self.pin_spread = pin_spread          # slicer -> codes from a measured code that the table claims
         self.decision_delay = decision_delay  # slicer -> s after its clock's crossing
         self.clock = clock
         self.dca_code = dca_code
@@ -133,12 +135,21 @@ def parse_char(record, source="char.json"):
     dac_record = _field(record, "dac", source)
     slicer_record = _field(record, "slicer", source)
     dac = {}
+    measured_codes = {}
+    pin_spread = {}
     decision_delay = {}
     for slicer in SLICERS:
         where = f"{source}: dac.{slicer}"
         curve = _field(dac_record, slicer, f"{source}: dac")
         _code_axis(curve, "codes", where, DAC_CODES)
         dac[slicer] = _array(curve, "threshold_v", where, length=DAC_CODES)
+        measured = _array(curve, "measured_codes", where, min_length=1)
+        if np.any((measured < 0) | (measured >= DAC_CODES)) or np.any(measured != np.round(measured)):
+            raise ModelError(f"{where}.measured_codes must be codes from 0 to {DAC_CODES - 1}")
+        measured_codes[slicer] = measured.astype(int)
+        pin_spread[slicer] = _integer(curve, "pin_spread_codes", where)
+        if pin_spread[slicer] < 0:
+            raise ModelError(f"{where}.pin_spread_codes must not be negative")
         delay = _number(_field(slicer_record, slicer, f"{source}: slicer"), "decision_delay_s",
                         f"{source}: slicer.{slicer}")
         if not 0 <= delay < ui:
@@ -168,7 +179,8 @@ def parse_char(record, source="char.json"):
 
     corner = record.get("corner", "unknown")
     return Characterisation(str(corner), str(record.get("source", "unknown")), ui, pulse_time, response,
-                            transfer_input, transfer_output, dac, decision_delay, clock, dca_code, duty)
+                            transfer_input, transfer_output, dac, decision_delay, clock, dca_code, duty,
+                            measured_codes, pin_spread)
 
 
 def load_char(path):

@@ -157,6 +157,17 @@ def trained_thresholds(char, codes, offsets_v=None):
             for slicer in SLICERS}
 
 
+def check_pinned(char, codes):
+    """Fails when a trained threshold code lies further from every simulated trip point than
+    the table claims to hold, because the table is interpolated there across neighbours' steps."""
+    for slicer in SLICERS:
+        code = codes[f"thr_{slicer}_code"]
+        nearest = int(np.min(np.abs(char.measured_codes[slicer] - code)))
+        if nearest > char.pin_spread[slicer]:
+            raise ModelError(f"{slicer} trained to code {code}, {nearest} codes from its nearest trip point, "
+                             f"more than the {char.pin_spread[slicer]} that the table holds")
+
+
 def dac_lsb(char, slicer):
     """Mean step of a DAC over its 256 codes (V)."""
     return float((char.dac[slicer][-1] - char.dac[slicer][0]) / (DAC_CODES - 1))

@@ -66,7 +66,8 @@ def record(pulse, transfer=None, dt=DT, launch=0.0, dac=None, decision_delay=DEC
         "pulse": {"dt_s": dt, "response_v": [float(value) for value in pulse], "symbol": 3, "launch_s": launch},
         "ctle_transfer": {"input_v": [float(value) for value in transfer_input],
                           "output_v": [float(value) for value in transfer_output]},
-        "dac": {slicer: {"codes": list(range(DAC_CODES)), "threshold_v": [float(value) for value in dac[slicer]]}
+        "dac": {slicer: {"codes": list(range(DAC_CODES)), "threshold_v": [float(value) for value in dac[slicer]],
+                          "measured_codes": list(range(DAC_CODES)), "pin_spread_codes": 0}
                 for slicer in SLICERS},
         "slicer": {slicer: {"decision_delay_s": delays[slicer]} for slicer in SLICERS},
         "clock": clock,

@@ -342,7 +342,8 @@ def good_record():
         "corner": "tt", "vdd": 1.8, "temp": 27.0, "source": "schematic", "ui_s": 5e-10,
         "pulse": {"dt_s": 1e-12, "response_v": [0.0] * 12000 + [0.25], "symbol": 3, "launch_s": 0.0},
         "ctle_transfer": {"input_v": list(np.linspace(-0.9, 0.9, 73)), "output_v": list(np.linspace(-0.4, 0.4, 73))},
-        "dac": {name: {"codes": list(range(256)), "threshold_v": list(np.linspace(-0.38, 0.38, 256))}
+        "dac": {name: {"codes": list(range(256)), "threshold_v": list(np.linspace(-0.38, 0.38, 256)),
+                       "measured_codes": [0, 128, 255], "pin_spread_codes": 6}
                 for name in char.SLICERS},
         "slicer": {name: {"decision_delay_s": 25e-12} for name in char.SLICERS},
         "clock": {"dca_code": 32, "period_s": 1e-9, "ck1g_pin_s": 1.025e-9, "ph0_delay_s": 0.8e-9,

@@ -13,7 +13,7 @@ from model import ModelError
 from model.eye import find_launch
 from model.pulse import Link
 from model.record import load_char, parse_char
-from model.tables import dac_reach, read_codes, read_tables, trained_thresholds, write_tables
+from model.tables import check_pinned, dac_reach, read_codes, read_tables, trained_thresholds, write_tables
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PEAK = 3.2e-9
@@ -79,6 +79,19 @@ def test_codes_reader_and_thresholds():
     assert thresholds["o_lo"] == pytest.approx((74 - 128) * 2.97e-3 + 0.4e-3)
 
 
+def test_trained_code_away_from_every_trip_point_fails():
+    codes = read_codes(CASES / "codes_good.txt")
+    pinned = small_record()
+    trained = sorted({codes[f"thr_{slicer}_code"] for slicer in SLICERS})
+    for entry in pinned["dac"].values():
+        entry.update(measured_codes=[0, 255] + [code + 6 for code in trained], pin_spread_codes=6)
+    check_pinned(parse_char(pinned), codes)
+    for entry in pinned["dac"].values():
+        entry.update(measured_codes=[0, 255] + [code + 7 for code in trained])
+    with pytest.raises(ModelError, match="7 codes from its nearest trip point, more than the 6"):
+        check_pinned(parse_char(pinned), codes)
+
+
 @pytest.mark.parametrize("case, message", [("codes_no_dca.txt", "no dca_code"),
                                            ("codes_garbled.txt", "thr_e_mid_code"),
                                            ("codes_out_of_range.txt", "outside 0 to 255"),
@@ -124,6 +137,9 @@ def test_garbled_char_json_fails():
     (lambda r: r["clock"].update(dca_code=64), "outside 0 to 63"),
     (lambda r: r["clock"].update(period_s="1n"), "finite number"),
     (lambda r: r["pulse"].update(symbol=1), r"\+3 pulse"),
+    (lambda r: r["dac"]["e_up"].pop("measured_codes"), "no 'measured_codes'"),
+    (lambda r: r["dac"]["e_lo"].update(measured_codes=[0, 256]), "codes from 0 to 255"),
+    (lambda r: r["dac"]["e_err"].update(pin_spread_codes=-1), "must not be negative"),
 ])
 def test_damaged_char_fails(damage, message):
     damaged = small_record()

@@ -449,6 +449,12 @@ def validate(record):
         if entry.get("codes") != list(range(DAC_CODES)):
             raise MeasurementError(f"dac.{name}.codes must be 0 to 255")
         array(entry.get("threshold_v"), f"dac.{name}.threshold_v", DAC_CODES)
+        measured = entry.get("measured_codes")
+        if not isinstance(measured, list) or not measured or \
+                not all(isinstance(code, int) and 0 <= code < DAC_CODES for code in measured):
+            raise MeasurementError(f"dac.{name}.measured_codes must list codes from 0 to 255")
+        if not isinstance(entry.get("pin_spread_codes"), int) or entry["pin_spread_codes"] < 0:
+            raise MeasurementError(f"dac.{name}.pin_spread_codes must be a whole number of codes")
         delay = record["slicer"].get(name, {}).get("decision_delay_s") if isinstance(record["slicer"].get(name), dict) else None
         if delay is None:
             raise MeasurementError(f"slicer.{name} has no decision_delay_s")
@@ -518,7 +524,8 @@ def assemble(rundir, corner, vdd, temp, code, cpu, launch, record_length, dca_fi
         "pulse": {"dt_s": PULSE_STEP, "response_v": [float(value) for value in response], "symbol": 3,
                   "launch_s": 0.0},
         "ctle_transfer": {"input_v": [float(value) for value in level], "output_v": [float(value) for value in output]},
-        "dac": {name: {"codes": list(range(DAC_CODES)), "threshold_v": [float(value) for value in curve]}
+        "dac": {name: {"codes": list(range(DAC_CODES)), "threshold_v": [float(value) for value in curve],
+                       "measured_codes": [code for code, _, _, _ in trips], "pin_spread_codes": PIN_SPREAD}
                 for name in SLICERS},
         "slicer": {name: slicer[name] for name in SLICERS},
         "clock": clock,
