@@ -270,6 +270,8 @@ proc characterise_front {rundir header netlist vdd} {
     set deck [char_dac_deck $rundir $header $netlist $vdd]
     dict set cpu dac [char_run $deck [list [file join $rundir dac_sweep.txt]]]
 
+    set deck [char_trip_ends_deck $rundir $header $netlist $vdd]
+    dict set cpu trip_ends [char_run $deck {}]
     set deck [char_trip_deck $rundir $header $netlist $vdd $cm]
     dict set cpu trip [char_run $deck {}]
     if {![regexp {\ntrip } [read_file [file join $rundir trip.log]]]} {

@@ -29,14 +29,28 @@ def test_codes_from_the_pulse_peak_and_the_sweep():
     assert "reference 0 -3.520000e-01" in lines and "reference 255 3.492500e-01" in lines
 
 
-def test_plan_pins_each_run_code_after_the_ends():
+def test_ends_come_first_and_the_rest_follows_the_measured_gain():
     result = estimate(CASE)
     assert result.returncode == 0, result.stderr
     plan = [line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("measure ")]
-    assert plan[:3] == [["255", "wide"], ["0", "255"], ["128", "wide"]]
-    assert plan[3:6] == [["58", "ends"], ["52", "58"], ["64", "58"]]
+    assert plan == [["255", "wide"], ["0", "255"]]
+
+    result = estimate(CASE, "--gain", "1.04")
+    assert result.returncode == 0, result.stderr
+    plan = [line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("measure ")]
+    assert plan[:4] == [["128", "ends"], ["58", "ends"], ["52", "58"], ["64", "58"]]
     assert ["198", "ends"] in plan and ["227", "233"] in plan and ["239", "233"] in plan
-    assert len(plan) == 12
+    assert len(plan) == 10
+
+
+def test_measured_gain_moves_the_estimates():
+    # 2h0/3 = 200 mV over a gain of 0.955 is 209.4 mV of refp - refn, code 204 on the 2.75 mV steps
+    result = estimate(CASE, "--gain", "0.955")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "e_up 204" in lines and "e_lo 52" in lines and "e_err 242" in lines and "e_mid 128" in lines
+    result = estimate(CASE, "--gain", "3")
+    assert result.returncode == 1 and "trip gain 3 is not near one" in result.stderr
 
 
 def test_plan_keeps_codes_inside_the_dac_and_once():

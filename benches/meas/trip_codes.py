@@ -7,9 +7,10 @@ import numpy as np
 from . import MeasurementError
 from .characterise import PIN_SPREAD, SLICERS, dac_sweep, pulse_figures, pulse_response, read_columns
 
-# Trip point over refp - refn on the lane's load, between the 30 fF figure of about 1.08 and the
-# 0.95 that the lane's front end gave at ss_cold. A few codes of error leave every neighbour's
-# decision unchanged away from its own threshold.
+# Trip point over refp - refn on the lane's load, between the 0.955 of ss_cold and the 1.14 of ff_hot.
+# It places the neighbours while codes 0 and 255 are measured, and a few codes of error leave
+# every neighbour's decision unchanged that far from its own threshold. The other codes are
+# placed with the ratio measured at 0 and 255.
 TRIP_GAIN = 1.04
 
 
@@ -37,16 +38,21 @@ def run_codes(difference, h0, gain=TRIP_GAIN):
     return codes
 
 
-def trip_plan(codes, spread=PIN_SPREAD, last=255):
-    """Codes to measure in order, each with the guide that centres its bracket.
+def end_plan(last=255):
+    """Code 255 with a wide bracket, then code 0 scaled from it, because the trips are nearly
+    odd in refp - refn."""
+    return [(last, "wide"), (0, last)]
 
-    Code 255 comes first with a wide bracket and code 0 follows it, scaled from it, because the
-    trips are nearly odd in refp - refn. Code 128 sits near e_mid's estimate. Then come each
-    estimated RUN code of e_lo, e_up and e_err, with a bracket scaled between the ends, and the
-    codes either side of it with a narrow bracket scaled from it.
+
+def trip_plan(codes, spread=PIN_SPREAD, last=255):
+    """Codes to measure after the ends, in order, each with the guide that centres its bracket.
+
+    Code 128 sits near e_mid's estimate. Then come each estimated RUN code of e_lo, e_up and
+    e_err, with a bracket scaled between the ends, and the codes either side of it with a narrow
+    bracket scaled from it.
     """
-    plan = [(last, "wide"), (0, last), (last // 2 + 1, "wide")]
-    taken = {code for code, _ in plan}
+    plan = [(last // 2 + 1, "ends")]
+    taken = {code for code, _ in end_plan(last) + plan}
     for name in ("e_lo", "e_up", "e_err"):
         centre = codes[name]
         for code, guide in ((centre, "ends"), (centre - spread, centre), (centre + spread, centre)):
@@ -64,13 +70,18 @@ def main(argv=None):
     parser.add_argument("--launch", type=float, required=True, help="launch of the +3 symbol, s")
     parser.add_argument("--length", type=float, required=True, help="pulse record after the launch, s")
     parser.add_argument("--codes", type=int, nargs="*", default=[], help="codes whose refp - refn is printed")
+    parser.add_argument("--gain", type=float, help="trip over refp - refn measured at codes 0 and 255; "
+                        "without it only those two codes are planned")
     args = parser.parse_args(argv)
     try:
         columns = read_columns(os.path.join(args.rundir, "pulse.txt"), ("time", "v(ctle_p)", "v(ctle_n)"))
         h0 = pulse_figures(pulse_response(columns, args.launch, args.length))["h0_v"]
         difference = dac_sweep(read_columns(os.path.join(args.rundir, "dac_sweep.txt"),
                                             ("v(code)", "v(refp)", "v(refn)"), 256))
-        codes = run_codes(difference, h0)
+        if args.gain is not None and not 0.5 < args.gain < 2.0:
+            raise MeasurementError(f"trip gain {args.gain:g} is not near one")
+        gain = TRIP_GAIN if args.gain is None else args.gain
+        codes = run_codes(difference, h0, gain)
         for code in args.codes:
             if not 0 <= code < len(difference):
                 raise MeasurementError(f"code {code} is outside 0 to {len(difference) - 1}")
@@ -78,11 +89,14 @@ def main(argv=None):
         print(f"trip_codes: {error}", file=sys.stderr)
         return 1
     print(f"h0_mv = {h0 * 1e3:.2f}")
+    print(f"gain {gain:.6f}")
     for name in SLICERS:
         print(f"{name} {codes[name]}")
     for code in args.codes:
         print(f"reference {code} {difference[code]:.6e}")
-    for code, guide in trip_plan(codes, last=len(difference) - 1):
+    last = len(difference) - 1
+    plan = end_plan(last) if args.gain is None else trip_plan(codes, last=last)
+    for code, guide in plan:
         print(f"measure {code} {guide} {difference[code]:.6e}")
     return 0
 
