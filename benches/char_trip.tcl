@@ -1,4 +1,4 @@
-set char_trip_halvings {wide 3 ends 3 middle 2 guided 2}
+set char_trip_halvings {wide 4 ends 3 middle 2 guided 2}
 set char_trip_passes 3
 set char_trip_hysteresis 6e-3
 set char_trip_overdrive 12e-3
