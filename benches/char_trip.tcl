@@ -22,6 +22,12 @@ set char_trip_parking {o_up o_lo o_mid o_up o_lo o_up}
 # transistor DACs the trips agree within 0.04 mV where the search takes the same path, at half
 # the cost.
 #
+# The demultiplexer flop behind each slicer is its input charge: 1.5 fF on the slicer output and
+# 3.5 fF on the clock, from a rising edge into a TSPC flop at tt, ss_cold and ff_cold. The clock
+# edge sets how the two pairs share the tail current, so its load moves the trip by 1 to 3 mV,
+# and the charge keeps it. Against the seven flops the trips agree within 0.9 mV at ff_cold, at
+# 60 % of the cost.
+#
 # Codes 0 and 255 run first, in a deck of their own. Their ratio of trip to refp - refn (0.955
 # at ss_cold to 1.14 at ff_hot) places the estimated RUN codes for the second deck. It measures
 # code 128, each estimated RUN code of e_lo, e_up and e_err and the codes either side of it,
@@ -180,7 +186,7 @@ proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
         set clock [expr {[string index $slot 0] eq "e" ? "ph0" : "ph180"}]
         lappend lines "vtarget_p_$slot target_p_$slot 0 $positive" "vtarget_n_$slot target_n_$slot 0 $negative" \
             "xs_$slot ctle_p ctle_n $clock target_p_$slot target_n_$slot s_$slot sb_$slot vdd vss trip_slicer" \
-            "cw_s_$slot s_$slot vss 4f" "xshift_$slot s_$slot $clock shift_$slot vdd vss tspc_dff"
+            "cw_s_$slot s_$slot vss 4f" "cflop_$slot s_$slot vss 1.5f" "cflop_clock_$slot $clock vss 3.5f"
     }
 
     # The integrator moves the input by v(delta) in the window after each decision.
