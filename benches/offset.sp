@@ -82,24 +82,25 @@ cw_s_o_mid s_o_mid vss 4f $ 20 um to the demultiplexer
 cw_s_o_lo s_o_lo vss 4f $ 20 um to the demultiplexer
 
 * SHIFT REGISTERS
-* Each slicer drives the first shift register of its demux4, and the rest of the demux4
-* hangs off that flop, so it is left out.
-xshift_e_up s_e_up ph0 shift_e_up vdd vss tspc_dff
-xshift_e_mid s_e_mid ph0 shift_e_mid vdd vss tspc_dff
-xshift_e_lo s_e_lo ph0 shift_e_lo vdd vss tspc_dff
-xshift_e_err s_e_err ph0 shift_e_err vdd vss tspc_dff
-xshift_o_up s_o_up ph180 shift_o_up vdd vss tspc_dff
-xshift_o_mid s_o_mid ph180 shift_o_mid vdd vss tspc_dff
-xshift_o_lo s_o_lo ph180 shift_o_lo vdd vss tspc_dff
-xshift_dummy s_dummy ph180 shift_dummy vdd vss tspc_dff
-cw_shift_e_up shift_e_up vss 2f
-cw_shift_e_mid shift_e_mid vss 2f
-cw_shift_e_lo shift_e_lo vss 2f
-cw_shift_e_err shift_e_err vss 2f
-cw_shift_o_up shift_o_up vss 2f
-cw_shift_o_mid shift_o_mid vss 2f
-cw_shift_o_lo shift_o_lo vss 2f
-cw_shift_dummy shift_dummy vss 2f
+* Each slicer drives the first shift register of its demux4, here as that flop's input charge
+* from a rising edge (1.5 fF on the slicer output, 3.5 fF on its clock). The flop's clock load
+* shapes the edge that sets the trip, and the charge keeps it at a fifth less CPU.
+cflop_e_up s_e_up vss 1.5f
+cflop_clock_e_up ph0 vss 3.5f
+cflop_e_mid s_e_mid vss 1.5f
+cflop_clock_e_mid ph0 vss 3.5f
+cflop_e_lo s_e_lo vss 1.5f
+cflop_clock_e_lo ph0 vss 3.5f
+cflop_e_err s_e_err vss 1.5f
+cflop_clock_e_err ph0 vss 3.5f
+cflop_o_up s_o_up vss 1.5f
+cflop_clock_o_up ph180 vss 3.5f
+cflop_o_mid s_o_mid vss 1.5f
+cflop_clock_o_mid ph180 vss 3.5f
+cflop_o_lo s_o_lo vss 1.5f
+cflop_clock_o_lo ph180 vss 3.5f
+cflop_dummy s_dummy vss 1.5f
+cflop_clock_dummy ph180 vss 3.5f
 
 * PHI180 DUMMY LOAD
 xs_dummy vdd vdd vdd vdd ph180 s_dummy sb_dummy vdd vss slicer

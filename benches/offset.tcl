@@ -32,7 +32,7 @@ if {[info exists env(SIGNOFF_IDLE_MV)] && $env(SIGNOFF_IDLE_MV) ne ""} {
 set idle_level [expr {2.0 * $idle_mv / 1000.0}]
 
 set cells [read_file $netlist]
-foreach cell {rx_pad rx_term ctle bias slicer thr_dac tspc_dff sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4} {
+foreach cell {rx_pad rx_term ctle bias slicer thr_dac sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4} {
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
         fail "$netlist holds no .subckt $cell"
     }
