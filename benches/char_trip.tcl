@@ -149,17 +149,13 @@ proc char_trip_deck {rundir header netlist vdd cm} {
     return [char_trip_write $rundir $header $netlist $vdd trip $run $plan $gain $repeated]
 }
 
-proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
-    set cycles [expr {4 * [tcl::mathfunc::max {*}[dict values $::char_trip_halvings]] + 12}]
-    set half [expr {$vdd / 2.0}]
-    lassign $::char_trip_window start ramp flat
-    set lines [list "* Jacova characterisation: slicer trip points on the lane's front end" \
-        ".include \"$header\"" ".include \"$netlist\"" "" \
-        "* SUPPLY AND REFERENCE" "vsupply vdd 0 $vdd" "vground vss 0 0" "iref vdd iref 100u" \
+# The lane's front end up to the slicers, behind the given line sources: bias, pads,
+# termination, CTLE, and the clock split with its wire loads.
+proc char_trip_front_end {vdd line} {
+    return [list "* SUPPLY AND REFERENCE" "vsupply vdd 0 $vdd" "vground vss 0 0" "iref vdd iref 100u" \
         "xbias iref ictle idac0 idac1 idac2 idac3 idac4 idac5 idac6 idca vdd vss bias" \
         "cw_iref iref vss 10f" "cw_ictle ictle vss 8f" "cw_idca idca vss 15f" "" \
-        "* IDLE LINE, PADS, TERMINATION AND CTLE" "vline line 0 1.2" \
-        "rline_p line pad_p 50" "rline_n line pad_n 50" \
+        "* LINE, PADS, TERMINATION AND CTLE" {*}$line \
         "xpad_p pad_p core_p vdd vss rx_pad" "xpad_n pad_n core_n vdd vss rx_pad" \
         "vshort short 0 0" "xbuf_short short vss vss vdd vdd short_core sky130_fd_sc_hd__buf_1" \
         "xterm core_p core_n short_core vdd vss rx_term" \
@@ -172,7 +168,17 @@ proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
         "xsplit clock_buf ph0 ph180 sample0 sample180 early0 early180 vdd vss clk_buf" \
         "cw_ph0 ph0 vss 40f" "cw_ph180 ph180 vss 40f" \
         "cw_sample0 sample0 vss 2f" "cw_sample180 sample180 vss 2f" \
-        "cw_early0 early0 vss 2f" "cw_early180 early180 vss 2f" "" "* SLICERS"]
+        "cw_early0 early0 vss 2f" "cw_early180 early180 vss 2f"]
+}
+
+proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
+    set cycles [expr {4 * [tcl::mathfunc::max {*}[dict values $::char_trip_halvings]] + 12}]
+    set half [expr {$vdd / 2.0}]
+    lassign $::char_trip_window start ramp flat
+    set lines [list "* Jacova characterisation: slicer trip points on the lane's front end" \
+        ".include \"$header\"" ".include \"$netlist\"" "" \
+        {*}[char_trip_front_end $vdd {"vline line 0 1.2" "rline_p line pad_p 50" "rline_n line pad_n 50"}] \
+        "" "* SLICERS"]
     set sweep [char_trip_sweep $rundir]
     lappend lines ".subckt trip_slicer inp inn clk target_p target_n q qb vdd vss" \
         "xr_p refp target_p vss sky130_fd_pr__res_high_po_1p41 L=62 mult=1 m=1" \

@@ -6,6 +6,7 @@
 set bench review_trip
 set root [pwd]
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] char_trip.tcl]
 set char_slicers {e_up e_mid e_lo e_err o_up o_mid o_lo}
 
 proc usage {} {
@@ -69,22 +70,8 @@ file mkdir $rundir
 set half [expr {$vdd / 2.0}]
 set lines [list "* Jacova review: one slicer's trip point on the lane's front end, driven from the line" \
     ".include \"$header\"" ".include \"$netlist\"" ".include \"[require_file [file join $root spice rx_slicer.spice]]\"" "" \
-    "* SUPPLY AND REFERENCE" "vsupply vdd 0 $vdd" "vground vss 0 0" "iref vdd iref 100u" \
-    "xbias iref ictle idac0 idac1 idac2 idac3 idac4 idac5 idac6 idca vdd vss bias" \
-    "cw_iref iref vss 10f" "cw_ictle ictle vss 8f" "cw_idca idca vss 15f" "" \
-    "* LINE, PADS, TERMINATION AND CTLE" "vline_p line_p 0 dc 1.2" "vline_n line_n 0 dc 1.2" \
-    "rline_p line_p pad_p 50" "rline_n line_n pad_n 50" \
-    "xpad_p pad_p core_p vdd vss rx_pad" "xpad_n pad_n core_n vdd vss rx_pad" \
-    "vshort short 0 0" "xbuf_short short vss vss vdd vdd short_core sky130_fd_sc_hd__buf_1" \
-    "xterm core_p core_n short_core vdd vss rx_term" \
-    "cw_core_p core_p vss 12f" "cw_core_n core_n vss 12f" \
-    "xctle core_p core_n ctle_p ctle_n ictle vdd vss ctle" \
-    "cw_ctle_p ctle_p vss 30f" "cw_ctle_n ctle_n vss 30f" "" \
-    "* CLOCK" "vclock clock_source 0 pulse(0 $vdd 0.1n 50p 50p 450p 1n)" "rclock clock_source clock_pin 50" \
-    "xin_clock clock_pin vss vss vdd vdd clock_buf sky130_fd_sc_hd__clkbuf_2" \
-    "xsplit clock_buf ph0 ph180 sample0 sample180 early0 early180 vdd vss clk_buf" \
-    "cw_ph0 ph0 vss 40f" "cw_ph180 ph180 vss 40f" "cw_sample0 sample0 vss 2f" "cw_sample180 sample180 vss 2f" \
-    "cw_early0 early0 vss 2f" "cw_early180 early180 vss 2f" "" "* SLICERS"]
+    {*}[char_trip_front_end $vdd {"vline_p line_p 0 dc 1.2" "vline_n line_n 0 dc 1.2" "rline_p line_p pad_p 50" "rline_n line_n pad_n 50"}] \
+    "" "* SLICERS"]
 set index 0
 foreach name $char_slicers {
     set nets {}
