@@ -593,13 +593,13 @@ plan are missed and kept on the same list with their figures:
      - 24.9 % at ss_cold, 24.3 % at ss_hot
    * - slicer q settled after clk
      - 400 ps
-     - 514 ps at ss_cold
+     - 503 ps at ss_cold
    * - slicer kickback, common mode
      - 5 mV
-     - 11 to 22 mV
+     - 11 to 21 mV
    * - slicer power
      - 0.3 mW
-     - 0.302 mW at ff_hot
+     - 0.314 mW at ff_hot
    * - slicer offset sigma before trim
      - 10 mV
      - 13.5 to 15.3 mV
@@ -612,6 +612,3 @@ plan are missed and kept on the same list with their figures:
    * - load-flop setup at adjuster code 63
      - 0.3 ns
      - 0.225 ns
-   * - trip points on the lane's load
-     - seven slicers on the CTLE output's load
-     - 30 fF per slicer input

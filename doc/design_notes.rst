@@ -1698,36 +1698,61 @@ run of commit 9e3c3b5 the bench took 28 to 38 CPU s a run, with the figures of t
 Trip points on the lane's own load
 ----------------------------------
 
-The characterisation takes the trip points on seven slicer copies with 30 fF on each input,
-where the lane's CTLE output carries about 0.3 pF and seven slicers (review finding S4). A deck
-with all seven slicers on a replica of the lane's front end (pads, termination, the CTLE with
+The characterisation took the trip points on seven slicer copies with 30 fF on each input, where
+the lane's CTLE output carries about 0.3 pF and seven slicers (review finding S4). The trip deck
+now puts all seven slicers on a replica of the lane's front end (pads, termination, the CTLE with
 its own loads, the spine), the neighbours at RUN codes estimated from the pulse peak and the DAC
-sweep, and a successive approximation of each code in one transient, was built and run at the
-five corners but is not yet in the benches:
+sweep, and finds each code by a successive approximation in one transient. It took these steps:
 
-- Seven codes spread over the range gave a table that misses its own points by up to 4.9 mV at
+- Seven codes spread over the range gave a table that missed its own points by up to 4.9 mV at
   ss_cold, because the trip steps wherever the tested slicer crosses a neighbour's threshold.
-  The codes are now measured around the estimated RUN codes, and the table passes through them.
+  The codes are measured around the estimated RUN codes, and the table passes through them.
 - A trip taken after the search's own previous decision moved by up to 2 mV with the search's
-  path at ss_cold, because the slicer remembers its last decision (S6). Each test decision now
-  follows a decision 12 mV to one side, and the trip is the mean of the trips after a 0 and
-  after a 1.
-- With that, the deck took 88 to 129 CPU s in model bench runs at the five corners, and the
-  characterisation reached 216 CPU s at ff_cold against its 200 s. The trip-to-reference ratio
-  that placed the estimates was fixed at 1.04, while it is 1.06 at tt and 0.955 at ss_cold, so
-  e_err trained outside its measured codes at ss_cold, ff_hot and ff_cold.
-- Codes 0 and 255 now run first, and their measured ratio places the other codes, so every
-  trained code lies within two codes of its estimate where the deck passes. Each DAC is its
-  Thevenin equivalent from the DAC sweep, which halved the deck's cost and moved the trips by
-  0.04 mV at tt. The clock alone pulls refp - refn down by 1.1 to 1.35 mV in the first cycle
-  and recovers with a time constant near 9 ns, so each input is referred to the operating point's
-  reference. The odd slicer of the tested role decided right at its own threshold 0.22 ns later,
-  so it is moved to another role's code during the test.
-- With these, the deck takes 51 to 83 CPU s and the characterisation 130 to 172 CPU s, the model
-  bench trains at tt, ss_hot, ff_hot and ff_cold, and at tt every data threshold lies within
-  0.22 LSB of its midpoint. At ss_cold a trip still moves by up to about 2 mV with the search's
-  path (1.2 mV at tt), and code 249 misses the table of its neighbours by 1.56 mV against the
-  1.51 mV bound, so the record is refused there. A longer or a second history decision did not
-  make it more repeatable.
+  path at ss_cold. Each test decision now follows a decision 12 mV to one side, and the trip is
+  the mean of the trips after a 0 and after a 1.
+- The deck then took 88 to 129 CPU s, and the trip-to-reference ratio that placed the estimates
+  was fixed at 1.04 while it is 1.06 at tt and 0.955 at ss_cold, so e_err trained outside its
+  measured codes at three corners. Codes 0 and 255 now run first and their measured ratio places
+  the other codes. Each DAC is its Thevenin equivalent from the DAC sweep, the clock's droop of
+  refp - refn is referred out, and the odd slicer of the tested role is moved to another role's
+  code during the test.
+- At ss_cold a trip still moved by up to about 2 mV with the search's path, code 249 missed the
+  table of its neighbours by 1.56 mV against the 1.51 mV bound, and a longer or a second history
+  decision did not help. The same deck with reset equalisers in a copy of the slicer brought the
+  difference between the trips after a 0 and after a 1 from 0.9 to 5.7 mV down to 0.1 to 2.6 mV
+  at ss_cold, so the slicer's own memory was the cause (review finding S6). The slicer now has the
+  equalisers (next note), and the table check passes at every corner.
+- The seven TSPC flops behind the slicers took 40 % of the deck's CPU time. Taken off the slicer
+  outputs and the clocks, they moved whole groups of trips by up to 2.6 mV at ff_cold, because
+  the clock edge sets how the data and threshold pairs share the tail current and the flops load
+  that edge. Each flop is now its input charge from a rising edge (1.5 fF on the slicer output,
+  3.5 fF on the clock), which keeps the trips within 0.9 mV of the deck with the flops at
+  ff_cold, at 60 % of the cost.
 
-The lane bench at ss_cold and tt ran with no bit error on the tables of the earlier deck.
+In the model bench runs of ``make -j5 model-tables`` on commit 6288f76, the two trip decks took
+41 to 59 CPU s and the characterisation 130 to 165 CPU s. At ss_cold a bisection of the lane's
+front end driven from the line (``benches/review_trip.tcl`` on commit f7a379a at the trained
+codes 203, 127, 53 and 242) puts e_up's trip at 212.3 mV, where the table of the whole CI run of
+commit f7a379a gives 212.4 mV for code 203 (211.8 mV with the same devices listed in another
+order, before the slicer was redrawn). With the 30 fF table the same comparison was 195.6
+mV in the lane against 210.4 mV in the table.
+
+The lane bench's distance of each trained threshold from its level midpoint now measures where
+the thresholds really sit. The outer ones still lie outside their midpoints, because training
+centres them on the model's levels and the model puts the outer level above the lane's. At
+ss_cold the level search ends at code 242 for the upper outer level and 164 for the upper inner
+one, 321.2 and 102.3 mV on the table, where the lane's level means are +307.5 and +103.9 mV
+(whole CI run of commit f7a379a).
+
+Slicer reset
+------------
+
+After the 480 ps low phase the StrongARM's ya and yb still differed by 2.1 mV at ss_cold,
+because the 1 um reset devices pull each node to vdd from a different depth. A small input
+after a large decision then tripped 1.5 mV off, and a decision made near the trip moved the next
+trip by up to 5 mV. Two clocked PMOS equalisers (ya to yb and xa to xb, the size of the resets)
+were added, and the slicer cell was redrawn as a circuit. ``benches/slicer_char.tcl`` gives
+hysteresis_mv of -0.84 mV at ss_cold and -0.70 mV at tt against -4.19 and -1.24 mV before, and
+-0.60 to -0.84 mV at the five corners. q settles 488 ps after the clock at ss_hot and 503 ps at
+ss_cold for a 2 mV input (514 ps before at ss_cold), and the slicer takes 0.314 mW at ff_hot with
+the two extra gates on the clock (0.302 mW before).

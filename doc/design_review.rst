@@ -195,15 +195,16 @@ slice, and the rows that say "not yet made" are open.
      - The trip points are characterised on 30 fF per slicer input where the lane's node carries
        about 0.3 pF, so e_up trains about 10 mV below its eye centre at ss_cold.
      - medium
-     - Partly made. The lane bench prints each trained data threshold's distance from its level
-       midpoint, even and odd (README). Trips taken with the seven slicers on a replica of the CTLE
-       output's load, neighbours at their RUN codes, were built and run outside CI, but at ss_cold
-       a trip still moves by up to 2 mV with the search's path and the deck's own table check
-       refuses the record (design notes, "Trip points on the lane's own load"), so the
-       characterisation still uses 30 fF.
+     - Made. The trip deck puts the seven slicers on a replica of the lane's front end, the
+       neighbours at their estimated RUN codes, and takes each trip after a known 0 and a known 1
+       (design notes, "Trip points on the lane's own load"). It needed the slicer's reset
+       equalisers of S6. At ss_cold a bisection of the lane's front end driven from the line at
+       the trained codes puts e_up's trip at 212.3 mV against 212.4 mV in the table (195.6 mV
+       against 210.4 mV on 30 fF).
      - ``threshold_*_from_midpoint_mv`` of the lane bench at every corner. In the whole CI run of
-       commit 9e3c3b5 the data thresholds sit -8.50 to +10.36 mV from their midpoints, the outer
-       ones outside them.
+       commit f7a379a the data thresholds sit -9.61 to +9.19 mV from their midpoints, the outer
+       ones outside them, because training centres them on the model's levels, which lie above
+       the lane's (README).
    * - S5
      - refp and refn filter to vss while the CTLE outputs follow vdd, so a +30 mV supply step
        moves e_up's trip by 0.42 mV per mV at ss_cold.
@@ -214,8 +215,11 @@ slice, and the rows that say "not yet made" are open.
      - After the 480 ps low phase ya and yb still differ by 2.1 mV at ss_cold, so a small input
        after a large decision trips at -+1.54 mV.
      - low
-     - Not yet made. Equalisers across ya/yb and xa/xb during reset.
-     - The slicer bench's hysteresis after a large decision, not yet built.
+     - Partly made. Equalisers across ya/yb and xa/xb during reset, and the slicer cell redrawn as
+       a circuit (design notes, "Slicer reset"). The slicer bench's trip after a +-300 mV decision
+       and an own row on it are not built yet.
+     - ``hysteresis_mv`` of ``benches/slicer_char.tcl``: -0.60 to -0.84 mV at the five corners,
+       against -4.19 mV at ss_cold before.
    * - S7
      - ERRORS_LO and ERRORS_HI came from the live counter two cycles apart, so a read across a
        carry assembled 0x01ff for 0x0100.

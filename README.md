@@ -71,7 +71,9 @@ A tx_idle or data_on write counts only while STATUS shows the matching wait stat
 The NumPy link model (`python3 -m model`) is built at each corner from short transistor runs of
 the same netlists as the lane (`benches/characterise.tcl`): the pulse response of channel, pads,
 termination and CTLE into the seven slicer inputs, the CTLE's static transfer, each DAC's
-input-referred threshold per code (trip points by bisection, one decision a step), the duty cycle
+input-referred threshold per code (trip points of the seven slicers on a replica of the lane's
+front end, the other six at their estimated RUN codes, each found by successive approximation
+after a known 0 and a known 1, around codes 0, 128, 255 and each outer slicer's RUN code), the duty cycle
 at the split outputs with their wire loads at seven DCA codes, filled in between them by a monotone
 cubic, and each phase's decision instant and the clock path's delays at the code in use. The
 logic's duty search runs first on the duty table alone and finds that code, so the clock deck runs
@@ -164,17 +166,23 @@ plotted in `doc/dca_duty.png` (`make doc/dca_duty.png` after `signoff run signof
 
 The lane bench also gives each trained data threshold's distance from the midpoint of its two
 level means at the decision instants of its own phase. The threshold is the one that the model's
-trip table gives for the trained code, so these figures include the error of that table in the
-lane. It was taken on 30 fF per slicer input, while the lane's node carries about 0.3 pF and all
-seven slicers (review finding S4, still open):
+trip table gives for the trained code. That table is taken with all seven slicers on a replica
+of the lane's front end, and at ss_cold a bisection of the lane's own front end at the trained
+codes puts e_up's trip 0.1 mV from it (design notes, "Trip points on the lane's own load"), so
+these figures say where the thresholds sit in the lane (mV):
 
 | Corner | e_up | e_mid | e_lo | o_up | o_mid | o_lo |
 |---|---|---|---|---|---|---|
-| tt | +3.93 | 0.00 | -4.82 | +5.96 | +0.67 | -5.16 |
-| ss_hot | +1.51 | +3.56 | -3.98 | +7.08 | +0.66 | -5.16 |
-| ss_cold | +5.22 | +2.18 | -7.15 | +10.36 | +1.05 | -8.50 |
-| ff_hot | +4.38 | -1.03 | -5.23 | +4.86 | +0.26 | -4.62 |
-| ff_cold | +6.53 | -2.10 | -7.43 | +7.03 | +1.17 | -6.67 |
+| tt | +4.69 | -0.62 | -6.75 | +6.77 | +0.23 | -6.79 |
+| ss_hot | +2.16 | +2.55 | -6.89 | +7.93 | -0.17 | -8.03 |
+| ss_cold | +3.95 | -1.70 | -8.31 | +9.19 | -2.71 | -9.61 |
+| ff_hot | +4.90 | -1.61 | -8.34 | +5.36 | -0.13 | -7.20 |
+| ff_cold | +6.13 | -2.71 | -8.87 | +6.62 | +0.46 | -8.24 |
+
+The outer thresholds sit outside their midpoints because training centres them on the model's
+levels, and the model puts the outer levels above the lane's. At ss_cold the level search ends
+at code 242 for the upper outer level and 164 for the upper inner one, 321.2 and 102.3 mV on the
+trip table, where the lane's level means are +307.5 and +103.9 mV.
 
 The eyes are taken at each phase's decision instant, which the model bench characterises at the
 corner (15.7 to 35.2 ps after the clock's mid-supply crossing). The lane bench also runs the
