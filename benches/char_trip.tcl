@@ -32,10 +32,9 @@ set char_trip_parking {o_up o_lo o_mid o_up o_lo o_up}
 # at ss_cold to 1.14 at ff_hot) places the estimated RUN codes for the second deck. It measures
 # code 128, each estimated RUN code of e_lo, e_up and e_err and the codes either side of it,
 # because the trips step wherever the code under test passes a neighbour's threshold, and the
-# table is only claimed where training lands. Code 255 takes a wide bracket, centred on a trip of
-# 1.05 times its refp - refn so that one pass holds the trip from ss_cold (0.96) to ff_cold (1.14),
-# and code 0 one scaled from it, each estimated RUN code a bracket scaled between the ends, and the
-# codes either side a narrow one scaled from the RUN code's own trip. Brackets are scaled by the injected value at
+# table is only claimed where training lands. Code 255 takes a wide bracket and code 0 one scaled
+# from it, each estimated RUN code a bracket scaled between the ends, and the codes either side a
+# narrow one scaled from the RUN code's own trip. Brackets are scaled by the injected value at
 # the trip, because the CTLE output compresses at a large input.
 #
 # The clock kicks refp - refn about 1.2 mV below its operating point on the first cycle, and it
@@ -222,7 +221,7 @@ proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
         set subject [char_trip_slot $run $code]
         if {$guide eq "ends" && abs($reference) < 0.01} { set guide middle }
         set halvings [dict get $::char_trip_halvings [expr {$guide in {wide ends middle} ? $guide : "guided"}]]
-        if {$guide eq "wide" && abs($reference) > 0.1} { incr halvings 2 }
+        if {$guide eq "wide" && abs($reference) > 0.1} { incr halvings }
         set count [expr {4 * $halvings + 6}]
         lappend lines "" "* CODE $code AS $subject, GUIDED BY $guide"
         set codes $run
@@ -237,7 +236,7 @@ proc char_trip_write {rundir header netlist vdd name run plan gain prelude} {
         }
         switch -- $guide {
             wide {
-                lappend lines "let centre = 1.05*$reference" "let width = 0.004 + 0.2*abs($reference)"
+                lappend lines "let centre = $reference" "let width = 0.004 + 0.12*abs($reference)"
             }
             ends {
                 lappend lines "let centre = injected_low + (injected_high - injected_low)*($reference - reference_low)/(reference_high - reference_low)" \
