@@ -187,7 +187,7 @@ failure stops the sequencer in ERROR with its cause in CAUSE.
 .. figure:: training_trace.png
 
    Training on the tt model: the adjuster code during DCC, then the seven DAC codes through TRIM,
-   LEVELS and RUN (lane bench at tt, whole CI run of commit 9e3c3b5).
+   LEVELS and RUN (lane bench at tt, whole CI run of commit 59c42de).
 
 Results
 -------
@@ -195,7 +195,7 @@ Results
 Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V,
 125 C) and ff_cold (1.89 V, -40 C), with the kit's high resistors and capacitors at ss and low at
 ff. The margin is the distance from the worst figure to the limit. The figures come from the
-whole CI run of commit 9e3c3b5 (``signoff run`` of both configurations), the flow's among them.
+whole CI run of commit 59c42de (``signoff run`` of both configurations), the flow's among them.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +227,9 @@ whole CI run of commit 9e3c3b5 (``signoff run`` of both configurations), the flo
      - schematic, extracted adjuster
    * - eye_slow
      - at least 50 mV
-     - 109.6 mV
+     - 109.8 mV
      - ss_cold
-     - 59.6 mV
+     - 59.8 mV
      - schematic, extracted adjuster
    * - latency
      - at most 24 ns
@@ -239,15 +239,15 @@ whole CI run of commit 9e3c3b5 (``signoff run`` of both configurations), the flo
      - schematic, extracted adjuster, RTL in Icarus
    * - model_agreement
      - at most 20 %
-     - 8.1 %
+     - 8.3 %
      - ss_cold
-     - 11.9 %
+     - 11.7 %
      - model against schematic
    * - energy (stretch)
      - at most 3 pJ/bit
-     - 3.65 pJ/bit
+     - 3.69 pJ/bit
      - ff_hot
-     - missed by 0.65
+     - missed by 0.69
      - schematic, extracted adjuster
    * - model_eye
      - at least 50 mV
@@ -263,9 +263,9 @@ whole CI run of commit 9e3c3b5 (``signoff run`` of both configurations), the flo
      - model and RTL
    * - ser (stretch)
      - at most 1e-9
-     - 1e-64.8
+     - 1e-58.7
      - ss_cold
-     - 55.8 decades
+     - 49.7 decades
      - model estimate
    * - dcc_duty
      - at most 1 %
@@ -293,14 +293,14 @@ whole CI run of commit 9e3c3b5 (``signoff run`` of both configurations), the flo
      - extracted
    * - offset_trimmed
      - at most 12 mV
-     - 5.66 mV
-     - tt, 125 C
-     - 6.34 mV
+     - 5.78 mV
+     - tt, 27 C
+     - 6.22 mV
      - schematic, 60 mismatch samples
    * - offset_untrimmed (stretch)
      - reported
-     - 46.0 mV
-     - tt, 27 C
+     - 42.8 mV
+     - tt, 125 C
      - 
      - schematic, 60 mismatch samples
    * - logic_bench
@@ -351,7 +351,7 @@ Energy and power
 
 Energy per bit is the supply power of the whole transistor lane, clock path and adjuster
 included, over 4 Gb/s, at the codes trained at the corner (lane bench, whole CI run of commit
-9e3c3b5). The energy row is a stretch row and gates nothing.
+59c42de). The energy row is a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -363,17 +363,17 @@ included, over 4 Gb/s, at the codes trained at the corner (lane bench, whole CI 
      - ff_hot
      - ff_cold
    * - Energy (pJ/bit)
-     - 3.05
-     - 2.85
-     - 2.64
-     - 3.65
-     - 3.38
+     - 3.13
+     - 2.89
+     - 2.69
+     - 3.69
+     - 3.43
    * - Supply power (mW)
-     - 12.2
-     - 11.4
-     - 10.6
-     - 14.6
-     - 13.5
+     - 12.5
+     - 11.5
+     - 10.7
+     - 14.8
+     - 13.7
 
 The clock path with the adjuster takes 4.4 to 6.2 mW of this (``benches/clock_delay.tcl`` at code
 32), against 2.3 mW in the plan, so the stretch row of 3 pJ/bit is met at the slow corners only.
@@ -386,7 +386,7 @@ the word. The lane bench measures the pad crossing and the demultiplexer outputs
 transistor run and replays those outputs into the real capture RTL (capture on CK250, PAM4 decode,
 1:2 and the word register) in Icarus, at the lane's own clock phases. It prints the worst word of
 the run, and every word's bits must equal those sent. The figures come from the whole CI run of
-commit 9e3c3b5.
+commit 59c42de.
 
 .. list-table::
    :header-rows: 1
@@ -400,25 +400,25 @@ commit 9e3c3b5.
      - ff_cold
    * - pad to decision
      - 0.75
-     - 0.263
-     - 0.294
-     - 0.275
+     - 0.265
+     - 0.296
+     - 0.276
      - 0.256
-     - 0.233
+     - 0.234
    * - decision to demultiplexer output
      - 4.0
-     - 4.653
-     - 4.715
-     - 4.744
-     - 4.619
-     - 4.611
+     - 4.649
+     - 4.712
+     - 4.742
+     - 4.636
+     - 4.607
    * - demultiplexer output to CK250 capture
      - at most 5.0
-     - 2.298
+     - 2.297
      - 1.948
      - 1.976
-     - 2.446
-     - 2.544
+     - 2.426
+     - 2.546
    * - capture to word register
      - at most 8.0
      - 8.001
@@ -430,7 +430,7 @@ commit 9e3c3b5.
      - 18.75
      - 15.21
      - 14.96
-     - 15.00
+     - 14.99
      - 15.32
      - 15.39
 
@@ -456,33 +456,33 @@ back at the codes found measures what is left, as the midpoint of the rising and
      - Worst after trim (mV)
      - Hysteresis (mV)
    * - -40 C
-     - 13.5
-     - 41.3
-     - 4.43
-     - 2.2
+     - 13.8
+     - 36.7
+     - 4.72
+     - 3.0
    * - 27 C
      - 14.7
-     - 46.0
-     - 4.47
-     - 4.2
+     - 40.0
+     - 5.78
+     - 2.0
    * - 125 C
-     - 15.3
-     - 43.1
-     - 5.66
-     - 4.4
+     - 15.5
+     - 42.8
+     - 4.64
+     - 2.0
 
-The figures come from the offset bench's 60 runs in the whole CI run of commit 9e3c3b5
-(transistor schematics), and they equal those of the run of commit 50d0cb3. Sigma is taken over the seven slicers of every sample. The slicer keeps about
-2 to 4 mV of memory of its last decision, so the offset after trim is the midpoint of its rising
-and falling trips. The bench's channel has no line delay: the far end holds still or ramps
-slowly, and ngspice 45's lossless line reads past its delay table in the bisection's short
-transients.
+The figures come from the offset bench's 60 runs in the whole CI run of commit 59c42de
+(transistor schematics, the slicer with its reset equalisers). Sigma is taken over the seven
+slicers of every sample. The far-end ramp moves about 3 mV a decision, so a hysteresis of one
+step is the ramp's resolution, and the offset after trim is the midpoint of the rising and
+falling trips. The bench's channel has no line delay: the far end holds still or ramps slowly,
+and ngspice 45's lossless line reads past its delay table in the bisection's short transients.
 
 With the far end idling at +20 mV differential during the trim, the short lets 3 to 10 mV of it
 reach the CTLE output. On the three samples at 27 C of the own row offset_trimmed_idle the trim
-leaves 9.38 mV at worst (same CI run), and over 20 samples at each of -40, 27 and 125 C it
-leaves 9.53, 9.46 and 10.70 mV at worst (offset sweep on the logic before it trimmed one slicer
-at a time). The spread before trim is larger than
+leaves 8.31 mV at worst (same CI run), and over 20 samples at each of -40, 27 and 125 C it
+left 9.53, 9.46 and 10.70 mV at worst (offset sweep on the logic before it trimmed one slicer
+at a time, and on the slicer before its reset equalisers). The spread before trim is larger than
 the slicer's 10 mV budget, and the trim range covers it.
 
 Error rate estimate
@@ -492,7 +492,7 @@ The model builds a statistical eye at each phase's decision instant from the cha
 response, with independent, equiprobable symbols in place of the PRBS7 sequence, 2 mV rms Gaussian
 input-referred noise and 4 ps rms random jitter. The estimate assumes no slicer offset and no
 kickback: each threshold is the characterised trip point of its trained code. At the trained thresholds its symbol error rate estimate is
-1e-109 at tt and 1e-65 at ss_cold, the worst corner (model bench, whole CI run of commit 9e3c3b5).
+1e-112 at tt and 1e-59 at ss_cold, the worst corner (model bench, whole CI run of commit 59c42de).
 Its long run checked 10^6 symbols a corner with the same noise and jitter and found no error. The
 transistor lane compared 254 bits (127 symbols) at each corner, 1,270 bits in all, without an
 error.
@@ -500,7 +500,7 @@ error.
 .. figure:: model_bathtub_ss_cold.png
 
    Model bathtub at ss_cold, the corner with the narrowest eye (lane bench, whole CI run of commit
-   9e3c3b5). The 1e-12 timing margins are 94 ps left and 107 ps right of the chosen phase.
+   59c42de). The 1e-12 timing margins are 94 ps left and 106 ps right of the chosen phase.
 
 Duty-cycle correction
 ---------------------
@@ -509,7 +509,7 @@ The adjuster steers 64 unit currents (0.5/1 um legs mirrored from IREF) between 
 devices of the rising and the falling edge, so each code moves one unit and the total current
 stays constant. Its extracted layout holds 325 transistors and 1025 fF of wiring in 16,122 um^2,
 with no DRC error in the kit's KLayout deck or Magic's full rules, and it matches its schematic in
-LVS (``signoff run signoff/dca.toml``, whole CI run of commit 9e3c3b5).
+LVS (``signoff run signoff/dca.toml``, whole CI run of commit 59c42de).
 
 The correction follows "Digital duty-cycle correction circuit for clock paths in
 radiation-tolerant high-speed wireline transmitters" (Klekotko et al., TWEPP 2023), sections 2.1
@@ -537,15 +537,15 @@ Plots
 
 .. figure:: eye_tt.png
 
-   Transistor eye at the slicer input at tt (lane bench, whole CI run of commit 9e3c3b5).
+   Transistor eye at the slicer input at tt (lane bench, whole CI run of commit 59c42de).
 
 .. figure:: eye_ss_cold.png
 
-   Transistor eye at the slicer input at ss_cold (lane bench, whole CI run of commit 9e3c3b5).
+   Transistor eye at the slicer input at ss_cold (lane bench, whole CI run of commit 59c42de).
 
 .. figure:: model_bathtub_tt.png
 
-   Model bathtub at tt (lane bench, whole CI run of commit 9e3c3b5).
+   Model bathtub at tt (lane bench, whole CI run of commit 59c42de).
 
 .. figure:: dca_duty.png
 
@@ -587,10 +587,10 @@ plan are missed and kept on the same list with their figures:
      - 223.7 fF at ss_hot
    * - outer level at the slicer input
      - 280 mV
-     - 308.9 mV at ss_hot
+     - 308.7 mV at ss_hot
    * - residual ISI
      - 22 % of h0
-     - 24.9 % at ss_cold, 24.3 % at ss_hot
+     - 24.9 % at ss_cold, 24.4 % at ss_hot
    * - slicer q settled after clk
      - 400 ps
      - 503 ps at ss_cold
@@ -602,13 +602,13 @@ plan are missed and kept on the same list with their figures:
      - 0.314 mW at ff_hot
    * - slicer offset sigma before trim
      - 10 mV
-     - 13.5 to 15.3 mV
+     - 13.8 to 15.5 mV
    * - clock path with the adjuster
      - 2.3 mW
      - 4.4 to 6.2 mW
    * - lane power at tt
      - 10.6 mW
-     - 12.2 mW
+     - 12.5 mW
    * - load-flop setup at adjuster code 63
      - 0.3 ns
      - 0.225 ns

@@ -1729,11 +1729,19 @@ sweep, and finds each code by a successive approximation in one transient. It to
   3.5 fF on the clock), which keeps the trips within 0.9 mV of the deck with the flops at
   ff_cold, at 60 % of the cost.
 
+- Centring code 255's wide bracket between the corners' trip ratios (1.05 times its refp -
+  refn) closed it in one pass at ff and saved 5 CPU s at ff_cold, but moved the ss_cold table by
+  0.2 to 0.4 mV. The logic's TRIM on those tables then ended one code higher on e_up, e_lo and
+  o_lo, and the logic bench placed e_up 2.21 LSB from its midpoint at ss_cold and o_lo 1.68 LSB
+  at ss_hot against 1.5 LSB (whole CI run of commit d805a47). The change was taken back. Training
+  lands within one code of a midpoint only while TRIM and the level search round the same way,
+  and a table change well below an LSB can move both.
+
 In the model bench runs of ``make -j5 model-tables`` on commit 6288f76, the two trip decks took
 41 to 59 CPU s and the characterisation 130 to 165 CPU s. At ss_cold a bisection of the lane's
-front end driven from the line (``benches/review_trip.tcl`` on commit f7a379a at the trained
+front end driven from the line (``benches/review_trip.tcl`` on commit 6ef91d8 at the trained
 codes 203, 127, 53 and 242) puts e_up's trip at 212.3 mV, where the table of the whole CI run of
-commit f7a379a gives 212.4 mV for code 203 (211.8 mV with the same devices listed in another
+commit 59c42de gives 212.4 mV for code 203 (211.8 mV with the same devices listed in another
 order, before the slicer was redrawn). With the 30 fF table the same comparison was 195.6
 mV in the lane against 210.4 mV in the table.
 
@@ -1742,17 +1750,17 @@ the thresholds really sit. The outer ones still lie outside their midpoints, bec
 centres them on the model's levels and the model puts the outer level above the lane's. At
 ss_cold the level search ends at code 242 for the upper outer level and 164 for the upper inner
 one, 321.2 and 102.3 mV on the table, where the lane's level means are +307.5 and +103.9 mV
-(whole CI run of commit f7a379a).
+(whole CI run of commit 59c42de).
 
 Slicer reset
 ------------
 
 After the 480 ps low phase the StrongARM's ya and yb still differed by 2.1 mV at ss_cold,
-because the 1 um reset devices pull each node to vdd from a different depth. A small input
-after a large decision then tripped 1.5 mV off, and a decision made near the trip moved the next
-trip by up to 5 mV. Two clocked PMOS equalisers (ya to yb and xa to xb, the size of the resets)
-were added, and the slicer cell was redrawn as a circuit. ``benches/slicer_char.tcl`` gives
-hysteresis_mv of -0.84 mV at ss_cold and -0.70 mV at tt against -4.19 and -1.24 mV before, and
--0.60 to -0.84 mV at the five corners. q settles 488 ps after the clock at ss_hot and 503 ps at
-ss_cold for a 2 mV input (514 ps before at ss_cold), and the slicer takes 0.314 mW at ff_hot with
-the two extra gates on the clock (0.302 mW before).
+because the 1 um reset devices pull each node to vdd from a different depth. A small input after
+a large decision then tripped 1.5 mV off, and a decision made near the trip moved the next trip
+by up to 5 mV. Two clocked PMOS equalisers (ya to yb and xa to xb, the size of the resets) were
+added, and the slicer cell was redrawn as a circuit. ``benches/slicer_char.tcl`` gives
+hysteresis_mv of -0.84 mV at ss_cold and -0.70 mV at tt on commit f7a379a, against -4.19 and
+-1.24 mV on commit d4ebea1, and -0.60 to -0.84 mV at the five corners. q settles 488 ps after
+the clock at ss_hot and 503 ps at ss_cold for a 2 mV input (514 ps before at ss_cold), and the
+slicer takes 0.314 mW at ff_hot with the two extra gates on the clock (0.302 mW before).

@@ -55,7 +55,7 @@ slice, and the rows that say "not yet made" are open.
      - Tree loading is in the lane. The logic bench's cases ``r4_crossing_low`` and
        ``r4_crossing_high`` (crossing 0.1 and 0.9 of a step above code 40, expect 40 and 41) and
        the four rail cases (duty(63) 49.6 and 48.5 %, duty(0) 50.4 and 51.5 %, expect pass, fail,
-       pass, fail), which pass in the whole CI run of commit 9e3c3b5.
+       pass, fail), which pass in the whole CI run of commit 59c42de.
    * - R5
      - Switch-sized adjuster legs made the range follow transistor speed, about 2x over corners.
      - high
@@ -67,17 +67,18 @@ slice, and the rows that say "not yet made" are open.
      - A transmission gate whose low-Vt PMOS carries the current (``cells/rx_term.sch``).
      - ``make review-rterm`` at five corners (figures below), and the own row
        offset_trimmed_idle: the offset bench with the far end idling at +20 mV differential during
-       the trim, three samples at 27 C, 7.01, 9.38 and 6.90 mV after trim against 12 mV (whole
-       CI run of commit 9e3c3b5), and 10.70 mV at worst over 20 samples at each of -40, 27 and
-       125 C (offset sweep below, on the logic before it trimmed one slicer at a time). The short passes 3 to 10 mV of the idle level to the CTLE
+       the trim, three samples at 27 C, 7.04, 8.26 and 8.31 mV after trim against 12 mV (whole
+       CI run of commit 59c42de), and 10.70 mV at worst over 20 samples at each of -40, 27 and
+       125 C (offset sweep below, on the logic before it trimmed one slicer at a time and on the
+       slicer before its reset equalisers). The short passes 3 to 10 mV of the idle level to the CTLE
        output.
    * - R7
      - The offset bench alone would have cost about 12 CPU hours.
      - medium
      - Bisection trip points, TRIM on the model, one confirming transient.
-     - The offset bench (``benches/offset.tcl``) runs in one ngspice process and took 28 to 38
-       CPU s a run in the whole CI run of commit 9e3c3b5, against the 40 s budget of S9, so the
-       63 runs of the offset rows took 34 CPU minutes (51 to 105 s a run and 81 minutes in that
+     - The offset bench (``benches/offset.tcl``) runs in one ngspice process and took 25 to 31
+       CPU s a run in the whole CI run of commit 59c42de, against the 40 s budget of S9, so the
+       63 runs of the offset rows took 29 CPU minutes (51 to 105 s a run and 81 minutes in that
        of commit 50d0cb3). Every bench prints its CPU time (``cpu_s``), and ``make test`` lists
        them and their sum after the signoff runs.
    * - R8
@@ -95,8 +96,8 @@ slice, and the rows that say "not yet made" are open.
      - low
      - Budget of 22 %.
      - The model bench prints h0 and the residual ratio (``isi_ratio``) of the characterised pulse
-       at every corner: 0.180, 0.243, 0.249, 0.106 and 0.136 at tt, ss_hot, ss_cold, ff_hot and
-       ff_cold in the whole CI run of commit 9e3c3b5, over the 22 % budget at the slow corners.
+       at every corner: 0.180, 0.244, 0.249, 0.106 and 0.136 at tt, ss_hot, ss_cold, ff_hot and
+       ff_cold in the whole CI run of commit 59c42de, over the 22 % budget at the slow corners.
    * - C1
      - TRIM needs the far end idle and LEVELS needs data, but the sequencer neither signals the
        change nor waits for it. With the far end sending, TRIM ends tens of mV off. With it idle,
@@ -107,7 +108,7 @@ slice, and the rows that say "not yet made" are open.
        after that write.
      - The logic bench's cases ``no_tx_idle`` (ends in ERROR, cause 3) and ``levels_no_data``
        (data on written with the far end idle, ends in ERROR, cause 8), and every nominal case,
-       which writes both. All pass in the whole CI run of commit 9e3c3b5.
+       which writes both. All pass in the whole CI run of commit 59c42de.
    * - C2
      - x taken modulo 1 ns can pass at all five corners while a part between them sits on a CK250
        edge, so words slip as the link warms.
@@ -157,7 +158,7 @@ slice, and the rows that say "not yet made" are open.
        characterisation holds its seven codes 13 ns under the same rule, and the dcc bench holds
        its settled curve codes 16 ns and settles the code found 20 ns.
      - The dca bench's own check (``settle_max_pct``, 0.020 % at worst) and the dcc bench's
-       (``curve_drift_pct``, 0.009 % at worst), in the whole CI run of commit 9e3c3b5.
+       (``curve_drift_pct``, 0.009 % at worst), in the whole CI run of commit 59c42de.
    * - L4
      - The eye and the launch were taken at ph0's mid-supply crossing, while the slicer decides
        about 30 ps later, where the equalised pulse has already fallen from its peak.
@@ -202,7 +203,7 @@ slice, and the rows that say "not yet made" are open.
        the trained codes puts e_up's trip at 212.3 mV against 212.4 mV in the table (195.6 mV
        against 210.4 mV on 30 fF).
      - ``threshold_*_from_midpoint_mv`` of the lane bench at every corner. In the whole CI run of
-       commit f7a379a the data thresholds sit -9.61 to +9.19 mV from their midpoints, the outer
+       commit 59c42de the data thresholds sit -9.61 to +9.19 mV from their midpoints, the outer
        ones outside them, because training centres them on the model's levels, which lie above
        the lane's (README).
    * - S5
@@ -250,11 +251,11 @@ slice, and the rows that say "not yet made" are open.
        ``make test`` builds in parallel and runs pytest and both configurations side by side. The
        characterisation runs its clock deck once, at the code that the duty search finds on a
        seven-code curve. The dca, dcc and offset benches were made cheaper (design notes).
-     - CI's wall time and ``make bench-cpu``. The whole CI run of commit 9e3c3b5 took 1,147 s on
-       eight cores, and its benches 125 CPU minutes, fault runs included (4,226 s and 390 CPU
-       minutes in that of commit 50d0cb3). A run took at most 478 CPU s in the lane bench
-       (budget 700), 132 in the model bench (200), 125 in the dca bench (150), 65 in the dcc
-       bench (120), 38 in the offset bench (40) and 284 in the flow bench (600).
+     - CI's wall time and ``make bench-cpu``. The whole CI run of commit 59c42de took 1,075 s on
+       eight cores, and its benches 122 CPU minutes, fault runs included (4,226 s and 390 CPU
+       minutes in that of commit 50d0cb3). A run took at most 500 CPU s in the lane bench
+       (budget 700), 172 in the model bench (200), 122 in the dca bench (150), 60 in the dcc
+       bench (120), 31 in the offset bench (40) and 282 in the flow bench (600).
    * - S10
      - The logic bench's corner cases train on tables made before the steering adjuster (duty
        69.66 % at code 63 at ss_cold against 60.14 % today).
@@ -262,7 +263,7 @@ slice, and the rows that say "not yet made" are open.
      - The tables are regenerated from each corner's model bench (``make model-tables``), and
        each header names the run and the commit that made them.
      - The logic bench's five corner cases on the regenerated tables, which pass in the whole CI
-       run of commit 9e3c3b5.
+       run of commit 59c42de.
    * - S11
      - Figures on the extracted adjuster are labelled schematic, ``meas.wiring`` prints 0.0 fF
        and exits 0 on a subcircuit with no capacitors, and some figures name older runs.
@@ -270,7 +271,7 @@ slice, and the rows that say "not yet made" are open.
      - The record's source comes from the netlist used ("schematic, extracted adjuster" when
        the dca subcircuit holds extracted capacitors), ``meas.wiring`` fails on a subcircuit with
        no capacitor, and the figures here, in the README, the datasheet and signoff/pending are
-       restated from the whole CI run of commit 9e3c3b5.
+       restated from the whole CI run of commit 59c42de.
      - ``tests/test_wiring.py`` and ``tests/test_characterise.py``.
 
 Review runs
@@ -312,9 +313,9 @@ CTLE and bias (R8, R10)
 
   The CTLE was retuned for the eye at the decision instant and its output common mode set by a
   centre-tapped source resistor (design notes, "CTLE equalisation" and "CTLE output common
-  mode"). The model bench's records in the whole CI run of commit 9e3c3b5 give the residual ISI at
-  the model's sampling phase as 0.180 (tt), 0.243 (ss_hot), 0.249 (ss_cold), 0.106 (ff_hot) and
-  0.136 (ff_cold) of h0, so the 22 % budget of R10 is missed at ss_hot by 2.3 points and at
+  mode"). The model bench's records in the whole CI run of commit 59c42de give the residual ISI at
+  the model's sampling phase as 0.180 (tt), 0.244 (ss_hot), 0.249 (ss_cold), 0.106 (ff_hot) and
+  0.136 (ff_cold) of h0, so the 22 % budget of R10 is missed at ss_hot by 2.4 points and at
   ss_cold by 2.9. The threshold DAC's input-referred LSB at the mid code is 3.05, 3.41, 3.01,
   2.99 and 2.60 mV at the same corners.
 
@@ -491,17 +492,17 @@ R5, L3 and L5, adjuster range, step and settling
 
   The redesigned adjuster is a steering DAC with one starving device per edge, drawn in
   ``layout/dca.tcl``. Its bases are a few wide fingers, and the fixed cell's P starving device is
-  sized to centre the curve at the slow corners. The whole CI run of commit 9e3c3b5 gives, on the
+  sized to centre the curve at the slow corners. The whole CI run of commit 59c42de gives, on the
   extracted chain with 7 ns a code and the 45 and 55 % windows at codes 0, 32 and 63:
 
   ======== =========== =========== ============ ============== ============ =======
   corner   step max %  step min %  range up %   range down %   settle %     CPU s
   ======== =========== =========== ============ ============== ============ =======
-  tt       0.346       0.260       9.12         8.86           0.009        120
-  ss_hot   0.338       0.254       10.55        7.05           0.018        113
-  ss_cold  0.312       0.233       8.88         7.48           0.005        115
-  ff_hot   0.411       0.276       8.17         12.04          0.020        113
-  ff_cold  0.359       0.278       7.63         11.55          0.005        118
+  tt       0.346       0.260       9.12         8.86           0.009        110
+  ss_hot   0.338       0.254       10.55        7.05           0.018        108
+  ss_cold  0.312       0.233       8.88         7.48           0.005        112
+  ff_hot   0.411       0.276       8.17         12.04          0.020        107
+  ff_cold  0.359       0.278       7.63         11.55          0.005        112
   ======== =========== =========== ============ ============== ============ =======
 
   Three fixed-seed mismatch samples at tt give a largest step of 0.380, 0.390 and 0.483 %
@@ -515,14 +516,14 @@ R5, L3 and L5, adjuster range, step and settling
 R8, threshold DAC
   ``tclsh benches/slicer_char.tcl`` at each corner on the matched DACs of L2: LSB 2.79 to
   3.01 mV at the slicer input, range -357/+354 mV at worst (ff_cold), no monotonicity error, DNL
-  under 0.06 LSB around code 128 without mismatch. The model bench's characterisation gives 3.05,
-  3.41, 3.01, 2.99 and 2.60 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold from the trip points of
-  slicers clocked as in the lane (whole CI run of commit 9e3c3b5).
+  under 0.06 LSB around code 128 without mismatch. The model bench's characterisation gives 2.95,
+  3.25, 2.83, 2.90 and 2.66 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold from the trip points of
+  the seven slicers on a replica of the lane's front end (whole CI run of commit 59c42de).
 
 R9, power
   The lane's supply power was 11.6 mW at tt (2.90 pJ/bit) and 13.6 mW at ff_hot (3.41 pJ/bit) on
-  the first lane. In the whole CI run of commit 9e3c3b5 it is 12.2 mW at tt (3.05 pJ/bit), 11.4 and
-  10.6 mW at ss_hot and ss_cold, and 14.6 and 13.5 mW at ff_hot and ff_cold (3.65 and 3.38 pJ/bit),
+  the first lane. In the whole CI run of commit 59c42de it is 12.5 mW at tt (3.13 pJ/bit), 11.5 and
+  10.7 mW at ss_hot and ss_cold, and 14.8 and 13.7 mW at ff_hot and ff_cold (3.69 and 3.43 pJ/bit),
   above the 10.6 mW plan because the clock path takes 4.4 to 6.2 mW against 2.3 mW. The retuned
   CTLE takes 2.4 to 3.5 mW. The lane bench prints energy per bit at every corner.
 
