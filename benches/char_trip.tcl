@@ -122,7 +122,7 @@ proc char_trip_ends_deck {rundir header netlist vdd} {
 # The other codes are placed with the trip-to-reference ratio of codes 0 and 255, and their
 # brackets are scaled from the injected values there. The lines of the ends are repeated, so
 # that trip.log holds every trip point.
-proc char_trip_deck {rundir header netlist vdd cm} {
+proc char_trip_deck {rundir header netlist vdd} {
     set log [file join $rundir trip_ends.log]
     if {![file isfile $log]} { fail "no trip_ends.log in $rundir; run the deck of codes 0 and 255 first" }
     set repeated {}

@@ -265,14 +265,13 @@ proc characterise_front {rundir header netlist vdd} {
 
     set deck [char_front_deck $rundir $header $netlist $vdd]
     dict set cpu front [char_run $deck [list [file join $rundir transfer.txt] [file join $rundir pulse.txt]]]
-    set cm [char_common_mode $rundir]
 
     set deck [char_dac_deck $rundir $header $netlist $vdd]
     dict set cpu dac [char_run $deck [list [file join $rundir dac_sweep.txt]]]
 
     set deck [char_trip_ends_deck $rundir $header $netlist $vdd]
     dict set cpu trip_ends [char_run $deck {}]
-    set deck [char_trip_deck $rundir $header $netlist $vdd $cm]
+    set deck [char_trip_deck $rundir $header $netlist $vdd]
     dict set cpu trip [char_run $deck {}]
     if {![regexp {\ntrip } [read_file [file join $rundir trip.log]]]} {
         fail "trip.sp printed no trip points (see [file join $rundir trip.log])"
@@ -281,7 +280,7 @@ proc characterise_front {rundir header netlist vdd} {
 }
 
 # The slicer inputs draw no DC current, so the CTLE output common mode at the front deck's
-# operating point is the one that the clock and trip decks feed their slicers.
+# operating point is the one that the clock deck feeds its slicers.
 proc char_common_mode {rundir} {
     set log [file join $rundir front.log]
     if {![file isfile $log]} {
