@@ -1695,6 +1695,13 @@ About 11 s of each run are bisection transients, 4 s gmin operating points, 14 t
 run of commit 9e3c3b5 the bench took 28 to 38 CPU s a run, with the figures of the run of commit
 50d0cb3.
 
+The slicer's reset equalisers (below) took the bench to 32.6 to 42.9 CPU s a run in the whole CI
+run of commit a411559, over its 40 s. The eight first demultiplexer flops are now their input
+charge, as in the trip deck: on four runs alone on this machine a run took 28.3 to 29.1 CPU s
+against 35.4 to 38.2 with the flops, with the same trip codes. Two of seven residuals moved by
+about one ramp step on the sample compared, as the step limit and device bypass did above. In the
+whole CI run of commit 59c42de the bench took 25 to 31 CPU s a run.
+
 Trip points on the lane's own load
 ----------------------------------
 
