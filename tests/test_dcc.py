@@ -357,3 +357,156 @@ def test_bench_prints_its_usage_and_fails(arguments):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "usage: tclsh benches/dcc.tcl" in result.stderr
+
+
+# MONITOR LATCH AND THE REPLAYED PERIOD
+LATCH_NAMES = "time v(ck1g) v(ph0) v(ph180) v(xclock.dcm_high) v(xclock.dcm_low)"
+
+
+def write_latch_wave(path, time, spacing, window, ph180_level=None):
+    """Tree ends with a fixed spacing, and the monitor latch set 60 ps after ph0 rises and reset
+    window later (fractions of the period); ph180_level replaces ph180 where given."""
+    ck1g = clock(time, 1e-9, 0.45e-9)
+    ph0 = clock(time, 1.8e-9, 0.5e-9)
+    ph180 = clock(time, 1.8e-9 + spacing * PERIOD, 0.5e-9) if ph180_level is None else ph180_level
+    high = clock(time, 1.86e-9, window * PERIOD)
+    low = 1.8 - high
+    with open(path, "w") as handle:
+        handle.write(LATCH_NAMES + "\n")
+        for row in zip(time, ck1g, ph0, ph180, high, low):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    return path
+
+
+def test_latch_windows_read_the_set_time():
+    time = TIME
+    high = clock(time, 1.86e-9, 0.472e-9)
+    windows = dcc.latch_windows(time, high, 1.8 - high, PERIOD, 5e-9, 15e-9)
+    assert windows == pytest.approx([47.2] * len(windows), abs=0.02)
+    assert len(windows) == 9
+
+
+def test_latch_windows_swapped_read_the_other_side():
+    time = TIME
+    high = clock(time, 1.86e-9, 0.472e-9)
+    windows = dcc.latch_windows(time, 1.8 - high, high, PERIOD, 5e-9, 15e-9)
+    assert windows == pytest.approx([52.8] * len(windows), abs=0.02)
+
+
+def test_latch_that_never_moves_fails():
+    with pytest.raises(MeasurementError, match="never differ"):
+        dcc.latch_windows(TIME, np.full_like(TIME, 0.9), np.full_like(TIME, 0.9), PERIOD, 0.0, 15e-9)
+
+
+def test_final_reads_the_latch_window_beside_the_spacing(tmp_path):
+    wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
+    result = dcc.final(str(wave), 1.8, 5e-9)
+    assert result["spacing_pct"] == pytest.approx(50.3, abs=0.02)
+    assert result["latch_window_pct"] == pytest.approx(50.5, abs=0.02)
+
+
+def pwl_points(lines):
+    text = " ".join(line.lstrip("+") for line in lines[1:])
+    body = text[:text.index(")")].split()
+    values = [float(value) for value in body]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_replay_repeats_one_period_on_flat_levels(tmp_path):
+    wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
+    lines, figures = dcc.replay(str(wave), 1.8, 5e-9)
+    # the last ph0 rise with a whole period after it is at 14.8 ns
+    assert figures["replay_start_ns"] == pytest.approx(14.55, abs=0.01)
+    assert figures["replay_latch_window_pct"] == pytest.approx(50.5, abs=0.02)
+    assert lines[0] == "vph0 ph0 0 pwl("
+    assert lines[-1] == "+ ) r=0"
+    start = len(lines) // 2
+    assert lines[start] == "vph180 ph180 0 pwl("
+    times, levels = pwl_points(lines[:start])
+    assert times[0] == 0.0 and times[-1] == pytest.approx(1e-9)
+    assert levels[0] == levels[-1] == pytest.approx(0.0, abs=1e-6)
+    assert np.all(np.diff(times) > 0)
+    # ph0 rises a quarter period into the replay, at mid supply
+    assert np.interp(0.25e-9, times, levels) == pytest.approx(0.9, abs=0.05)
+    times, levels = pwl_points(lines[start:])
+    assert levels[0] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_replay_of_a_moving_level_fails(tmp_path):
+    wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505, ph180_level=np.linspace(0, 1.8, len(TIME)))
+    with pytest.raises(MeasurementError, match="ph180 moves"):
+        dcc.replay(str(wave), 1.8, 5e-9)
+
+
+def test_replay_needs_the_latch_columns(tmp_path):
+    wave = write_wave(tmp_path / "final.txt", TIME, lambda rise: 0.5)
+    with pytest.raises(MeasurementError, match="missing columns"):
+        dcc.replay(str(wave), 1.8, 5e-9)
+
+
+def test_replay_after_the_end_fails(tmp_path):
+    wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
+    with pytest.raises(MeasurementError, match="no whole ph0 period"):
+        dcc.replay(str(wave), 1.8, 15.5e-9)
+
+
+# THE MONITOR'S TABLE
+SPACING = list(40.0 + 20.0 * np.arange(64) / 63)
+
+
+def test_monitor_table_moves_the_spacing_by_the_offset():
+    values = dcc.monitor_table(SPACING, {10: SPACING[10] + 0.3})
+    assert values[10] == pytest.approx(SPACING[10] + 0.3)
+    assert values[0] == pytest.approx(SPACING[0] + 0.3)
+    assert values[63] == pytest.approx(SPACING[63] + 0.3)
+
+
+def test_monitor_table_takes_the_nearest_reading_on_each_side():
+    low, high = {4: SPACING[4] - 0.2, 40: SPACING[40] + 0.4}.items()
+    for readings in ({low[0]: low[1], high[0]: high[1]}, {high[0]: high[1], low[0]: low[1]}):
+        values = dcc.monitor_table(SPACING, readings)
+        assert values[0] == pytest.approx(SPACING[0] - 0.2)
+        assert values[21] == pytest.approx(SPACING[21] - 0.2)
+        assert values[23] == pytest.approx(SPACING[23] + 0.4)
+        assert values[40] == pytest.approx(SPACING[40] + 0.4)
+
+
+@pytest.mark.parametrize("readings, message", [({}, "no monitor reading"), ({64: 50.0}, "outside"),
+                                               ({3: 80.0, 4: 40.0}, "does not rise")])
+def test_monitor_table_bad_readings_fail(readings, message):
+    with pytest.raises(MeasurementError, match=message):
+        dcc.monitor_table(SPACING, readings)
+
+
+def test_monitor_command_writes_the_table(tmp_path, capsys):
+    table = tmp_path / "duty.txt"
+    dcc.write_table(table, SPACING, [0, 63])
+    out = tmp_path / "monitor.txt"
+    assert dcc.main(["monitor", "--table", str(table), "--reading", f"10={SPACING[10] + 0.25:.5f}",
+                     "--out", str(out)]) == 0
+    assert "monitor_offset_code10_pct = 0.2500" in capsys.readouterr().out
+    assert dcc.read_duty_table(str(out))[0] == pytest.approx(SPACING[0] + 0.25, abs=1e-4)
+
+
+@pytest.mark.parametrize("reading", ["10=abc", "ten=50", "10"])
+def test_monitor_command_refuses_a_garbled_reading(tmp_path, reading):
+    table = tmp_path / "duty.txt"
+    dcc.write_table(table, SPACING, [0, 63])
+    assert dcc.main(["monitor", "--table", str(table), "--reading", reading, "--out", str(tmp_path / "m.txt")]) == 1
+    assert not (tmp_path / "m.txt").exists()
+
+
+def test_duty_table_with_a_missing_code_fails(tmp_path):
+    table = tmp_path / "duty.txt"
+    dcc.write_table(table, SPACING, [0, 63])
+    lines = [line for line in table.read_text().splitlines() if not line.startswith("17 ")]
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="63 codes"):
+        dcc.read_duty_table(str(table))
+
+
+def test_garbled_duty_table_fails(tmp_path):
+    table = tmp_path / "duty.txt"
+    table.write_text("# code duty_pct\n0 40.0\n1 forty\n")
+    with pytest.raises(MeasurementError, match="line 3"):
+        dcc.read_duty_table(str(table))

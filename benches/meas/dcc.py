@@ -17,6 +17,9 @@ GROUP = 4
 TAIL_PERIODS = 3
 MIN_USABLE = 3
 COLUMNS = ("time", "v(ck1g)", "v(ph0)", "v(ph180)")
+LATCH_COLUMNS = ("v(xclock.dcm_high)", "v(xclock.dcm_low)")
+REPLAY_POINTS_PER_LINE = 6
+REPLAY_CLOSURE = 0.01
 
 
 def clock_period(time, ck1g, level):
@@ -48,6 +51,26 @@ def spacings(time, ph0, ph180, level, period, start, stop):
         ratio = (edges[-1] - edges[-2]) / period
         if abs(ratio - 1.0) > PERIOD_TOLERANCE:
             raise MeasurementError(f"ph0 period at {edges[-2]:g} s is {ratio:.3f} of the CK1G period")
+    return values
+
+
+def latch_windows(time, high, low, period, start, stop):
+    """Monitor latch windows (%): from each rising crossing of high over low in [start, stop] to the
+    falling crossing after it, which must come within a period."""
+    difference = np.asarray(high) - np.asarray(low)
+    hysteresis = 0.1 * float(np.max(np.abs(difference)))
+    if hysteresis <= 0:
+        raise MeasurementError("the monitor latch outputs never differ")
+    ups = crossings(time, difference, 0.0, "rising", hysteresis)
+    downs = crossings(time, difference, 0.0, "falling", hysteresis)
+    values = []
+    for up in ups[(ups >= start) & (ups <= stop)]:
+        later = downs[downs > up]
+        if not len(later) or later[0] > stop:
+            continue
+        if later[0] - up >= period:
+            raise MeasurementError(f"the monitor latch stays set for a period from {up:g} s")
+        values.append(100.0 * (later[0] - up) / period)
     return values
 
 
@@ -229,14 +252,111 @@ def final(wave_path, vdd, after, group=GROUP):
         raise MeasurementError(f"the code found: {len(values)} whole periods, need {2 * group}")
     last = np.array(values[-group:])
     value, drift = settled([float(np.mean(values[-2 * group:-group])), float(np.mean(last))], "the code found")
-    return {"spacing_pct": value, "duty_error_pct": abs(value - 50.0), "spacing_spread_pct": float(np.ptp(last)),
-            "final_drift_pct": drift, "period_ns": period * 1e9}
+    figures = {"spacing_pct": value, "duty_error_pct": abs(value - 50.0), "spacing_spread_pct": float(np.ptp(last)),
+               "final_drift_pct": drift, "period_ns": period * 1e9}
+    if all(name in wave.names for name in LATCH_COLUMNS):
+        windows = latch_windows(wave.time, wave[LATCH_COLUMNS[0]], wave[LATCH_COLUMNS[1]], period, after,
+                                wave.time[-1])
+        if len(windows) < group:
+            raise MeasurementError(f"the monitor latch: {len(windows)} whole windows, need {group}")
+        figures["latch_window_pct"] = float(np.mean(windows[-group:]))
+    return figures
 
 
-def write_table(path, duty, codes, lost=(), settled_codes=None):
+def pwl_source(name, node, time, values, start, period):
+    """Voltage source repeating values over [start, start + period] from t = 0, as ngspice lines."""
+    inside = (time > start) & (time < start + period)
+    first = float(np.interp(start, time, values))
+    last = float(np.interp(start + period, time, values))
+    swing = float(np.ptp(values))
+    if abs(last - first) > REPLAY_CLOSURE * swing:
+        raise MeasurementError(f"{node} moves by {abs(last - first) * 1e3:.1f} mV over the replayed period")
+    times = np.concatenate(([0.0], time[inside] - start, [period]))
+    levels = np.concatenate(([first], values[inside], [first]))
+    pairs = [f"{moment:.6e} {level:.6f}" for moment, level in zip(times, levels)]
+    lines = [f"{name} {node} 0 pwl("]
+    for index in range(0, len(pairs), REPLAY_POINTS_PER_LINE):
+        lines.append("+ " + " ".join(pairs[index:index + REPLAY_POINTS_PER_LINE]))
+    lines.append("+ ) r=0")
+    return lines
+
+
+def replay(wave_path, vdd, after):
+    """Sources that repeat one clock period of the tree ends, and the latch window of that period (%).
+
+    The period starts a quarter period before the last ph0 rising edge that leaves a whole period
+    after after, where ph0 is low and ph180 high, so that the repeated waveform closes on flat levels.
+    """
+    wave = read_wrdata(wave_path, required=COLUMNS + LATCH_COLUMNS)
+    level = vdd / 2
+    period = clock_period(wave.time, wave["v(ck1g)"], level)
+    rising = crossings(wave.time, wave["v(ph0)"], level, "rising", 0.1 * level)
+    usable = rising[(rising - 0.25 * period >= after) & (rising + 0.75 * period <= wave.time[-1])]
+    if not len(usable):
+        raise MeasurementError(f"{wave_path}: no whole ph0 period after {after:g} s")
+    start = float(usable[-1] - 0.25 * period)
+    windows = latch_windows(wave.time, wave[LATCH_COLUMNS[0]], wave[LATCH_COLUMNS[1]], period, start,
+                            start + period)
+    if len(windows) != 1:
+        raise MeasurementError(f"{wave_path}: {len(windows)} latch windows in the replayed period, need one")
+    lines = pwl_source("vph0", "ph0", wave.time, wave["v(ph0)"], start, period)
+    lines += pwl_source("vph180", "ph180", wave.time, wave["v(ph180)"], start, period)
+    return lines, {"replay_start_ns": start * 1e9, "replay_latch_window_pct": windows[0]}
+
+
+def monitor_table(duty, readings):
+    """Duty table as the monitor reads it: measured readings at their codes, and elsewhere the
+    spacing shifted by the monitor's offset at the nearest measured code."""
+    duty = np.asarray(duty, dtype=float)
+    if len(duty) != CODES:
+        raise MeasurementError(f"the duty table has {len(duty)} codes, need {CODES}")
+    if not readings:
+        raise MeasurementError("no monitor reading")
+    measured = sorted(readings)
+    if measured[0] < 0 or measured[-1] > CODES - 1:
+        raise MeasurementError(f"monitor readings at codes {measured}, outside 0 to {CODES - 1}")
+    values = duty.copy()
+    for code in range(CODES):
+        nearest = min(measured, key=lambda known: (abs(known - code), known))
+        values[code] = duty[code] + readings[nearest] - duty[nearest]
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError("the monitor's table does not rise with code")
+    return np.clip(values, 1.0, 99.0)
+
+
+def read_duty_table(path):
+    """Duty (%) per code from a table that write_table wrote."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            code, value = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}: line {number} is not a code and a duty") from None
+        if len(fields) != 2 or code in values or not 0 <= code < CODES:
+            raise MeasurementError(f"{path}: line {number} is not a new code and a duty")
+        values[code] = value
+    if sorted(values) != list(range(CODES)):
+        raise MeasurementError(f"{path}: {len(values)} codes, need every code from 0 to {CODES - 1}")
+    return [values[code] for code in range(CODES)]
+
+
+def write_table(path, duty, codes, lost=(), settled_codes=None, monitor=False):
     with open(path, "w") as handle:
-        handle.write("# duty per DCA code, ph0 to ph180 rising-edge spacing at the slicer clock pins\n")
-        handle.write(f"# measured at codes {' '.join(str(code) for code in codes)}, linear between them\n")
+        if monitor:
+            handle.write("# duty per DCA code as the monitor latch and sampler read it\n")
+            handle.write(f"# read at codes {' '.join(str(code) for code in codes)}; the others are the spacing "
+                         "shifted by the offset at the nearest of them\n")
+        else:
+            handle.write("# duty per DCA code, ph0 to ph180 rising-edge spacing at the slicer clock pins\n")
+            handle.write(f"# measured at codes {' '.join(str(code) for code in codes)}, linear between them\n")
         if settled_codes is not None and len(settled_codes) < len(codes):
             handle.write(f"# settled at codes {' '.join(str(code) for code in settled_codes)}; "
                          "the others give the side of 50 % only\n")
@@ -262,10 +382,20 @@ def main(argv=None):
     held.add_argument("wave")
     held.add_argument("--vdd", type=float, required=True)
     held.add_argument("--after", type=float, required=True, help="first ph0 edge to use (s)")
+    again = commands.add_parser("replay", help="sources that repeat one period of the tree ends")
+    again.add_argument("wave")
+    again.add_argument("--vdd", type=float, required=True)
+    again.add_argument("--after", type=float, required=True, help="earliest start of the period (s)")
+    again.add_argument("--out", required=True, help="file for the source lines")
+    read = commands.add_parser("monitor", help="the duty table as the monitor reads it")
+    read.add_argument("--table", required=True, help="duty.txt of the spacing")
+    read.add_argument("--reading", action="append", required=True, metavar="CODE=PCT",
+                      help="the monitor's reading at a code")
+    read.add_argument("--out", required=True, help="duty.txt to write")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.vdd <= 0:
+        if getattr(arguments, "vdd", 1.0) <= 0:
             raise MeasurementError(f"supply {arguments.vdd} V is not positive")
         if arguments.command in ("curve", "next"):
             if len(arguments.runs) % 2:
@@ -283,8 +413,24 @@ def main(argv=None):
             figures.update({"curve_min_pct": min(duty), "curve_max_pct": max(duty), "curve_drift_pct": drift,
                             "curve_low_code": codes[0], "curve_high_code": codes[-1], "curve_lost_codes": len(lost),
                             "curve_settled_codes": len(settled_codes)})
-        else:
+        elif arguments.command == "final":
             figures = final(arguments.wave, arguments.vdd, arguments.after)
+        elif arguments.command == "replay":
+            lines, figures = replay(arguments.wave, arguments.vdd, arguments.after)
+            with open(arguments.out, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+        else:
+            readings = {}
+            for text in arguments.reading:
+                code, _, value = text.partition("=")
+                try:
+                    readings[int(code)] = float(value)
+                except ValueError:
+                    raise MeasurementError(f"monitor reading '{text}' is not CODE=PCT") from None
+            duty = read_duty_table(arguments.table)
+            values = monitor_table(duty, readings)
+            write_table(arguments.out, values, sorted(readings), monitor=True)
+            figures = {f"monitor_offset_code{code}_pct": readings[code] - duty[code] for code in sorted(readings)}
     except MeasurementError as error:
         print(f"dcc: {error}", file=sys.stderr)
         return 1
