@@ -466,7 +466,7 @@ lassign [channel [expr {$row_bottom + 2 * $unit_half_height}] {vss}] sa_tracks s
 set sa_top [expr {$sa_bottom + 2 * [half_height MSA]}]
 set sb_bottom [expr {$sa_top + 1.6}]
 set sb_top [expr {$sb_bottom + 2 * [half_height MSB]}]
-lassign [channel $sb_top {vdd}] sb_tracks top_edge
+lassign [channel $sb_top {pb}] sb_tracks top_edge
 set top_edge [expr {$top_edge + 1.0}]
 
 # Switches keep their first strip over the unit's first strip, where the leg's drain line runs.
@@ -501,9 +501,9 @@ foreach {suffix j} $columns {
 
 foreach suffix {D_left D_right} {
     set y_vss [dict get $sa_tracks vss]
-    set y_vdd [dict get $sb_tracks vdd]
+    set y_pb [dict get $sb_tracks pb]
     wire MSA$suffix a vss $y_vss b vss $y_vss g vss $y_vss
-    wire MSB$suffix a vdd $y_vdd b vdd $y_vdd g vdd $y_vdd
+    wire MSB$suffix a pb $y_pb b pb $y_pb g pb $y_pb
 }
 
 for {set k 0} {$k < $legs} {incr k} {
@@ -527,7 +527,8 @@ for {set k 0} {$k < $legs} {incr k} {
     tag ctl$k m2 [expr {$x_gate - 0.13}] [expr {$top_edge - 0.6}] [expr {$x_gate + 0.13}] $top_edge [expr {3 + $k}]
 }
 ring_line $sa_row bottom vss
-ring_line $sb_row top vdd
+# Well, ring and dummies of the MSB row sit on pb, because bodies at vdd starved side B at ss_cold.
+ring_line $sb_row top pb
 well $sb_row
 set array_right [expr {$x0 + ($legs + 2) * $column_pitch}]
 
@@ -563,7 +564,7 @@ foreach key [array names over_track] {
     lappend spine_y($net) $y_track
     hwire m4 $y_track [lindex $xs 0] [lindex $xs end] 0.4
 }
-foreach net {vss vdd} {
+foreach net [array names ring] {
     foreach line $ring($net) {
         lassign $line y_ring x2
         hwire m1 $y_ring $spine($net) $x2 0.23
