@@ -1249,6 +1249,69 @@ sits 3.5 % higher at ss_hot than at ff_cold, so the same span puts the step at f
 be met at every corner. A chain with faster starved edges on both sides, or fewer starved cells
 with more swing each, and one threshold flavour on both sides, is the way forward.
 
+Duty-cycle loop exit at ss_cold
+-------------------------------
+
+The sequencer leaves DCC for WAIT_IDLE only when the monitor's count at the kept code lies
+within N/200 of N/2. The dcc bench judged the loop on the split's spacing and let an off-target
+end (cause 1) pass, so it could not see a lane that stops in ERROR. At ss_cold a 55 % CK1G needed
+the adjuster's whole range down: the search ended at code 0, where the spacing was 50.303 % from
+the project's CK1G source and 50.758 % from 100 ohm with 50 ps 20-80 % edges.
+
+Monitor read on transistors
+  The dcc bench now reads the monitor at the kept code. The clock path run records the latch
+  outputs, and their window over a CK250 period is the latch's reading. One period of the tree
+  ends is then replayed into the latch and its sampler, and the two flips are bisected with
+  CKASYNC pulses as long as the lane's. The sampler adds -0.012 % at ss_cold and +0.098 % at
+  ss_hot with a 55 % input. The logic searches again on the spacing table moved by that offset,
+  and the new rows judge where it ends. On the circuit of commit 7279c99 (signoff sim) the
+  monitor read 50.291 % at code 0 from the project's source, which leaves DCC, and 50.748 %
+  from the slow edge, which stops in ERROR with cause 1. At ss_hot it read 54.595 %.
+
+Monitor deck settings
+  Prototype decks on the final run's waveform at ss_cold, code 0, with a 55 % input, settled
+  three settings. CKASYNC pulses of 1.5 ns moved the reading by up to 0.06 % against pulses of
+  5.26 ns, so the deck uses the lane's pulse and reads the decision after it. The replayed
+  waveform thinned to 1 mV read 0.1 % low at a 10 ps step limit, and the full waveform gives the
+  same reading at 5, 10 and 20 ps, so every point is replayed. Bisecting each of the four periods of a CK250 period took
+  266 CPU s, so the deck bisects one period and the latch windows of all four come from the clock
+  path run. The first check that the replayed latch matches the clock path's, at 0.02 %, failed
+  by 0.024 % from the two runs' time steps, and it is now 0.05 %. The deck took 49 to 50 CPU s
+  in the runs above.
+
+Side B switches at ss_cold
+  Each side B switch (pfet_01v8_lvt, source at pb, about 0.71 V at ss_cold) had its body at vdd.
+  The 1 V of source-body bias left the unit drains at 0.08 V at ss_cold, code 0, so side B lost
+  about a quarter of its steered current (review finding S2). The 64 switches now have their
+  bodies on pb, in an n-well of their own with their ring and dummies. The dummies first kept
+  their gates on vdd, and LVS counted 80 LVT PMOS devices against 79, because a dummy is dropped
+  only when every pin is on one net. Their gates are on pb too. The unit drains now sit at
+  0.67 V there, and pb carries 254.5 fF of wiring instead of 106.1 fF. The dca bench on the
+  extracted adjuster gives (signoff sim signoff/dca.toml dca, commit bf89096):
+
+  ======== ======== ========== ============ ====================
+  corner   step     range up   range down   range down before
+  ======== ======== ========== ============ ====================
+  tt       0.347    9.10       8.84         8.86
+  ss_hot   0.340    10.48      7.05         7.05
+  ss_cold  0.325    8.93       9.22         7.48
+  ff_hot   0.413    8.08       12.04        12.04
+  ff_cold  0.360    7.66       11.54        11.55
+  ======== ======== ========== ============ ====================
+
+  With a 55 % CK1G at ss_cold the search now ends at code 3 (spacing 49.933 %, monitor
+  49.931 %) from the project's source and at code 2 (50.023 %, 50.015 %) from the slow edge, so
+  both leave DCC two or three codes above the rail. At ss_hot with 55 % the spacing at code 0
+  is 54.5498 % against 54.5490 %. In an edited copy of the old final run's netlist 148 fF more
+  on pb lowered it by 0.031 %, so the body tie alone raises it by about as much.
+
+Bases of unit devices, rejected
+  The bases are wide fingers whose current moves against the 0.5 um units over the corners
+  (1.25 times at ss_cold, 0.83 at ff_hot). The extracted netlist with each base replaced by 144
+  units (m = 144) and the switch bodies on pb spanned 32.98 to 70.61 % at ss_cold and 44.56 to
+  56.75 % at ff_hot with a 50 % input, because the side currents then follow the units' own
+  spread. The wide bases hold the total current, and they stay.
+
 Offset bench
 ------------
 

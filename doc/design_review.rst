@@ -117,6 +117,12 @@ slice, and the rows that say "not yet made" are open.
        n + 0.85 ns with one n at every corner and code. CK250 passes through a buffer matched to
        CK1G's input buffer and then a kit delay buffer that centres x.
      - ``benches/clock_delay.tcl`` prints x wrapped and unwrapped. The lane prints x at its corner.
+   * - C3
+     - At ss_cold a 55 % CK1G needed the whole range down, so the search ended at code 0 on or
+       past the off-target rule and training stopped.
+     - high
+     - Side B switch bodies on pb (S2).
+     - Rows dcc_exit, dcc_exit_55_ss_cold and dcc_exit_slow_edge.
    * - L2
      - Each threshold DAC mirrored IREF through its own small devices, so the seven LSBs differed
        by sigma 5.7 % and the RUN rule, which cancels offsets but not gains, put a +-160 mV
@@ -183,8 +189,10 @@ slice, and the rows that say "not yet made" are open.
      - At ss_cold, code 0, side B's unit legs sit at 0.08 V, so its LVT steering switches set the
        leg current and the step follows their mismatch.
      - medium
-     - Not yet made. Switches with headroom at every corner, with the adjuster's resizing.
-     - step_mismatch at ss_cold as well as tt, which is not yet a row.
+     - Made. Each side B switch has its body on its source, pb, in an n-well of its own, and the
+       legs sit at 0.67 V there (design notes, "Duty-cycle loop exit at ss_cold").
+     - dcc_exit_55_ss_cold and dcc_exit_slow_edge. step_mismatch at ss_cold is not yet a row
+       (signoff/pending, review-s2).
    * - S3
      - A threshold step is R x IREF / 512 with a constant IREF while the CTLE's levels follow a
        resistor ratio and gm, so thresholds trained cold sit 14.8 LSB off their midpoints hot at ff.
