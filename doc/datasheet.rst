@@ -47,10 +47,18 @@ monitor output.
      - Function
    * - padp, padn
      - in
-     - differential line input, 100 ohm differential termination to an internal 1.2 V tap
+     - differential line input, 100 ohm differential termination to an internal 1.2 V tap. The
+       slice has no phase recovery, so the far end's phase against ck1g must be set at each
+       corner. The README's Launch column gives the phase used, and the model's timing margins
+       beside it are its tolerance: a launch that puts the decision instants near a symbol edge
+       closes the eye.
    * - ck1g
      - in
-     - 1 GHz half-rate clock, duty cycle 45 to 55 %
+     - 1 GHz half-rate clock, duty cycle 45 to 55 %. The adjuster and loop figures hold for a
+       source of 50 ohm with linear 50 ps 0-100 % edges (30 ps 20-80 %), which every bench uses.
+       The loop trains at ss_cold with 55 % also from 100 ohm with 50 ps 20-80 % edges (row
+       dcc_exit_slow_edge), and a source must be no slower than that, because a slower edge
+       raises the duty there. At ss_hot a 55 % input stops training (the listed dcc_duty miss).
    * - ck250, ck125
      - in
      - 250 MHz and 125 MHz clocks, phase-aligned with ck1g (rising edges coincide)
@@ -74,10 +82,15 @@ monitor output.
      - register at reg_address, one ck125 cycle after the address
    * - word[31:0]
      - out
-     - 16 received symbols registered on ck125, the earliest symbol's bit pair in word[31:30]
+     - 16 received symbols registered on ck125, the earliest symbol's bit pair in word[31:30]. A
+       pair is Gray-coded with its first bit the more significant (00 is -3, 01 is -1, 11 is +1,
+       10 is +3), and the checker expects PRBS7 (x^7 + x^6 + 1) in that bit order. A far end that
+       maps in binary or sends a pair the other way round never locks, and RUN ends with cause 9.
    * - prbs_locked
      - out
-     - the PRBS7 checker is locked; held low outside RUN and in RUN's first 8 ck125 cycles
+     - the PRBS7 checker is locked. It is low outside RUN and in RUN's first 8 ck125 cycles, but
+       falls only one ck125 cycle after the sequencer leaves RUN, so STATUS reads 0x87 in the
+       cycle after a CONTROL.start write in RUN.
 
 Registers
 ---------
@@ -187,7 +200,7 @@ failure stops the sequencer in ERROR with its cause in CAUSE.
 .. figure:: training_trace.png
 
    Training on the tt model: the adjuster code during DCC, then the seven DAC codes through TRIM,
-   LEVELS and RUN (lane bench at tt, whole CI run of commit 59c42de).
+   LEVELS and RUN (lane bench at tt, whole CI run of commit 8b11fe0).
 
 Results
 -------
@@ -195,7 +208,7 @@ Results
 Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V,
 125 C) and ff_cold (1.89 V, -40 C), with the kit's high resistors and capacitors at ss and low at
 ff. The margin is the distance from the worst figure to the limit. The figures come from the
-whole CI run of commit 59c42de (``signoff run`` of both configurations), the flow's among them.
+whole CI run of commit 8b11fe0 (``signoff run`` of both configurations), the flow's among them.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +240,9 @@ whole CI run of commit 59c42de (``signoff run`` of both configurations), the flo
      - schematic, extracted adjuster
    * - eye_slow
      - at least 50 mV
-     - 109.8 mV
+     - 110.0 mV
      - ss_cold
-     - 59.8 mV
+     - 60.0 mV
      - schematic, extracted adjuster
    * - latency
      - at most 24 ns
@@ -245,9 +258,9 @@ whole CI run of commit 59c42de (``signoff run`` of both configurations), the flo
      - model against schematic
    * - energy (stretch)
      - at most 3 pJ/bit
-     - 3.69 pJ/bit
+     - 3.70 pJ/bit
      - ff_hot
-     - missed by 0.69
+     - missed by 0.70
      - schematic, extracted adjuster
    * - model_eye
      - at least 50 mV
@@ -263,34 +276,40 @@ whole CI run of commit 59c42de (``signoff run`` of both configurations), the flo
      - model and RTL
    * - ser (stretch)
      - at most 1e-9
-     - 1e-58.7
+     - 1e-58.8
      - ss_cold
-     - 49.7 decades
+     - 49.8 decades
      - model estimate
    * - dcc_duty
      - at most 1 %
-     - 4.549 %
+     - 4.550 %
      - ss_hot, 55 % input
      - missed by 3.55 %
      - extracted adjuster, schematic clock path
+   * - dcc_exit and its 55 % rows (own rows)
+     - 0 stops
+     - 1 stop
+     - ss_hot, 55 % input
+     - missed, listed with dcc_duty; 0 at the other ten points
+     - extracted adjuster, monitor on the schematic clock path
    * - dca_step
      - at most 0.5 %
-     - 0.411 %
+     - 0.413 %
      - ff_hot
-     - 0.089 %
-     - extracted
+     - 0.087 %
+     - extracted, dca bench's own input buffer and ideal reference
    * - dca_range_up
      - at least 6 %
-     - 7.63 %
+     - 7.66 %
      - ff_cold
-     - 1.63 %
-     - extracted
+     - 1.66 %
+     - extracted, dca bench's own input buffer and ideal reference
    * - dca_range_down
      - at least 6 %
      - 7.05 %
      - ss_hot
-     - 1.05 %
-     - extracted
+     - not stated: smaller in the slice, close to 6 %
+     - extracted, dca bench's own input buffer and ideal reference
    * - offset_trimmed
      - at most 12 mV
      - 5.78 mV
@@ -351,7 +370,7 @@ Energy and power
 
 Energy per bit is the supply power of the whole transistor lane, clock path and adjuster
 included, over 4 Gb/s, at the codes trained at the corner (lane bench, whole CI run of commit
-59c42de). The energy row is a stretch row and gates nothing.
+8b11fe0). The energy row is a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -363,15 +382,15 @@ included, over 4 Gb/s, at the codes trained at the corner (lane bench, whole CI 
      - ff_hot
      - ff_cold
    * - Energy (pJ/bit)
-     - 3.13
-     - 2.89
+     - 3.12
+     - 2.88
      - 2.69
-     - 3.69
+     - 3.70
      - 3.43
    * - Supply power (mW)
      - 12.5
      - 11.5
-     - 10.7
+     - 10.8
      - 14.8
      - 13.7
 
@@ -386,7 +405,7 @@ the word. The lane bench measures the pad crossing and the demultiplexer outputs
 transistor run and replays those outputs into the real capture RTL (capture on CK250, PAM4 decode,
 1:2 and the word register) in Icarus, at the lane's own clock phases. It prints the worst word of
 the run, and every word's bits must equal those sent. The figures come from the whole CI run of
-commit 59c42de.
+commit 8b11fe0.
 
 .. list-table::
    :header-rows: 1
@@ -400,25 +419,25 @@ commit 59c42de.
      - ff_cold
    * - pad to decision
      - 0.75
-     - 0.265
+     - 0.263
      - 0.296
      - 0.276
      - 0.256
      - 0.234
    * - decision to demultiplexer output
      - 4.0
-     - 4.649
+     - 4.648
      - 4.712
-     - 4.742
+     - 4.740
      - 4.636
-     - 4.607
+     - 4.606
    * - demultiplexer output to CK250 capture
      - at most 5.0
-     - 2.297
+     - 2.298
      - 1.948
-     - 1.976
+     - 1.978
      - 2.426
-     - 2.546
+     - 2.548
    * - capture to word register
      - at most 8.0
      - 8.001
@@ -459,7 +478,7 @@ back at the codes found measures what is left, as the midpoint of the rising and
      - 13.8
      - 36.7
      - 4.72
-     - 3.0
+     - 2.2
    * - 27 C
      - 14.7
      - 40.0
@@ -471,7 +490,7 @@ back at the codes found measures what is left, as the midpoint of the rising and
      - 4.64
      - 2.0
 
-The figures come from the offset bench's 60 runs in the whole CI run of commit 59c42de
+The figures come from the offset bench's 60 runs in the whole CI run of commit 8b11fe0
 (transistor schematics, the slicer with its reset equalisers). Sigma is taken over the seven
 slicers of every sample. The far-end ramp moves about 3 mV a decision, so a hysteresis of one
 step is the ramp's resolution, and the offset after trim is the midpoint of the rising and
@@ -492,7 +511,7 @@ The model builds a statistical eye at each phase's decision instant from the cha
 response, with independent, equiprobable symbols in place of the PRBS7 sequence, 2 mV rms Gaussian
 input-referred noise and 4 ps rms random jitter. The estimate assumes no slicer offset and no
 kickback: each threshold is the characterised trip point of its trained code. At the trained thresholds its symbol error rate estimate is
-1e-112 at tt and 1e-59 at ss_cold, the worst corner (model bench, whole CI run of commit 59c42de).
+1e-113 at tt and 1e-59 at ss_cold, the worst corner (model bench, whole CI run of commit 8b11fe0).
 Its long run checked 10^6 symbols a corner with the same noise and jitter and found no error. The
 transistor lane compared 254 bits (127 symbols) at each corner, 1,270 bits in all, without an
 error.
@@ -500,16 +519,17 @@ error.
 .. figure:: model_bathtub_ss_cold.png
 
    Model bathtub at ss_cold, the corner with the narrowest eye (lane bench, whole CI run of commit
-   59c42de). The 1e-12 timing margins are 94 ps left and 106 ps right of the chosen phase.
+   8b11fe0). The 1e-12 timing margins are 93 ps left and 106 ps right of the chosen phase.
 
 Duty-cycle correction
 ---------------------
 
 The adjuster steers 64 unit currents (0.5/1 um legs mirrored from IREF) between the starving
 devices of the rising and the falling edge, so each code moves one unit and the total current
-stays constant. Its extracted layout holds 325 transistors and 1025 fF of wiring in 16,122 um^2,
-with no DRC error in the kit's KLayout deck or Magic's full rules, and it matches its schematic in
-LVS (``signoff run signoff/dca.toml``, whole CI run of commit 59c42de).
+stays constant. The side B switches have their bodies on their source, pb, so that they pass a
+full unit at ss_cold. Its extracted netlist holds 329 transistors and 999.8 fF of wiring in
+16,122 um^2, with no DRC error in the kit's KLayout deck or Magic's full rules, and it matches
+its schematic in LVS (``signoff run signoff/dca.toml``, whole CI run of commit 8b11fe0).
 
 The correction follows "Digital duty-cycle correction circuit for clock paths in
 radiation-tolerant high-speed wireline transmitters" (Klekotko et al., TWEPP 2023), sections 2.1
@@ -524,9 +544,14 @@ to 2.3, with these differences:
 - A monitor that compares the rising edges of the two phases at the far end of the clock trees
   instead of one clock after the adjuster.
 
-The loop misses its row at one point. With a 55 % input at ss_hot it ends at code 0 with a 4.55 %
-error, because the starved chain widens an input's duty error about twice at that corner. The
-other nine points are within 0.31 %.
+The logic's search runs on the monitor's count, which the dcc bench reads at the code kept as
+the chip does: the latch window on the loaded clock path and the StrongARM sampler on a replayed
+clock period. The loop misses its row at one point. With a 55 % input at ss_hot it ends at code
+0 with a 4.55 % error, because the starved chain widens an input's duty error about twice at
+that corner. The count there is far outside the 0.5 % rule, so the search ends off target and
+training stops in ERROR with cause 1, and at ss_hot a 55 % CK1G gives no data. The other nine
+points are within 0.15 %, and the sequencer leaves DCC for WAIT_IDLE at each of them (whole CI
+run of commit 8b11fe0).
 
 Plots
 -----
@@ -537,24 +562,24 @@ Plots
 
 .. figure:: eye_tt.png
 
-   Transistor eye at the slicer input at tt (lane bench, whole CI run of commit 59c42de).
+   Transistor eye at the slicer input at tt (lane bench, whole CI run of commit 8b11fe0).
 
 .. figure:: eye_ss_cold.png
 
-   Transistor eye at the slicer input at ss_cold (lane bench, whole CI run of commit 59c42de).
+   Transistor eye at the slicer input at ss_cold (lane bench, whole CI run of commit 8b11fe0).
 
 .. figure:: model_bathtub_tt.png
 
-   Model bathtub at tt (lane bench, whole CI run of commit 59c42de).
+   Model bathtub at tt (lane bench, whole CI run of commit 8b11fe0).
 
 .. figure:: dca_duty.png
 
    Duty cycle per adjuster code with a 50 % input at the five corners, extracted adjuster
-   (``signoff run signoff/dca.toml``, whole CI run of commit 9e3c3b5).
+   (``signoff run signoff/dca.toml``, whole CI run of commit 8b11fe0).
 
 .. figure:: dca_layout.png
 
-   Adjuster layout (``make layout``).
+   Adjuster layout (``make layout``, commit 8b11fe0).
 
 .. figure:: flow_routed.png
 
@@ -566,9 +591,10 @@ Open items
 ----------
 
 The slice is not signed off while a row of the specification stands in ``signoff/pending``, and
-one does: dcc_duty at ss_hot with a 55 % input (4.549 %, limit 1 %). Three attempts are recorded
-in the design notes, and the analysis there shows that four starved cells cannot meet this
-point and dca_step together.
+one does: dcc_duty at ss_hot with a 55 % input (4.550 %, limit 1 %), where training stops in
+ERROR with cause 1 (own row dcc_exit_55_ss_hot). Three attempts are recorded in the design notes,
+and the analysis there shows that four starved cells cannot meet this point and dca_step
+together.
 
 The energy row is a stretch row and is missed at tt and at the fast corners. These budgets of the
 plan are missed and kept on the same list with their figures:

@@ -500,23 +500,26 @@ R5, L3 and L5, adjuster range, step and settling
 
   The redesigned adjuster is a steering DAC with one starving device per edge, drawn in
   ``layout/dca.tcl``. Its bases are a few wide fingers, and the fixed cell's P starving device is
-  sized to centre the curve at the slow corners. The whole CI run of commit 59c42de gives, on the
-  extracted chain with 7 ns a code and the 45 and 55 % windows at codes 0, 32 and 63:
+  sized to centre the curve at the slow corners, and its side B switches have their bodies on pb.
+  The whole CI run of commit 8b11fe0 gives, on the extracted chain with 7 ns a code and the 45 and
+  55 % windows at codes 0, 32 and 63, driven by the dca bench's own buffer:
 
   ======== =========== =========== ============ ============== ============ =======
   corner   step max %  step min %  range up %   range down %   settle %     CPU s
   ======== =========== =========== ============ ============== ============ =======
-  tt       0.346       0.260       9.12         8.86           0.009        110
-  ss_hot   0.338       0.254       10.55        7.05           0.018        108
-  ss_cold  0.312       0.233       8.88         7.48           0.005        112
-  ff_hot   0.411       0.276       8.17         12.04          0.020        107
-  ff_cold  0.359       0.278       7.63         11.55          0.005        112
+  tt       0.347       0.261       9.10         8.84           0.006        400
+  ss_hot   0.340       0.256       10.48        7.05           0.014        407
+  ss_cold  0.325       0.267       8.93         9.22           0.007        402
+  ff_hot   0.413       0.282       8.08         12.04          0.016        405
+  ff_cold  0.360       0.279       7.66         11.54          0.005        419
   ======== =========== =========== ============ ============== ============ =======
 
-  Three fixed-seed mismatch samples at tt give a largest step of 0.380, 0.390 and 0.483 %
+  Three fixed-seed mismatch samples at tt give a largest step of 0.380, 0.389 and 0.482 %
   (own row step_mismatch). The gain of the slow corners is no longer about twice that of ff,
   because the bases now follow the reference rather than the narrow units. The CPU times were
-  taken with the other benches of the run sharing the cores, against a budget of 150 s. The loop
+  taken with the other benches of the run sharing the cores, on a machine about three times slower
+  than that of the whole CI run of commit 59c42de, where the same bench took 107 to 112 CPU s
+  against a budget of 150 s. The loop
   row dcc_duty misses at ss_hot with a 55 % input
   (4.55 %), where the chain doubles the input's duty error, and the attempts on it are in the
   design notes.
