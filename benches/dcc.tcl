@@ -386,14 +386,13 @@ proc read_code {code name} {
     set stop [expr {$after + $final_periods + 0.9}]
     add_cpu $name [run_deck $name [clock_deck "dcc clock path at DCA code $code, CK1G duty $duty_in %" \
         [list [list $code 0.0]] $stop $wave] $wave]
-    set report [python meas.dcc final $wave --vdd $vdd --after [expr {$after * 1e-9}]]
+    set sources [file join $rundir ${name}_replay.sp]
+    set report [python meas.dcc final $wave --vdd $vdd --after [expr {$after * 1e-9}] --replay $sources]
     set result [figures $report]
-    foreach key {spacing_pct duty_error_pct latch_window_pct} {
+    foreach key {spacing_pct duty_error_pct latch_window_pct replay_latch_window_pct} {
         if {![dict exists $result $key]} { fail "meas.dcc final printed no $key" }
     }
 
-    set sources [file join $rundir ${name}_replay.sp]
-    set replayed [figures [python meas.dcc replay $wave --vdd $vdd --after [expr {$after * 1e-9}] --out $sources]]
     set monitor [file join $rundir ${name}_monitor.sp]
     write_file $monitor [monitor_deck "dcc monitor on one replayed period at DCA code $code, CK1G duty $duty_in %" \
         $sources]
@@ -405,7 +404,7 @@ proc read_code {code name} {
     }
     # The replayed latch must switch as it did in the clock path. The two runs take other time
     # steps, which moves the window by up to a few hundredths of a per cent.
-    set moved [expr {[dict get $result replay_window_pct] - [dict get $replayed replay_latch_window_pct]}]
+    set moved [expr {[dict get $result replay_window_pct] - [dict get $result replay_latch_window_pct]}]
     if {abs($moved) > 0.05} {
         fail [format "the replayed latch window at code %d is %.3f %% off the clock path's" $code $moved]
     }

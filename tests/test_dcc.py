@@ -6,6 +6,7 @@ import pytest
 
 from meas import MeasurementError
 from meas import dcc
+from meas.wave import read_wrdata
 
 PERIOD = 1e-9
 EDGE = 40e-12
@@ -405,6 +406,10 @@ def test_final_reads_the_latch_window_beside_the_spacing(tmp_path):
     assert result["latch_window_pct"] == pytest.approx(50.5, abs=0.02)
 
 
+def replayed(path, after):
+    return dcc.replay(read_wrdata(str(path), required=dcc.COLUMNS + dcc.LATCH_COLUMNS), 1.8, after, PERIOD)
+
+
 def pwl_points(lines):
     text = " ".join(line.lstrip("+") for line in lines[1:])
     body = text[:text.index(")")].split()
@@ -414,14 +419,14 @@ def pwl_points(lines):
 
 def test_replay_repeats_one_period_on_flat_levels(tmp_path):
     wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
-    lines, figures = dcc.replay(str(wave), 1.8, 5e-9)
+    lines, figures = replayed(wave, 5e-9)
     # the last ph0 rise with a whole period after it is at 14.8 ns
     assert figures["replay_start_ns"] == pytest.approx(14.55, abs=0.01)
     assert figures["replay_latch_window_pct"] == pytest.approx(50.5, abs=0.02)
-    assert lines[0] == "vph0 ph0 0 pwl("
+    assert lines[0] == "vph0 ph0 0 PWL("
     assert lines[-1] == "+ ) r=0"
     start = len(lines) // 2
-    assert lines[start] == "vph180 ph180 0 pwl("
+    assert lines[start] == "vph180 ph180 0 PWL("
     times, levels = pwl_points(lines[:start])
     assert times[0] == 0.0 and times[-1] == pytest.approx(1e-9)
     assert levels[0] == levels[-1] == pytest.approx(0.0, abs=1e-6)
@@ -435,19 +440,19 @@ def test_replay_repeats_one_period_on_flat_levels(tmp_path):
 def test_replay_of_a_moving_level_fails(tmp_path):
     wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505, ph180_level=np.linspace(0, 1.8, len(TIME)))
     with pytest.raises(MeasurementError, match="ph180 moves"):
-        dcc.replay(str(wave), 1.8, 5e-9)
+        replayed(wave, 5e-9)
 
 
 def test_replay_needs_the_latch_columns(tmp_path):
     wave = write_wave(tmp_path / "final.txt", TIME, lambda rise: 0.5)
     with pytest.raises(MeasurementError, match="missing columns"):
-        dcc.replay(str(wave), 1.8, 5e-9)
+        dcc.final(str(wave), 1.8, 5e-9, replay_path=str(tmp_path / "replay.sp"))
 
 
 def test_replay_after_the_end_fails(tmp_path):
     wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
     with pytest.raises(MeasurementError, match="no whole ph0 period"):
-        dcc.replay(str(wave), 1.8, 15.5e-9)
+        replayed(wave, 15.5e-9)
 
 
 # THE MONITOR'S TABLE
@@ -510,3 +515,14 @@ def test_garbled_duty_table_fails(tmp_path):
     table.write_text("# code duty_pct\n0 40.0\n1 forty\n")
     with pytest.raises(MeasurementError, match="line 3"):
         dcc.read_duty_table(str(table))
+
+
+def test_final_command_writes_the_replay_beside_its_figures(tmp_path, capsys):
+    wave = write_latch_wave(tmp_path / "final.txt", TIME, 0.503, 0.505)
+    sources = tmp_path / "replay.sp"
+    assert dcc.main(["final", str(wave), "--vdd", "1.8", "--after", "5e-9", "--replay", str(sources)]) == 0
+    out = capsys.readouterr().out
+    assert "spacing_pct = 50.3" in out
+    assert "replay_latch_window_pct = 50.5" in out
+    lines = sources.read_text().splitlines()
+    assert lines[0] == "vph0 ph0 0 PWL(" and lines[-1] == "+ ) r=0"

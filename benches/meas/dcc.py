@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
+from .stimulus import source_line
 from .timing import crossings
 from .wave import read_wrdata
 
@@ -18,7 +19,6 @@ TAIL_PERIODS = 3
 MIN_USABLE = 3
 COLUMNS = ("time", "v(ck1g)", "v(ph0)", "v(ph180)")
 LATCH_COLUMNS = ("v(xclock.dcm_high)", "v(xclock.dcm_low)")
-REPLAY_POINTS_PER_LINE = 6
 REPLAY_CLOSURE = 0.01
 
 
@@ -236,13 +236,14 @@ def next_codes(codes, duty, settled_codes, reach):
     return [code for code in grid if low <= code <= high and code not in settled_codes]
 
 
-def final(wave_path, vdd, after, group=GROUP):
+def final(wave_path, vdd, after, group=GROUP, replay_path=None):
     """Mean spacing (%) over the last group of periods, which must agree with the group before.
 
     The retimer and the monitor move the edges with the CK250 phase, so a group is one CK250
-    period of four clock periods.
+    period of four clock periods. With replay_path, the sources that repeat one period of the
+    tree ends are written there.
     """
-    wave = read_wrdata(wave_path, required=COLUMNS)
+    wave = read_wrdata(wave_path, required=COLUMNS + (LATCH_COLUMNS if replay_path else ()))
     level = vdd / 2
     period = clock_period(wave.time, wave["v(ck1g)"], level)
     if wave.time[-1] <= after:
@@ -260,6 +261,11 @@ def final(wave_path, vdd, after, group=GROUP):
         if len(windows) < group:
             raise MeasurementError(f"the monitor latch: {len(windows)} whole windows, need {group}")
         figures["latch_window_pct"] = float(np.mean(windows[-group:]))
+    if replay_path:
+        lines, replayed = replay(wave, vdd, after, period)
+        with open(replay_path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        figures.update(replayed)
     return figures
 
 
@@ -273,23 +279,17 @@ def pwl_source(name, node, time, values, start, period):
         raise MeasurementError(f"{node} moves by {abs(last - first) * 1e3:.1f} mV over the replayed period")
     times = np.concatenate(([0.0], time[inside] - start, [period]))
     levels = np.concatenate(([first], values[inside], [first]))
-    pairs = [f"{moment:.6e} {level:.6f}" for moment, level in zip(times, levels)]
-    lines = [f"{name} {node} 0 pwl("]
-    for index in range(0, len(pairs), REPLAY_POINTS_PER_LINE):
-        lines.append("+ " + " ".join(pairs[index:index + REPLAY_POINTS_PER_LINE]))
-    lines.append("+ ) r=0")
-    return lines
+    return source_line(name, node, zip(times, levels), "r=0").split("\n")
 
 
-def replay(wave_path, vdd, after):
+def replay(wave, vdd, after, period):
     """Sources that repeat one clock period of the tree ends, and the latch window of that period (%).
 
     The period starts a quarter period before the last ph0 rising edge that leaves a whole period
     after after, where ph0 is low and ph180 high, so that the repeated waveform closes on flat levels.
     """
-    wave = read_wrdata(wave_path, required=COLUMNS + LATCH_COLUMNS)
+    wave_path = wave.source
     level = vdd / 2
-    period = clock_period(wave.time, wave["v(ck1g)"], level)
     rising = crossings(wave.time, wave["v(ph0)"], level, "rising", 0.1 * level)
     usable = rising[(rising - 0.25 * period >= after) & (rising + 0.75 * period <= wave.time[-1])]
     if not len(usable):
@@ -382,11 +382,7 @@ def main(argv=None):
     held.add_argument("wave")
     held.add_argument("--vdd", type=float, required=True)
     held.add_argument("--after", type=float, required=True, help="first ph0 edge to use (s)")
-    again = commands.add_parser("replay", help="sources that repeat one period of the tree ends")
-    again.add_argument("wave")
-    again.add_argument("--vdd", type=float, required=True)
-    again.add_argument("--after", type=float, required=True, help="earliest start of the period (s)")
-    again.add_argument("--out", required=True, help="file for the source lines")
+    held.add_argument("--replay", help="file for the sources that repeat one period of the tree ends")
     read = commands.add_parser("monitor", help="the duty table as the monitor reads it")
     read.add_argument("--table", required=True, help="duty.txt of the spacing")
     read.add_argument("--reading", action="append", required=True, metavar="CODE=PCT",
@@ -414,11 +410,7 @@ def main(argv=None):
                             "curve_low_code": codes[0], "curve_high_code": codes[-1], "curve_lost_codes": len(lost),
                             "curve_settled_codes": len(settled_codes)})
         elif arguments.command == "final":
-            figures = final(arguments.wave, arguments.vdd, arguments.after)
-        elif arguments.command == "replay":
-            lines, figures = replay(arguments.wave, arguments.vdd, arguments.after)
-            with open(arguments.out, "w") as handle:
-                handle.write("\n".join(lines) + "\n")
+            figures = final(arguments.wave, arguments.vdd, arguments.after, replay_path=arguments.replay)
         else:
             readings = {}
             for text in arguments.reading:

@@ -107,12 +107,12 @@ def leg_points(record, sign):
     return points
 
 
-def source_line(name, node, points):
+def source_line(name, node, points, options=""):
     pairs = [f"{time:.6e} {value:.6f}" for time, value in points]
     lines = [f"{name} {node} 0 PWL("]
     for start in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[start:start + 6]))
-    lines.append("+ )")
+    lines.append(f"+ ) {options}" if options else "+ )")
     return "\n".join(lines)
 
 
