@@ -56,9 +56,12 @@ monitor output.
      - in
      - 1 GHz half-rate clock, duty cycle 45 to 55 %. The adjuster and loop figures hold for a
        source of 50 ohm with linear 50 ps 0-100 % edges (30 ps 20-80 %), which every bench uses.
-       The loop trains at ss_cold with 55 % also from 100 ohm with 50 ps 20-80 % edges (row
-       dcc_exit_slow_edge), and a source must be no slower than that, because a slower edge
-       raises the duty there. At ss_hot a 55 % input stops training (the listed dcc_duty miss).
+       Rows dcc_exit_crossed and dcc_exit_crossed_slow_edge also run 100 ohm with 50 ps 20-80 %
+       edges, and a source must be no slower than that, because a slower edge raises the duty.
+       A 45 % input trains at every crossing of 1.71 and 1.89 V with -40, 27 and 125 C that
+       was run. A 55 % input stops training in ERROR, and the slice gives no data, with typical
+       transistors at 125 C and with slow transistors at 27 and 125 C, at both supply ends
+       (README, below the dcc table).
    * - ck250, ck125
      - in
      - 250 MHz and 125 MHz clocks, phase-aligned with ck1g (rising edges coincide)
@@ -553,6 +556,16 @@ training stops in ERROR with cause 1, and at ss_hot a 55 % CK1G gives no data. T
 points are within 0.15 %, and the sequencer leaves DCC for WAIT_IDLE at each of them (whole CI
 run of commit 8b11fe0).
 
+Away from the five corners the loop was run at tt, ss and ff at each crossing of 1.71 and
+1.89 V with -40, 27 and 125 C (rows dcc_exit_crossed and dcc_exit_crossed_slow_edge). A 45 %
+input trains at all of them from the project's source, and from the slower source at the 16
+points where a one-off run gave a figure. A 55 % input stops training in ERROR with cause 1 with
+typical transistors at 125 C and with slow transistors at 27 and 125 C, at both supply ends and
+from both sources. There the chain's curve sits higher, because it rises with temperature and as
+the supply falls, and the chain widens the input's error more (design notes, "Duty-cycle loop
+away from the five corners"). The README gives the code, spacing and monitor reading at every
+point.
+
 Plots
 -----
 
@@ -594,7 +607,9 @@ The slice is not signed off while a row of the specification stands in ``signoff
 one does: dcc_duty at ss_hot with a 55 % input (4.550 %, limit 1 %), where training stops in
 ERROR with cause 1 (own row dcc_exit_55_ss_hot). Three attempts are recorded in the design notes,
 and the analysis there shows that four starved cells cannot meet this point and dca_step
-together.
+together. The own rows dcc_exit_crossed and dcc_exit_crossed_slow_edge are listed too: a 55 %
+CK1G stops training with typical transistors at 125 C and with slow transistors at 27 and
+125 C, at both supply ends. Three more attempts at their cause are recorded in the design notes.
 
 The energy row is a stretch row and is missed at tt and at the fast corners. These budgets of the
 plan are missed and kept on the same list with their figures:

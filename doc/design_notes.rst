@@ -1312,6 +1312,67 @@ Bases of unit devices, rejected
   56.75 % at ff_hot with a 50 % input, because the side currents then follow the units' own
   spread. The wide bases hold the total current, and they stay.
 
+Duty-cycle loop away from the five corners
+------------------------------------------
+
+The dcc, dca and lane benches ran only at the five corners, so no bench ran the loop at tt away
+from 1.8 V and 27 C, or with slow transistors at 1.89 V or at room temperature. Rows
+dcc_exit_crossed and dcc_exit_crossed_slow_edge now run it at tt, ss and ff (each with its
+corner's R and C) at every crossing of 1.71 and 1.89 V with -40, 27 and 125 C. One run of both
+rows on the circuit of commit fc5125e (``signoff sim signoff/jacova.toml dcc --corner
+tt,ss_hot,ff_hot --at vdd=1.71,1.89 --at temp=-40,27,125 --at duty_in=45,55``, which also ran
+the slow edge with a 45 % input) found the fault; the README gives every point's code, spacing
+and monitor reading. Every 45 % point trains from both sources, the highest kept code being 60
+(ss at 1.71 V), apart from two slow-edge points at tt, 1.89 V where the bench stopped on its
+replay check (0.053 and 0.056 % against 0.05 %). With a 55 % input training stops in ERROR
+with cause 1 at tt, 125 C and at ss, 27 and 125 C, at both supply ends and from both sources.
+At each of them the search ends at code 0, where the monitor reads 50.818 % (tt, 1.89 V, 125 C,
+the nearest) to 54.879 % (ss, 1.71 V, 125 C, slow edge). At tt, 1.71 V, 27 C the same input
+already ends at code 2 from the project's source and at code 1 from the slow edge.
+
+Where the code-0 duty comes from
+  Quick chain decks (the dcc bench's curve deck, held at one code for 30 ns and read over its
+  last four periods, on a copy of the extracted adjuster of commit fc5125e) give the spacing at
+  code 0 at ss, 1.71 V as 31.26, 39.93 and 48.92 % for 45, 50 and 55 % inputs at -40 C, and
+  33.28, 43.66 and 54.53 % at 125 C. Two effects add up. The curve moves up by 3.7 % from -40 to
+  125 C. The kit clkbuf_2 input buffer gives 0.9 % of it at its own output (49.42 against
+  50.30 % with a 50 % input), about 1.8 % after the chain. The chain's gain from input to output
+  duty rises from 1.8 at -40 C to 2.1 at 125 C, so a 55 % input needs another 1.9 % of range
+  hot. At tt, 1.71 V, 125 C the three inputs give 33.79, 42.70 and 51.90 %.
+  On the other side, a 45 % input at code 63 gives only 51.64 % at tt, 1.71 V, -40 C, and at
+  ss, 1.71 V the search already ends at code 60 of 63, so the curve cannot simply be moved down.
+
+Three attempts at the cause are recorded, each a set of widths or models edited in that copy of
+the extracted adjuster and run in the same quick decks:
+
+1. More adjuster current, 150 uA into ibias in place of the bias block's 100 uA, to speed up the
+   starved edges. At ss, 1.71 V, 125 C the chain's gain fell from 2.09 to 1.72, but the range
+   fell faster: code 0 gave 38.43 % with a 45 % input and 55.59 % with 55 %, against 33.78 and
+   54.65 % with an ideal 100 uA.
+2. A larger steered fraction: both bases halved to 72 units and the starving mirrors of the four
+   variable cells 1.7 times wider, so the centre current stays and the 64 units move each side
+   by 31 % in place of 18 %. The 55 % input at ss, 1.71 V, 125 C fell only to 53.44 %, and the
+   span with a 50 % input shrank to 44.91 to 57.51 % there and 41.88 to 55.76 % at ss_cold,
+   likely because the wider starving devices dump more charge onto the stage nodes (note "Range
+   that hung on the starving current"). A 45 % input then
+   reached only 48.78 % at code 63 at ss_cold, so it would no longer train there.
+3. One threshold flavour in the cells: the inverter NMOS devices of all five cells as
+   nfet_01v8_lvt. At ss, 1.71 V, 125 C the 55 % input gave 56.64 % at code 0 (54.53 % before)
+   and the 50 % input 46.86 % (43.66 %), while the rise from -40 to 125 C at code 0 stayed at
+   3.6 % (3.7 % before).
+
+Three further decks looked for the seat of the temperature rise. The fixed cell twice as fast
+(both its starving devices doubled) moved the 55 % point at ss, 1.71 V, 125 C to 53.76 % and the
+rise to 3.5 %. An LVT end-inverter PMOS (9/0.35 um) moved the whole curve up by about 15 % and the
+rise to 4.6 %. With only the P edges starved (every N starving device eight times wider) the gain
+at ss, 1.71 V, 125 C fell to 1.68, but the span with a 50 % input fell to 12.75 % (45.72 to
+58.47 %), and the rise at code 0 stayed at 3.6 %. Neither a faster fixed cell nor the end
+inverter's flavour removes the rise, and it stays when only the P edges are starved. No sizing of this chain
+tried so far takes a 55 % input to 50 % at 125 C and keeps a 45 % input at -40 C within the same
+63 codes at steps of at most 0.5 %. The points above stay unmet and listed. The next design has
+to hold the chain's centre and gain over temperature and supply, and the input buffer's duty with
+them (review finding S1 gives the edge and gain targets).
+
 Offset bench
 ------------
 

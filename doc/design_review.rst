@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work started, and the table below keeps the findings with
 the fix that went in and the test or run that covers each. Cases C1 and C2 came from a second
-reading of the plan and were checked against the first lane. Figures name the run that made
-them. A run that has not been made yet is said so. S1 to S11 come from a review of the built
-slice, and the rows that say "not yet made" are open.
+reading of the plan and were checked against the first lane, and C3 and C4 from runs of the
+built slice. Figures name the run that made them. A run that has not been made yet is said so.
+S1 to S11 come from a review of the built slice, and the rows that say "not yet made" are open.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,13 @@ slice, and the rows that say "not yet made" are open.
        past the off-target rule and training stopped.
      - high
      - Side B switch bodies on pb (S2).
-     - Rows dcc_exit, dcc_exit_55_ss_cold and dcc_exit_slow_edge.
+     - Rows dcc_exit, dcc_exit_55_ss_cold and dcc_exit_crossed_slow_edge (ss, 1.71 V, -40 C).
+   * - C4
+     - With a 55 % CK1G the search runs out of codes at tt and 125 C, and with slow transistors at
+       27 and 125 C, so training stops in ERROR.
+     - high
+     - Not yet made; three attempts in the design notes.
+     - dcc_exit_crossed, dcc_exit_crossed_slow_edge (signoff/pending).
    * - L2
      - Each threshold DAC mirrored IREF through its own small devices, so the seven LSBs differed
        by sigma 5.7 % and the RUN rule, which cancels offsets but not gains, put a +-160 mV
@@ -191,7 +197,7 @@ slice, and the rows that say "not yet made" are open.
      - medium
      - Made. Each side B switch has its body on its source, pb, in an n-well of its own, and the
        legs sit at 0.67 V there (design notes, "Duty-cycle loop exit at ss_cold").
-     - dcc_exit_55_ss_cold and dcc_exit_slow_edge. step_mismatch at ss_cold is not yet a row
+     - dcc_exit_55_ss_cold and dcc_exit_crossed_slow_edge. step_mismatch at ss_cold is not yet a row
        (signoff/pending, review-s2).
    * - S3
      - A threshold step is R x IREF / 512 with a constant IREF while the CTLE's levels follow a

@@ -118,7 +118,8 @@ and after trim.
 | dcc_exit (own row) | 0 stops | | 0 | 0 | | | dcc | extracted adjuster, monitor on transistors, 45 to 52.5 % |
 | dcc_exit_55_ss_cold (own row) | 0 stops | | | 0 | | | dcc | extracted adjuster, monitor on transistors |
 | dcc_exit_55_ss_hot (own row) | 0 stops | | **1** | | | | dcc | extracted adjuster, monitor on transistors |
-| dcc_exit_slow_edge (own row) | 0 stops | | | 0 | | | dcc | as above, CK1G from 100 ohm, 50 ps 20-80 % |
+| dcc_exit_crossed (own row) | 0 stops | **2** of 12 | **4** of 12 | | 0 of 12 | | dcc | as above, 45 and 55 % at 1.71 and 1.89 V with -40, 27 and 125 C |
+| dcc_exit_crossed_slow_edge (own row) | 0 stops | **2** of 6 | **4** of 6 | | 0 of 6 | | dcc | as above, 55 %, CK1G from 100 ohm, 50 ps 20-80 % |
 | dca_step | at most 0.5 % | 0.347 | 0.340 | 0.325 | 0.413 | 0.360 | dca | extracted, dca bench's own buffer |
 | dca_range_up | at least 6 % | 9.10 | 10.48 | 8.93 | 8.08 | 7.66 | dca | extracted, dca bench's own buffer |
 | dca_range_down | at least 6 % | 8.84 | 7.05 | 9.22 | 12.04 | 11.54 | dca | extracted, dca bench's own buffer |
@@ -160,10 +161,46 @@ With a 55 % input at ss_hot the loop runs out of codes. The starved chain widens
 error about twice at ss_hot, so code 0 still gives 54.5 % there. The count is then far outside
 the 0.5 % rule, the search ends off target and training stops in ERROR with cause 1, so at
 ss_hot a 55 % CK1G gives no data at all. Rows dcc_duty and dcc_exit_55_ss_hot stand in
-signoff/pending for this point, and the analysis is in `doc/design_notes.rst`. At ss_cold a 55 %
-CK1G ends at code 3 from the project's source and at code 2 (monitor 50.015 %) from 100 ohm with
-50 ps 20-80 % edges, so the loop trains with edges up to that slow. A slower edge raises the
-duty at ss_cold, and such a source has not been run.
+signoff/pending for this point, and the analysis is in `doc/design_notes.rst`.
+
+Rows dcc_exit_crossed and dcc_exit_crossed_slow_edge run the same bench with typical, slow and
+fast transistors (with the R and C of tt, ss_hot and ff_hot) at every crossing of 1.71 and
+1.89 V with -40, 27 and 125 C. The table gives the kept code, the spacing and the monitor
+reading (%) at each point, from one `signoff sim` of both rows on commit fc5125e, which also ran
+the slow edge with a 45 % input (not a row, to hold the CI run's time). The slow edge is 100 ohm
+with 50 ps 20-80 % edges.
+
+| Transistors, supply, temperature | 45 %, project's source | 45 %, slow edge (one run) | 55 %, project's source | 55 %, slow edge |
+|---|---|---|---|---|
+| tt, 1.71 V, -40 C | 58, 50.020, 50.040 | 57, 50.062, 50.085 | 9, 49.828, 49.837 | 8, 49.885, 49.913 |
+| tt, 1.71 V, 27 C | 57, 49.834, 49.851 | 57, 50.117, 50.148 | 2, 49.856, 49.881 | 1, 49.861, 49.846 |
+| tt, 1.71 V, 125 C | 57, 49.953, 49.980 | 57, 50.164, 50.143 | **0, 51.928, 51.957, ERROR** | **0, 52.125, 52.158, ERROR** |
+| tt, 1.89 V, -40 C | 54, 50.036, 50.044 | bench stopped (1) | 7, 49.829, 49.877 | 6, 49.967, 49.960 |
+| tt, 1.89 V, 27 C | 53, 49.879, 49.903 | 52, 49.892, 49.921 | 3, 49.943, 49.960 | 2, 49.916, 49.942 |
+| tt, 1.89 V, 125 C | 54, 50.105, 50.134 | bench stopped (1) | **0, 50.806, 50.818, ERROR** | **0, 51.026, 51.111, ERROR** |
+| ss, 1.71 V, -40 C | 60, 49.888, 49.876 | 59, 49.947, 49.934 | 3, 49.933, 49.931 | 2, 50.023, 50.015 |
+| ss, 1.71 V, 27 C | 60, 49.901, 49.880 | 59, 49.952, 49.936 | **0, 51.438, 51.452, ERROR** | **0, 51.846, 51.852, ERROR** |
+| ss, 1.71 V, 125 C | 60, 50.140, 50.118 | 59, 50.096, 50.077 | **0, 54.550, 54.596, ERROR** | **0, 54.833, 54.879, ERROR** |
+| ss, 1.89 V, -40 C | 54, 49.901, 49.928 | 53, 49.977, 49.991 | 1, 50.027, 50.048 | 0, 50.125, 50.161 |
+| ss, 1.89 V, 27 C | 55, 50.023, 50.050 | 54, 50.023, 50.051 | **0, 51.197, 51.221, ERROR** | **0, 51.551, 51.582, ERROR** |
+| ss, 1.89 V, 125 C | 56, 50.081, 50.106 | 55, 50.027, 50.004 | **0, 53.310, 53.411, ERROR** | **0, 53.553, 53.669, ERROR** |
+| ff, 1.71 V, -40 C | 56, 50.022, 49.999 | 55, 49.998, 50.008 | 12, 49.820, 49.851 | 11, 49.889, 49.869 |
+| ff, 1.71 V, 27 C | 56, 50.077, 50.100 | 55, 50.013, 50.032 | 7, 49.959, 49.979 | 6, 49.878, 49.906 |
+| ff, 1.71 V, 125 C | 56, 49.880, 49.899 | 56, 49.935, 49.989 | 1, 49.935, 49.965 | 1, 50.031, 50.048 |
+| ff, 1.89 V, -40 C | 53, 50.004, 50.046 | 52, 50.007, 50.048 | 12, 50.145, 50.150 | 10, 49.836, 49.879 |
+| ff, 1.89 V, 27 C | 53, 50.133, 50.178 | 52, 50.058, 50.096 | 8, 49.909, 49.919 | 7, 49.846, 49.858 |
+| ff, 1.89 V, 125 C | 53, 49.859, 49.877 | 53, 49.976, 50.011 | 4, 49.848, 49.890 | 4, 49.966, 49.996 |
+
+(1) At tt, 1.89 V with -40 and 125 C the bench stopped at code 53 on its own check that the
+replayed latch window stays within 0.05 % of the clock path's (0.053 and 0.056 % off), so these
+two points of the one-off run give no figure.
+
+A 45 % CK1G trains at every point that gave a figure. A 55 % CK1G stops training in ERROR with
+cause 1, so the slice gives no data, with typical transistors at 125 C and with slow transistors
+at 27 and 125 C, at both supply ends and from both sources (ss at 1.71 V and 125 C is ss_hot).
+With fast transistors, and at -40 C with any, it trains. A slower edge raises the duty, so a
+source must be no slower than the slow edge, and none slower has been run. These rows stand in
+signoff/pending with dcc_duty.
 
 The ser row is an estimate from the model, assuming 2 mV rms Gaussian input-referred noise, 4 ps
 rms random jitter, independent symbols, no slicer offset and no kickback. The transistor lane compares 254 bits a corner, which
