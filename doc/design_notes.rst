@@ -1335,10 +1335,13 @@ Where the code-0 duty comes from
   last four periods, on a copy of the extracted adjuster of commit fc5125e) give the spacing at
   code 0 at ss, 1.71 V as 31.26, 39.93 and 48.92 % for 45, 50 and 55 % inputs at -40 C, and
   33.28, 43.66 and 54.53 % at 125 C. Two effects add up. The curve moves up by 3.7 % from -40 to
-  125 C. The kit clkbuf_2 input buffer gives 0.9 % of it at its own output (49.42 against
-  50.30 % with a 50 % input), about 1.8 % after the chain. The chain's gain from input to output
-  duty rises from 1.8 at -40 C to 2.1 at 125 C, so a 55 % input needs another 1.9 % of range
-  hot. At tt, 1.71 V, 125 C the three inputs give 33.79, 42.70 and 51.90 %.
+  125 C, and the chain's gain from input to output duty rises from 1.8 at -40 C to 2.1 at 125 C,
+  so a 55 % input needs another 1.9 % of range hot. Most of the rise comes with the kit
+  clkbuf_2 input buffer, whose own output duty moves from 49.42 to 50.30 % with a 50 % input:
+  with the CK1G source driving the adjuster directly, code 0 rises only from 44.49 to 45.69 %
+  with a 50 % input and from 53.25 to 56.24 % with 55 %, while the gain stays 1.75 cold and 2.1
+  hot. Without the buffer the whole curve sits about 4.5 % higher, so removing it alone does
+  not help. At tt, 1.71 V, 125 C the three inputs give 33.79, 42.70 and 51.90 %.
   On the other side, a 45 % input at code 63 gives only 51.64 % at tt, 1.71 V, -40 C, and at
   ss, 1.71 V the search already ends at code 60 of 63, so the curve cannot simply be moved down.
 
@@ -1370,8 +1373,8 @@ at ss, 1.71 V, 125 C fell to 1.68, but the span with a 50 % input fell to 12.75 
 inverter's flavour removes the rise, and it stays when only the P edges are starved. No sizing of this chain
 tried so far takes a 55 % input to 50 % at 125 C and keeps a 45 % input at -40 C within the same
 63 codes at steps of at most 0.5 %. The points above stay unmet and listed. The next design has
-to hold the chain's centre and gain over temperature and supply, and the input buffer's duty with
-them (review finding S1 gives the edge and gain targets).
+to hold the chain's centre and gain over temperature and supply, with an input buffer whose duty
+and edges hold over temperature (review finding S1 gives the edge and gain targets).
 
 Offset bench
 ------------
